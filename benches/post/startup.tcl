@@ -1,0 +1,26 @@
+# startup: time after the 1 us ramp until VSD is within 2% of its DC value and the
+# output common mode within 20 mV of mid-supply, and both stay there
+source [file join [file dirname [info script]] common.tcl]
+
+set dc [dict create]
+foreach line [split [post::text run.log] \n] {
+    if {[regexp {^dc_vsd\s+(\S+)\s+(\S+)\s*$} $line -> range value]} { dict set dc $range $value }
+}
+
+set worst 0.0
+foreach {range label} {0 1m 1 500k} {
+    if {![dict exists $dc $range]} { error "no DC operating point for range $range" }
+    set target [dict get $dc $range]
+    if {![string is double -strict $target] || $target <= 0} { error "range $range: DC VSD is '$target'" }
+    lassign [post::columns startup_$range.txt] time vsd cm
+    set last ""
+    foreach t $time v $vsd c $cm {
+        if {abs($v - $target) > 0.02 * $target || abs($c) > 0.020} { set last $t }
+    }
+    if {$last eq ""} { error "range $range: settled before the ramp ended, so the run shows no start-up" }
+    if {$last >= [lindex $time end-1]} { error "range $range: not settled within [lindex $time end] s" }
+    set settle [expr {max(0.0, ($last - 1e-6) * 1e6)}]
+    post::figure settle_${label}_us $settle
+    set worst [expr {max($worst, $settle)}]
+}
+post::figure settle_us $worst

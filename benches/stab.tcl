@@ -1,0 +1,198 @@
+# stab: loop gains by double injection at codes 0 and 31 of both ranges. Each node's
+# common-mode loop is opened between all the unit outputs on the node and the node itself;
+# one regulate loop per node is opened between a regamp output and its MC gate.
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach file {bench loop} { source [file join $root tcl $file.tcl] }
+
+set nodes {node1 {n1p n1n xgs} nodel {nlp nln xwrite1} node3 {outp outn xgl}}
+
+# Filter netlist with probe sources at the nodes. Every unit senses its common mode on the
+# load side of its node's probe, as it does on the node itself, so that opening a node opens
+# the CMFB loop too; one unit per node also has its regulate loop probed.
+proc probed_filter {} {
+    set text [bench::read_file [file join $::root filter reelf.spice]]
+    set lines {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 20 && [lindex $fields end] eq "bdota"} {
+            set sense [lrange $fields 3 4]
+            foreach {name spec} $::nodes {
+                lassign $spec p n unit
+                foreach k {3 4} {
+                    set node [lindex $fields $k]
+                    if {$node eq $p || $node eq $n} { lset fields $k ${node}_d }
+                }
+            }
+            set cell bdota_sense
+            foreach {name spec} $::nodes {
+                if {[lindex $fields 0] eq [lindex $spec 2]} { set cell bdota_probe }
+            }
+            set fields [concat [lrange $fields 0 end-1] $sense $cell]
+            set line [join $fields " "]
+        }
+        if {[string match -nocase ".ends*" $line]} {
+            foreach {name spec} $::nodes {
+                lassign $spec p n
+                lappend lines "vt_${name}_p $p ${p}_d dc 0 ac 0" "vt_${name}_n $n ${n}_d dc 0 ac 0"
+                lappend lines "it_${name}_p 0 $p dc 0 ac 0" "it_${name}_n 0 $n dc 0 ac 0"
+            }
+        }
+        lappend lines $line
+    }
+    set result [join $lines \n]
+    foreach {name spec} $::nodes {
+        lassign $spec p n unit
+        if {![regexp -line "^$unit .* bdota_probe$" $result]} { error "no unit $unit in the filter" }
+    }
+    if {[regexp -line { bdota$} $result]} { error "a unit was left without its sense ports" }
+    return $result
+}
+
+# bdota whose CMFB senses two extra ports (sensep, sensen) instead of its outputs; with
+# probe = 1 also a probe between the p-side regamp output and the MC gate it drives
+proc probed_unit {name probe} {
+    set text [bench::read_file [bench::env SIGNOFF_NETLIST]]
+    set start [lsearch -regexp [split $text \n] {(?i)^\.subckt bdota\s}]
+    if {$start < 0} { error "the netlist holds no bdota" }
+    set rest [lrange [split $text \n] $start end]
+    set stop [lsearch -regexp $rest {(?i)^\.ends}]
+    if {$stop < 0} { error "bdota has no .ends" }
+    set lines {}
+    set regamp 0
+    set cmfb 0
+    set head 0
+    foreach line [lrange $rest 0 $stop] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string match -nocase .subckt* $line]} {
+            lset fields 1 $name
+            lappend fields sensep sensen
+            set head 1
+        } elseif {[lindex $fields end] eq "cmfbamp"} {
+            lset fields 1 sensep
+            lset fields 2 sensen
+            incr cmfb
+        } elseif {$probe && [lindex $fields end] eq "regamp" && [lindex $fields 2] eq "xp"} {
+            set out [lindex $fields 3]
+            lset fields 3 ${out}_d
+            incr regamp
+        }
+        lappend lines [join $fields " "]
+    }
+    if {$cmfb != 1} { error "bdota holds $cmfb cmfbamp instances, not one" }
+    if {$probe} {
+        if {$regamp != 1} { error "no regamp on the p side (inverting input xp) in bdota" }
+        set lines [linsert $lines $head "vtreg $out ${out}_d dc 0 ac 0" "itreg 0 $out dc 0 ac 0"]
+    }
+    return [join $lines \n]
+}
+
+# Complex columns {freq {re im} ...} from wrdata of re/im pairs
+proc complex_columns {name count} {
+    set data [bench::columns $name]
+    set freqs [lindex $data 0]
+    set result [list $freqs]
+    for {set k 0} {$k < $count} {incr k} {
+        set values {}
+        foreach re [lindex $data [expr {2 * $k + 1}]] im [lindex $data [expr {2 * $k + 2}]] {
+            lappend values [list $re $im]
+        }
+        lappend result $values
+    }
+    return $result
+}
+
+set dir [bench::dir]
+set filter [file join $dir reelf_probed.spice]
+bench::write_file $filter "[probed_filter]\n[probed_unit bdota_sense 0]\n[probed_unit bdota_probe 1]\n"
+set fixture [bench::fixture $filter]
+
+# A node of the filter as the bench sees it: its ports keep their own names
+proc top_net {name} {
+    expr {$name in {outp outn} ? $name : "xdut.$name"}
+}
+
+# probes: id, probe voltage sources, injection current sources (full element names),
+# driver-side nets, load-side nets
+regexp -line {^vtreg (\S+) } [probed_unit bdota_probe 1] -> out
+set probes {}
+foreach {name spec} $nodes {
+    lassign $spec p n unit
+    lappend probes cmfb_$name [list v.xdut.vt_${name}_p v.xdut.vt_${name}_n] \
+        [list i.xdut.it_${name}_p i.xdut.it_${name}_n] \
+        [list xdut.${p}_d xdut.${n}_d] [list [top_net $p] [top_net $n]]
+    lappend probes reg_$name [list v.xdut.$unit.vtreg] [list i.xdut.$unit.itreg] \
+        [list xdut.$unit.${out}_d] [list xdut.$unit.$out]
+}
+
+set worst_cmfb 1e9
+set worst_reg 1e9
+foreach {range code} {0 0 0 31 1 0 1 31} {
+    set body "$fixture
+vsp sp mid dc 0
+vsn sn mid dc 0
+.control
+alterparam rng = $range
+alterparam code = $code
+reset
+"
+    foreach {id vsources isources drivers loads} $probes {
+        foreach mode {v i} {
+            set sources [expr {$mode eq "v" ? $vsources : $isources}]
+            foreach source $sources { append body "alter @$source\[acmag\] = 1\n" }
+            append body "ac dec 20 1k 2g\n"
+            set vectors {}
+            foreach net [concat $drivers $loads] { lappend vectors "real(v($net))" "imag(v($net))" }
+            foreach source $vsources { lappend vectors "real(i($source))" "imag(i($source))" }
+            append body "wrdata ${id}_${mode}_${range}_$code.txt [join $vectors { }]\n"
+            foreach source $sources { append body "alter @$source\[acmag\] = 0\n" }
+            append body "destroy all\n"
+        }
+    }
+    append body ".endc"
+    bench::deck stab_${range}_$code "REELF stab, range $range, code $code" $body
+    bench::run stab_${range}_$code
+
+    foreach {id vsources isources drivers loads} $probes {
+        set count [expr {2 * [llength $drivers] + [llength $vsources]}]
+        set vrun [complex_columns ${id}_v_${range}_$code.txt $count]
+        set irun [complex_columns ${id}_i_${range}_$code.txt $count]
+        set freqs [lindex $vrun 0]
+        set sides [llength $drivers]
+        set gains {}
+        for {set i 0} {$i < [llength $freqs]} {incr i} {
+            set vd {0.0 0.0}
+            set vl {0.0 0.0}
+            set it {0.0 0.0}
+            for {set s 0} {$s < $sides} {incr s} {
+                set vd [loop::add $vd [lindex $vrun [expr {1 + $s}] $i]]
+                set vl [loop::add $vl [lindex $vrun [expr {1 + $sides + $s}] $i]]
+                # i(v) runs from the load side (+) to the driver side, so the current from driver to load is its negative
+                set it [loop::sub $it [lindex $irun [expr {1 + 2 * $sides + $s}] $i]]
+            }
+            lappend gains [loop::gain $vd $vl $it [list [expr {double($sides)}] 0.0]]
+        }
+        lassign [loop::margin $freqs $gains] ugf pm
+        set key ${id}_${range}_$code
+        set result($key) [list $ugf $pm]
+        if {[string match cmfb_* $id]} {
+            set worst_cmfb [expr {min($worst_cmfb, $pm)}]
+        } else {
+            set worst_reg [expr {min($worst_reg, $pm)}]
+        }
+        set name [string map {cmfb_ "" reg_ ""} $id]
+        set kind [expr {[string match cmfb_* $id] ? "cmfb" : "reg"}]
+        if {![info exists node_pm($kind,$name)] || $pm < [lindex $node_pm($kind,$name) 0]} {
+            set node_pm($kind,$name) [list $pm $ugf]
+        }
+    }
+}
+
+bench::figure pm_cmfb_deg $worst_cmfb
+bench::figure pm_reg_deg $worst_reg
+foreach key [lsort [array names node_pm]] {
+    lassign [split $key ,] kind name
+    lassign $node_pm($key) pm ugf
+    bench::figure pm_${kind}_${name}_deg $pm
+    bench::figure ugf_${kind}_${name}_mhz [expr {$ugf / 1e6}]
+}
+bench::figure cpu_s $bench::cpu

@@ -1,0 +1,81 @@
+# thd: 1 MHz range at the trimmed code. A 200 kHz tone set for 0.5 Vpp differential at the
+# output gives THD from harmonics 2 to 5; a tone at the trimmed cutoff, 0.125 V peak per side
+# at the input, gives the worst forward bias and well-source headroom of any MB well.
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach file {bench measure trim search} { source [file join $root tcl $file.tcl] }
+
+set units {xgin1 xgin2 xgs xwrite1 xwrite3 xread1a xread1b xread3a xread3b xgl}
+set wells {wellp welln}
+
+# One tone through the filter; returns {dt vd forward headroom} over the record
+proc tone {name code frequency amplitude settle periods} {
+    set stop [expr {$settle + $periods / $frequency}]
+    set step [expr {1.0 / $frequency / 400}]
+    set body [bench::fixture]
+    append body "
+vsp sp mid dc 0 sin(0 $amplitude $frequency)
+vsn sn mid dc 0 sin(0 [expr {-$amplitude}] $frequency)
+.option reltol=1e-4
+.control
+save outp outn vdd xdut.vddl"
+    set forward {}
+    set headroom {}
+    foreach unit $::units {
+        foreach well $::wells {
+            append body " xdut.$unit.$well"
+            lappend forward "(v(xdut.vddl) - v(xdut.$unit.$well))"
+            lappend headroom "(v(vdd) - v(xdut.$unit.$well))"
+        }
+    }
+    append body "
+alterparam rng = 0
+alterparam code = $code
+reset
+tran $step $stop $settle $step
+let vd = v(outp) - v(outn)
+"
+    set columns {vd}
+    set i 0
+    foreach f $forward h $headroom {
+        append body "let fwd$i = $f\nlet room$i = $h\n"
+        lappend columns fwd$i room$i
+        incr i
+    }
+    append body "linearize $columns
+wrdata $name.txt $columns
+.endc"
+    bench::deck $name "REELF thd, $name, code $code" $body
+    bench::run $name
+    set data [bench::columns $name.txt]
+    set time [lindex $data 0]
+    set dt [expr {([lindex $time end] - [lindex $time 0]) / ([llength $time] - 1)}]
+    set vd [lrange [lindex $data 1] 0 end-1]
+    set fwd -1e9
+    set room 1e9
+    for {set k 2} {$k < [llength $data]} {incr k 2} {
+        set fwd [expr {max($fwd, [tcl::mathfunc::max {*}[lindex $data $k]])}]
+        set room [expr {min($room, [tcl::mathfunc::min {*}[lindex $data [expr {$k + 1}]]])}]
+    }
+    return [list $dt $vd $fwd $room]
+}
+
+set code [search::trim 0 1e6]
+lassign $search::responses(0,$code) freqs gains
+set fc [measure::cutoff $freqs $gains]
+
+# 0.25 V peak differential at the output, from the AC gain source-to-output at 200 kHz
+set gain [expr {10.0 ** ([measure::gain_at $freqs $gains 200e3] / 20.0)}]
+set amplitude [expr {0.125 / $gain}]
+lassign [tone tone200k $code 200e3 $amplitude 25e-6 4] dt vd fwd200 room200
+set peak [expr {0.5 * ([tcl::mathfunc::max {*}$vd] - [tcl::mathfunc::min {*}$vd])}]
+
+lassign [tone tonefc $code $fc 0.125 25e-6 8] dtfc vdfc fwdfc roomfc
+
+bench::figure thd_db [measure::thd $vd $dt 200e3]
+bench::figure out_peak_v $peak
+bench::figure vfwd_max_v $fwdfc
+bench::figure well_room_min_v $roomfc
+bench::figure vfwd_200k_v $fwd200
+bench::figure well_room_200k_v $room200
+bench::figure code $code
+bench::figure cpu_s $bench::cpu
