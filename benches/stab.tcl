@@ -30,6 +30,10 @@ proc probed_filter {} {
             set fields [concat [lrange $fields 0 end-1] $sense $cell]
             set line [join $fields " "]
         }
+        if {[lindex $fields 0] eq "xbias"} {
+            if {[lindex $fields end] ne "bias"} { error "xbias is not a bias" }
+            set line [join [lreplace $fields end end bias_probe] " "]
+        }
         if {[string match -nocase ".ends*" $line]} {
             foreach {name spec} $::nodes {
                 lassign $spec p n
@@ -86,6 +90,47 @@ proc probed_unit {name probe} {
     return [join $lines \n]
 }
 
+# bias with its four loops opened where each subcell's feedback port meets the output it
+# is joined to: the replica drain, the servo's input and well, and vddl
+proc probed_bias {} {
+    set text [bench::read_file [bench::env SIGNOFF_NETLIST]]
+    set start [lsearch -regexp [split $text \n] {(?i)^\.subckt bias\s}]
+    if {$start < 0} { error "the netlist holds no bias" }
+    set rest [lrange [split $text \n] $start end]
+    set stop [lsearch -regexp $rest {(?i)^\.ends}]
+    set lines {}
+    set probes {}
+    set ports {}
+    # cell, then pairs of (driver pin index, feedback pin index) on its instance line
+    set joins {core_replica {2 3} shift_servo {2 3 4 5} vddl_regulator {2 1}}
+    foreach line [lrange $rest 0 $stop] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string match -nocase .subckt* $line]} {
+            set ports [lrange $fields 2 end]
+            lset fields 1 bias_probe
+        } elseif {[dict exists $joins [lindex $fields end]]} {
+            foreach {driver feedback} [dict get $joins [lindex $fields end]] {
+                set net [lindex $fields $driver]
+                if {[lindex $fields $feedback] ne $net} {
+                    error "[lindex $fields 0]: pin $feedback is not joined to its output $net"
+                }
+                lset fields $feedback ${net}_fb
+                lappend probes $net
+            }
+        }
+        lappend lines [join $fields " "]
+    }
+    if {[llength $probes] != 4} { error "bias has [llength $probes] feedback joins, not four" }
+    set body [lrange $lines 0 0]
+    set records {}
+    foreach net $probes {
+        lappend body "vt_$net ${net}_fb $net dc 0 ac 0" "it_$net 0 ${net}_fb dc 0 ac 0"
+        set outer [expr {$net in $ports ? "xdut.$net" : "xdut.xbias.$net"}]
+        lappend records $net $outer xdut.xbias.${net}_fb
+    }
+    return [list [join [concat $body [lrange $lines 1 end]] \n] $records]
+}
+
 # Complex columns {freq {re im} ...} from wrdata of re/im pairs
 proc complex_columns {name count} {
     set data [bench::columns $name]
@@ -103,7 +148,8 @@ proc complex_columns {name count} {
 
 set dir [bench::dir]
 set filter [file join $dir reelf_probed.spice]
-bench::write_file $filter "[probed_filter]\n[probed_unit bdota_sense 0]\n[probed_unit bdota_probe 1]\n"
+lassign [probed_bias] bias_text bias_probes
+bench::write_file $filter "[probed_filter]\n[probed_unit bdota_sense 0]\n[probed_unit bdota_probe 1]\n$bias_text\n"
 set fixture [bench::fixture $filter]
 
 # A node of the filter as the bench sees it: its ports keep their own names
@@ -122,6 +168,9 @@ foreach {name spec} $nodes {
         [list xdut.${p}_d xdut.${n}_d] [list [top_net $p] [top_net $n]]
     lappend probes reg_$name [list v.xdut.$unit.vtreg] [list i.xdut.$unit.itreg] \
         [list xdut.$unit.${out}_d] [list xdut.$unit.$out]
+}
+foreach {net driver load} $bias_probes {
+    lappend probes bias_$net [list v.xdut.xbias.vt_$net] [list i.xdut.xbias.it_$net] [list $driver] [list $load]
 }
 
 set worst_cmfb 1e9
@@ -172,27 +221,21 @@ reset
             lappend gains [loop::gain $vd $vl $it [list [expr {double($sides)}] 0.0]]
         }
         lassign [loop::margin $freqs $gains] ugf pm
-        set key ${id}_${range}_$code
-        set result($key) [list $ugf $pm]
-        if {[string match cmfb_* $id]} {
-            set worst_cmfb [expr {min($worst_cmfb, $pm)}]
-        } else {
-            set worst_reg [expr {min($worst_reg, $pm)}]
+        switch -glob $id {
+            cmfb_* { set worst_cmfb [expr {min($worst_cmfb, $pm)}] }
+            reg_* { set worst_reg [expr {min($worst_reg, $pm)}] }
         }
-        set name [string map {cmfb_ "" reg_ ""} $id]
-        set kind [expr {[string match cmfb_* $id] ? "cmfb" : "reg"}]
-        if {![info exists node_pm($kind,$name)] || $pm < [lindex $node_pm($kind,$name) 0]} {
-            set node_pm($kind,$name) [list $pm $ugf]
+        if {![info exists loop_pm($id)] || $pm < [lindex $loop_pm($id) 0]} {
+            set loop_pm($id) [list $pm $ugf]
         }
     }
 }
 
 bench::figure pm_cmfb_deg $worst_cmfb
 bench::figure pm_reg_deg $worst_reg
-foreach key [lsort [array names node_pm]] {
-    lassign [split $key ,] kind name
-    lassign $node_pm($key) pm ugf
-    bench::figure pm_${kind}_${name}_deg $pm
-    bench::figure ugf_${kind}_${name}_mhz [expr {$ugf / 1e6}]
+foreach id [lsort [array names loop_pm]] {
+    lassign $loop_pm($id) pm ugf
+    bench::figure pm_${id}_deg $pm
+    bench::figure ugf_${id}_mhz [expr {$ugf / 1e6}]
 }
 bench::figure cpu_s $bench::cpu

@@ -67,7 +67,12 @@ proc loop::margin {freqs gains} {
             set fb [lindex $freqs $i]
             set pa [lindex $phase [expr {$i - 1}]]
             set pb [lindex $phase $i]
-            set crossing [list [expr {$fa * pow($fb / $fa, $t)}] [expr {180.0 + $pa + $t * ($pb - $pa)}]]
+            # the phase at the crossing, taken in (-360, 0], so that a loop whose phase rises
+            # (an open-loop pole in the right half plane) is judged by its distance from -180
+            set at [expr {$pa + $t * ($pb - $pa)}]
+            while {$at > 0.0} { set at [expr {$at - 360.0}] }
+            while {$at <= -360.0} { set at [expr {$at + 360.0}] }
+            set crossing [list [expr {$fa * pow($fb / $fa, $t)}] [expr {180.0 + $at}]]
         }
     }
     if {$crossing eq ""} { error "the loop gain stays above unity up to [lindex $freqs end] Hz" }

@@ -67,6 +67,24 @@ test margin-7 {a positive integrating loop starts at +90 degrees and fails} -bod
     loop::margin $freqs $gains
 } -returnCodes error -match glob -result {*positive*}
 
+test margin-8 {a loop with a right-half-plane pole: the margin is its distance from -180} -body {
+    # A0 / (1 - s/p) crosses unity at phase +atan(f/p) near +179, that is -181: no margin
+    # left of one degree; with a lag pole added it crosses at -135 + ... so test a plain case
+    set freqs {}
+    set gains {}
+    for {set i 0} {$i <= 240} {incr i} {
+        set f [expr {10 ** (2 + $i / 40.0)}]
+        # 100 / ((1 - s/p1)(1 + s/p2)): phase rises by 90 and falls by 90
+        set d1 [list 1.0 [expr {-$f / 1e4}]]
+        set d2 [list 1.0 [expr {$f / 1e5}]]
+        lappend freqs $f
+        lappend gains [loop::div {100.0 0.0} [loop::mul $d1 $d2]]
+    }
+    lassign [loop::margin $freqs $gains] ugf pm
+    # unity near 307 kHz at +atan(30.7) - atan(3.07) = +16 degrees, that is -344: a margin of -164
+    list [near $ugf 3.07e5 1e4] [expr {$pm < -150}]
+} -result {1 1}
+
 test margin-4 {a loop below unity everywhere fails} -body {
     lassign [two_pole 0.5 1e3 1e6] f g
     loop::margin $f $g
