@@ -17,5 +17,6 @@ foreach range 0 1
     destroy all
   end
 end
+rusage time
 .endc
 .end

@@ -37,5 +37,6 @@ foreach range 0 1
     destroy all
   end
 end
+rusage time
 .endc
 .end

@@ -1,18 +1,29 @@
 # noise: output noise at the trimmed code of each range, 10 kHz to the target cutoff,
-# against 0.5 Vpp differential (0.177 V rms), with each group's share of it
+# against 0.5 Vpp differential (0.177 V rms), with each group's share of it. noise_*_uv is
+# our integral of the density; noise_total_*_uv is ngspice's own, whose sweep runs on to
+# 1.06 times the target so that it reaches it, and the shares come from the same totals.
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach file {bench measure trim search} { source [file join $root tcl $file.tcl] }
 
-# Device groups by the instance names that the noise totals carry
-set groups {
-    regamp   {*.xreg*}
-    cmfb     {*.xcmfb*}
-    mb       {*.xmb*}
-    sink     {*.xmsink* *.xmcasc*}
-    shift    {*.xmls* *.xrls*}
-    bias     {*xbias.*}
-    tune     {*xtune.*}
-    source   {*rsp* *rsn*}
+set units {xgin1 xgin2 xgs xwrite1 xwrite3 xread1a xread1b xread3a xread3b xgl}
+
+# Group of a device by its instance path (as ngspice names it in the noise totals)
+proc group {device} {
+    regsub {^[a-z]\.} $device {} path
+    if {[regexp {^xdut\.(x[a-z0-9]+)\.(.*)$} $path -> unit rest] && $unit in $::units} {
+        foreach {name pattern} {
+            regamp {^x(1|21)\.} cmfb {^x3\.} mb {^xm(1|21)\.} cascode {^xm(2|22)\.}
+            core_sink {^xm(3|4|23|24)\.} shift_source {^xm(5|25)\.} shift_sink {^xm(6|7|26|27)\.}
+            rls {^xr(1|21)\.}
+        } {
+            if {[regexp $pattern $rest]} { return $name }
+        }
+        return unit_other
+    }
+    if {[string match xdut.xbias.* $path]} { return bias }
+    if {[string match xdut.xtune.* $path]} { return tune }
+    if {[string match xdut.* $path]} { return capacitor_r }
+    return source
 }
 
 set figures {}
@@ -26,7 +37,7 @@ vsn sn mid dc 0 ac -0.5
 alterparam rng = $range
 alterparam code = $code
 reset
-noise v(outp, outn) vsp dec 40 9k [expr {1.1 * $target}] 1
+noise v(outp, outn) vsp dec 40 10k [expr {1.06 * $target}] 1
 setplot noise1
 wrdata noise_$range.txt onoise_spectrum
 setplot noise2
@@ -38,29 +49,32 @@ print all
     lassign [bench::columns noise_$range.txt] freqs density
     set rms [measure::integrate_noise $freqs $density 10e3 $target]
     lappend figures dr_${label}_db [measure::dynamic_range $rms] noise_${label}_uv [expr {$rms * 1e6}]
+    lappend figures noise_total_${label}_uv [expr {[bench::echoed $log onoise_total] * 1e6}]
 
-    # shares of the integrated output noise power, from the per-device totals
-    set total 0.0
-    array unset share
-    foreach {name pattern} $groups { set share($name) 0.0 }
-    set share(other) 0.0
+    # shares of the integrated output noise power, from the per-device totals; an entry
+    # whose name less its last part is another entry is one of that device's generators
+    set totals [dict create]
     foreach line [split $log \n] {
-        if {![regexp {^onoise_total_(\S+) = (\S+)$} $line -> device value]} continue
-        if {[regexp {_(thermal|1overf|id|rd|rs|flicker|shot)$} $device]} continue
-        set power [expr {$value * $value}]
-        set total [expr {$total + $power}]
-        set group other
-        foreach {name patterns} $groups {
-            foreach pattern $patterns {
-                if {[string match -nocase $pattern $device]} { set group $name; break }
-            }
-            if {$group ne "other"} break
+        if {[regexp {^onoise_total[._](\S+) = (\S+)$} $line -> device value]} {
+            dict set totals $device $value
         }
-        set share($group) [expr {$share($group) + $power}]
     }
-    if {$total <= 0} { error "range $range: the noise run printed no per-device totals" }
-    foreach name [lsort [array names share]] {
-        lappend figures share_${name}_${label}_pct [expr {100.0 * $share($name) / $total}]
+    set power [dict create]
+    set sum 0.0
+    dict for {device value} $totals {
+        if {[regexp {^(.*)[._][^._]+$} $device -> parent] && [dict exists $totals $parent]} continue
+        set name [group $device]
+        if {![dict exists $power $name]} { dict set power $name 0.0 }
+        dict set power $name [expr {[dict get $power $name] + $value * $value}]
+        set sum [expr {$sum + $value * $value}]
+    }
+    if {$sum <= 0} { error "range $range: the noise run printed no per-device totals" }
+    set total [bench::echoed $log onoise_total]
+    if {abs(sqrt($sum) / $total - 1.0) > 0.01} {
+        error "range $range: the device totals add up to [expr {sqrt($sum)}] V, not $total V"
+    }
+    foreach name [lsort [dict keys $power]] {
+        lappend figures share_${name}_${label}_pct [expr {100.0 * [dict get $power $name] / $sum}]
     }
 }
 lappend figures cpu_s $bench::cpu

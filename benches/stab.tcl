@@ -175,6 +175,7 @@ foreach {net driver load} $bias_probes {
 
 set worst_cmfb 1e9
 set worst_reg 1e9
+set positive {}
 foreach {range code} {0 0 0 31 1 0 1 31} {
     set body "$fixture
 vsp sp mid dc 0
@@ -188,7 +189,7 @@ reset
         foreach mode {v i} {
             set sources [expr {$mode eq "v" ? $vsources : $isources}]
             foreach source $sources { append body "alter @$source\[acmag\] = 1\n" }
-            append body "ac dec 20 1k 2g\n"
+            append body "ac dec 20 0.1 2g\n"
             set vectors {}
             foreach net [concat $drivers $loads] { lappend vectors "real(v($net))" "imag(v($net))" }
             foreach source $vsources { lappend vectors "real(i($source))" "imag(i($source))" }
@@ -220,7 +221,14 @@ reset
             }
             lappend gains [loop::gain $vd $vl $it [list [expr {double($sides)}] 0.0]]
         }
-        lassign [loop::margin $freqs $gains] ugf pm
+        lassign [loop::margin $freqs $gains] ugf pm start
+        # Below about 1 kHz the gain seen at a bias loop's probe also holds the paths through
+        # its references (vddl and the dividers on it); at the servo's well it reads positive
+        # there while the loop recovers from a kick. Only the units' loops are judged by their
+        # sign here, and the kick bench judges the bias loops.
+        if {![string match bias_* $id] && ![loop::negative $start]} {
+            lappend positive "$id at range $range, code $code ([format %.0f $start] degrees at [lindex $freqs 0] Hz)"
+        }
         switch -glob $id {
             cmfb_* { set worst_cmfb [expr {min($worst_cmfb, $pm)}] }
             reg_* { set worst_reg [expr {min($worst_reg, $pm)}] }
@@ -238,4 +246,7 @@ foreach id [lsort [array names loop_pm]] {
     bench::figure pm_${id}_deg $pm
     bench::figure ugf_${id}_mhz [expr {$ugf / 1e6}]
 }
+# a loop that is positive at low frequency has no margin to speak of; count them
+foreach loop $positive { puts "positive loop: $loop" }
+bench::figure positive_loops [llength $positive]
 bench::figure cpu_s $bench::cpu

@@ -29,8 +29,9 @@ proc loop::gain {vd vl it inj} {
     div [sub [mul $tv $ti] {1.0 0.0}] [add [add $tv $ti] {2.0 0.0}]
 }
 
-# Unity-gain frequency and phase margin of a loop gain sampled at rising frequencies.
-# The loop must be negative at the lowest frequency and cross unity going down.
+# Unity-gain frequency, phase margin and the phase at the lowest frequency of a loop gain
+# sampled at rising frequencies. The loop must cross unity going down. A negative loop
+# starts near 0 degrees, or near -90 with an integrator in it; loop::negative tells.
 proc loop::margin {freqs gains} {
     if {[llength $freqs] != [llength $gains] || [llength $freqs] < 2} {
         error "a loop gain needs matching frequencies and values"
@@ -52,11 +53,7 @@ proc loop::margin {freqs gains} {
     if {[lindex $magnitude 0] <= 1.0} {
         error "the loop gain is [format %.3g [lindex $magnitude 0]] at [lindex $freqs 0] Hz, never above unity"
     }
-    # a negative loop starts near 0 degrees, or near -90 with an integrator in it
     set start [lindex $phase 0]
-    if {$start > 45.0 || $start < -135.0} {
-        error "the loop is positive at [lindex $freqs 0] Hz (phase [format %.1f $start] degrees)"
-    }
     set crossing ""
     for {set i 1} {$i < [llength $freqs]} {incr i} {
         set ma [lindex $magnitude [expr {$i - 1}]]
@@ -76,5 +73,9 @@ proc loop::margin {freqs gains} {
         }
     }
     if {$crossing eq ""} { error "the loop gain stays above unity up to [lindex $freqs end] Hz" }
-    return $crossing
+    return [concat $crossing [list $start]]
+}
+
+proc loop::negative {start} {
+    expr {$start <= 45.0 && $start >= -135.0}
 }

@@ -133,9 +133,14 @@ proc measure::thd {samples dt f0 {last 5}} {
 proc measure::integrate_noise {freqs density f1 f2} {
     response $freqs $density
     if {$f1 >= $f2} { error "the band must rise (from $f1 to $f2)" }
-    if {$f1 < [lindex $freqs 0] || $f2 > [lindex $freqs end]} {
+    # a sweep that starts or stops on the band edge may miss it by rounding
+    set first [lindex $freqs 0]
+    set last [lindex $freqs end]
+    if {$f1 < $first * (1.0 - 1e-6) || $f2 > $last * (1.0 + 1e-6)} {
         error "band $f1 to $f2 lies outside the sweep"
     }
+    set f1 [expr {max($f1, $first)}]
+    set f2 [expr {min($f2, $last)}]
     foreach v $density {
         if {$v < 0} { error "a noise density is negative ($v)" }
     }

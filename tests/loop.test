@@ -36,10 +36,13 @@ test margin-2 {second pole at the unity-gain frequency: the analytic margin} -bo
     list [near $got_ugf $ugf [expr {0.01 * $ugf}]] [near $got_pm $pm 0.3]
 } -result {1 1}
 
-test margin-3 {a loop that is positive at low frequency fails} -body {
+test margin-3 {a loop that is positive at low frequency is told apart} -body {
     lassign [two_pole -1000.0 1e3 1e6] f g
-    loop::margin $f $g
-} -returnCodes error -match glob -result {*positive*}
+    lassign [loop::margin $f $g] ugf pm start
+    lassign [two_pole 1000.0 1e3 1e6] f g
+    lassign [loop::margin $f $g] ugf2 pm2 start2
+    list [loop::negative $start] [loop::negative $start2]
+} -result {0 1}
 
 test margin-6 {an integrating loop (PI control) starts at -90 degrees and is accepted} -body {
     set freqs {}
@@ -52,20 +55,20 @@ test margin-6 {an integrating loop (PI control) starts at -90 degrees and is acc
         lappend freqs $f
         lappend gains [loop::div $num [loop::mul $s [list 1.0 [expr {$f / 1e8}]]]]
     }
-    lassign [loop::margin $freqs $gains] ugf pm
-    expr {$pm > 90 && $pm < 100 && $ugf > 0.9e6 && $ugf < 1.1e6}
+    lassign [loop::margin $freqs $gains] ugf pm start
+    expr {$pm > 90 && $pm < 100 && $ugf > 0.9e6 && $ugf < 1.1e6 && [loop::negative $start]}
 } -result 1
 
-test margin-7 {a positive integrating loop starts at +90 degrees and fails} -body {
+test margin-7 {a positive integrating loop starts at +90 degrees} -body {
     set freqs {}
     set gains {}
-    for {set i 0} {$i <= 80} {incr i} {
+    for {set i 0} {$i <= 240} {incr i} {
         set f [expr {10 ** (2 + $i / 40.0)}]
         lappend freqs $f
         lappend gains [loop::div [list [expr {-2 * acos(-1) * 1e6}] 0.0] [list 0.0 [expr {2 * acos(-1) * $f}]]]
     }
-    loop::margin $freqs $gains
-} -returnCodes error -match glob -result {*positive*}
+    loop::negative [lindex [loop::margin $freqs $gains] 2]
+} -result 0
 
 test margin-8 {a loop with a right-half-plane pole: the margin is its distance from -180} -body {
     # A0 / (1 - s/p) crosses unity at phase +atan(f/p) near +179, that is -181: no margin

@@ -229,6 +229,12 @@ test noise-4 {a band outside the sweep fails} -body {
     measure::integrate_noise {1e4 1e5} {1e-8 1e-8} 1e3 1e5
 } -returnCodes error -match glob -result {*outside*}
 
+test noise-6 {a sweep that misses the band edge by rounding still integrates} -body {
+    set f {9999.9999999 1e5 1.0000000001e6}
+    set d {10e-9 10e-9 10e-9}
+    near [measure::integrate_noise $f $d 1e4 1e6] [expr {10e-9 * sqrt(990e3)}] 1e-12
+} -result 1
+
 test noise-5 {a negative density fails} -body {
     measure::integrate_noise {1e4 1e5 1e6} {1e-8 -1e-8 1e-8} 1e4 1e6
 } -returnCodes error -match glob -result {*negative*}

@@ -23,3 +23,4 @@ post::figure dev_max_mv [expr {abs($worst)}]
 post::figure dev_signed_mv $worst
 post::figure dev_range [lindex $where 0]
 post::figure dev_code [lindex $where 1]
+post::elapsed

@@ -52,3 +52,12 @@ proc post::figure {name value} {
     if {![string is double -strict $value]} { error "figure $name is not a number: $value" }
     puts [format "%s = %.6g" $name $value]
 }
+
+# Elapsed seconds of the deck's single-threaded ngspice run, from its closing rusage line
+proc post::elapsed {} {
+    if {![regexp -line {^Total elapsed time \(seconds\) = ([0-9.eE+-]+)} [text run.log] -> seconds]} {
+        error "the run printed no elapsed time"
+    }
+    figure run_s $seconds
+}
+

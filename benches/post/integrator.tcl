@@ -22,3 +22,4 @@ foreach range {0 1} {
 post::figure dcgain_min_db [tcl::mathfunc::min {*}$gains]
 post::figure phase_err_max_deg [tcl::mathfunc::max {*}$lags]
 post::figure phase_err_min_deg [tcl::mathfunc::min {*}$lags]
+post::elapsed

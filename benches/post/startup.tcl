@@ -24,3 +24,4 @@ foreach {range label} {0 1m 1 500k} {
     set worst [expr {max($worst, $settle)}]
 }
 post::figure settle_us $worst
+post::elapsed

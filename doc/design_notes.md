@@ -1,0 +1,98 @@
+# Design notes
+
+Each failure met while building the first cut, with its cause and what was done. Figures are from
+the schematic at the corner named; the block benches are `benches/unit_op.sp`,
+`benches/tunestr_dc.sp`, `benches/bias_op.sp` and `benches/bias_loops.sp`, and the filter benches are
+those of `signoff/reelf.toml`.
+
+## Transconductor (bdota, regamp, cmfbamp)
+
+- **Core sink in triode at code 31.** At VSD 0.17 V the core current is 87 to 101 uA, 5.5 to
+  6.3 uA/um in a W=16 sink, while vcn is made for 2.5 uA/um, so the L=2 device left saturation and
+  the unit's DC gain fell to 37 to 40 dB. The core sink, its cascode and the ibn reference are now
+  W=64 nf=16, which gives 59.5 dB or more at every code (integrator bench, tt).
+- **Level-shift sink at the edge of triode.** W=4 at 15.6 to 21 uA left Vds 0.229 V against a Vdsat
+  of 0.231 V at tt. Both devices of every level-shift sink, and the servo's replica, are now W=8.
+- **CMFB integral sink.** A fixed stack of 4 x W=1 L=2 gave 0.50 uA instead of 0.61 uA and an
+  output common-mode error of -18.8 mV. The integral path now balances mirrored copies of both
+  sides.
+- **Integral mirrors at unequal drain voltages.** Channel-length modulation gave 6 to 7 % of error,
+  5.7 mV of output common mode at ff_hot. The mirror diode is referred to vgmb so that both drains
+  sit one VGS above it (within 1 mV now).
+- **CMFB follower sink in triode.** Biased at the ibcm density its Vdsat is 0.16 V, and vgmb sits at
+  0.11 V at ss_cold, VSD 0.17 V. A local 0.25 uA/um mirror now biases it (margin +63 mV).
+- **Regulate loop at 34 to 39 degrees.** With a 10 uA regamp tail the loop crossed at 98 to
+  126 MHz. A 5 uA tail with 7.5 uA fold sources gives 46 to 85 MHz with 49 to 65 degrees.
+- **CMFB loop zero too high.** With the zero at 5 MHz the unit's common-mode loop had 33 degrees at
+  VSD 0.03 V. A 1.5x proportional push and 1/64 integral copies put the zero near 0.25 MHz.
+- **MC gate above the regamp's ceiling at ff_hot.** With MC at W=40 L=0.5 the regamp output sat
+  8 mV too high at VSD 0.03 V. W=44 L=0.55 leaves +10 mV there and +44 mV at ss_cold, VSD 0.17 V.
+- **Body-to-drain feedthrough.** About 70 fF from each MB well to its drain, against a body gm of
+  23 uS at VSD 0.03 V, gave 1.1 degrees of lag. Cross-coupled 6 x 6 um MIM capacitors from each
+  input to the opposite output cancel it.
+- **Transconductance read low.** Taking g from the load currents alone read low wherever the
+  output conductance is comparable to the load's admittance. The unit bench now adds the unit's
+  own output admittance, measured with a test current.
+
+## Tuning string (tunestr)
+
+- **VSD 0.63 % high at code 16.** The mirror copy that carries the string current sits at a higher
+  Vds than its diode (0.96 against 0.74 V). Every string resistance was scaled by 0.99374.
+- **vcm off by 3.3 mV in one mismatch draw.** The 0.35 um divider strips had too little area; the
+  divider is now res_high_po_0p69 L=317 (1.6 mV on the same draw).
+- **Code sources ignored by op.** The op point took a pulse source's initial value. The tunestr
+  bench now sets each pulse to a constant level for its DC points.
+
+## Bias
+
+- **vcp too low for a saturated sink at ss_cold.** pfet_01v8 cascodes need vcp near 0.10 V there;
+  a weak-inversion sink (W=20 L=1 nf=2) now makes it.
+- **istr low.** First 9.1 uA, because a triode device was sized for twice its branch current, then
+  5 % low from channel-length modulation against a plain diode. Its width was halved and every
+  internal PMOS copy now comes from a low-voltage cascode reference (10.00 uA at tt).
+- **Near-zero-current state.** vcn cascodes the copy that feeds the PMOS reference, which feeds
+  vcn, so vcn sat below 0.3 V for 40 us after the ramp. A trickle of 0.08 to 0.21 uA into vcn now
+  starts it (settled in 11 to 20 us).
+- **MB gate margin spread.** The diode sink of the replica's gate generator varied 0.36 to 0.48 uA;
+  W=1 L=12 holds 0.43 to 0.44 uA (L=24 has no model bin).
+- **500 kHz core current.** At 80 mV of overdrive MB is in moderate inversion, so halving the margin
+  gave 0.30 of the 1 MHz current, not a quarter. A larger switched diode gives 0.27 to 0.29.
+- **vgls loop at -13 degrees.** Without the units' level-shift gates (31 pF) the loop was unstable.
+  A 7.2 pF MIM on vgls keeps it at 59 degrees alone and 89 to 92 degrees with the units.
+- **Servo amplifier offset 3.4 mV.** The symmetric OTA's output sat far from its mirror node with
+  L=2 mirrors; L=4 mirrors give about 2 mV.
+
+## Filter
+
+- **Cutoff 11 % low at code 16.** The capacitors were first sized for an assumed 95 uS. They are now
+  sized by `tclsh filter/ladder.tcl -g 83u -cin 182f -cout 155f -tau 3.75n` from the unit bench's
+  figures at tt, VSD 0.102 V; the 1 MHz range then sits at +0.7 % at code 16.
+- **Ripple 1.45 dB at 1 MHz.** The well pole (RLS with 105 fF, near 41 MHz) lags each integrator by
+  1.35 degrees at 1 MHz. A res_high_po_5p73 of 178 to 189 ohm in series with each grounded MIM leads
+  by w R Cmim^2 / Ctotal, which cancels it; the ripple is back to 0.90 dB on both ranges and the
+  integrator's phase error is within -0.19 to +0.04 degrees.
+- **500 kHz range 22.6 % slow at code 16 (open).** The replica leaves MB only 17 to 20 mV of
+  overdrive above VSD on the 500 kHz range, so MB works near the edge of saturation where its body
+  transconductance falls. The trim still finds code 22 at tt, but the range has little room left.
+
+## Benches
+
+- **Node probe did not open the CMFB loop.** Each unit's CMFB senses its own outputs, so a probe
+  between the unit outputs and the node left every CMFB loop closed on the driver side. The stab
+  bench's probed copy has every unit sense on the load side of its node's probe, as it senses the
+  node itself.
+- **A right-half-plane pole in the replica loop.** The replica drain loop's gain rises in phase
+  from 8 degrees to +225 degrees at unity, which unwrapped from DC read as 405 degrees. The margin
+  is now taken at the crossing with the phase in (-360, 0], which is its distance from -180.
+- **Garbled and stale figures.** ngspice notes on stderr split an echoed line in a shared log, and a
+  failed `let` kept its old value, which the error scan missed because `\b` is a backspace in Tcl's
+  regular expressions. Command benches now keep stdout and stderr apart and scan both with `\y`.
+
+## Open
+
+- **Every operating point needs gmin stepping.** Newton does not converge from the previous
+  solution even for an unchanged circuit, in bdota and in bias alone, so each of the cm bench's 64
+  points costs about 3.6 s. The cause is not found yet.
+- **Unit offset.** The offset bench gives 22 mV (1 MHz range) and 29 mV (500 kHz range) at one sigma
+  over ten seeds, against 5 mV. The regamp offset times gds/gmb, the level-shift source and RLS
+  matching and the MB threshold each add several mV.
