@@ -13,6 +13,5 @@ tran 2n 60u 20u
 let vd = v(outp) - v(outn)
 linearize vd
 wrdata func_out.txt vd
-rusage time
 .endc
 .end

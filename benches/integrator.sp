@@ -37,6 +37,5 @@ foreach range 0 1
     destroy all
   end
 end
-rusage time
 .endc
 .end

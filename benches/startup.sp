@@ -21,6 +21,5 @@ foreach range 0 1
   wrdata startup_{$range}.txt vsd cm
   destroy all
 end
-rusage time
 .endc
 .end

@@ -1,7 +1,7 @@
 # Shared by the post-run scripts: reads what the deck wrote in $SIGNOFF_DIR
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tcl bench.tcl]
 source [file join $root tcl measure.tcl]
-source [file join $root tcl trim.tcl]
 
 namespace eval post {}
 
@@ -19,26 +19,8 @@ proc post::text {name} {
     return $text
 }
 
-# wrdata columns: x y [x y ...]; returns {x column1 column2 ...}
-proc post::columns {name} {
-    set channel [open [path $name]]
-    set rows [split [string trim [read $channel]] \n]
-    close $channel
-    if {[llength $rows] < 2} { error "$name holds fewer than two rows" }
-    set width [llength [lindex $rows 0]]
-    if {$width < 2 || $width % 2} { error "$name has $width columns, not pairs" }
-    set count [expr {$width / 2}]
-    set x {}
-    for {set j 1} {$j <= $count} {incr j} { set y($j) {} }
-    foreach row $rows {
-        if {[llength $row] != $width} { error "$name has a row of [llength $row] fields, not $width" }
-        lappend x [lindex $row 0]
-        for {set j 1} {$j <= $count} {incr j} { lappend y($j) [lindex $row [expr {2 * $j - 1}]] }
-    }
-    set columns [list $x]
-    for {set j 1} {$j <= $count} {incr j} { lappend columns $y($j) }
-    return $columns
-}
+# wrdata columns: {x column1 column2 ...}
+proc post::columns {name} { bench::columns $name }
 
 # A linearized transient: {dt samples}, the last point dropped so the record spans whole steps
 proc post::waveform {name} {
@@ -48,16 +30,12 @@ proc post::waveform {name} {
     return [list $dt [lrange $values 0 end-1]]
 }
 
-proc post::figure {name value} {
-    if {![string is double -strict $value]} { error "figure $name is not a number: $value" }
-    puts [format "%s = %.6g" $name $value]
-}
+proc post::figure {name value} { bench::figure $name $value }
 
-# Elapsed seconds of the deck's single-threaded ngspice run, from its closing rusage line
+# Wall seconds of the deck's single-threaded ngspice run, from the times at which its deck
+# and its log were last written (ngspice's own rusage counters restart at each reset)
 proc post::elapsed {} {
-    if {![regexp -line {^Total elapsed time \(seconds\) = ([0-9.eE+-]+)} [text run.log] -> seconds]} {
-        error "the run printed no elapsed time"
-    }
-    figure run_s $seconds
+    set seconds [expr {[file mtime [path run.log]] - [file mtime [path run.sp]]}]
+    if {$seconds < 0} { error "the run's log is older than its deck" }
+    figure wall_s $seconds
 }
-

@@ -91,8 +91,26 @@ is the project's sign-off tool: it builds nothing, runs the benches listed in
 last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
-A whole run takes about 12 minutes on 8 cores (about 80 CPU-minutes). Every command bench prints
-its CPU time as `cpu_s`.
+A whole run takes about 13 minutes on 8 cores (about 95 CPU-minutes). Each command bench prints
+the CPU time of its ngspice runs as `cpu_s`, and each plain deck's post script prints the wall
+time of its single-threaded run as `wall_s`. In seconds, from the CI run on a clean clone (the
+plain decks' times are wall times with eight runs sharing the cores):
+
+| Bench | tt | ss_cold | ff_hot | Measured as |
+|---|---|---|---|---|
+| func | 222 | 239 | 254 | wall_s |
+| cm | 158 | 248 | 161 | wall_s |
+| startup | 79 | 107 | 83 | wall_s |
+| integrator | 12 | 19 | 13 | wall_s |
+| kick | 41 | 53 | 35 | wall_s |
+| trim | 45 | 60 | 50 | cpu_s |
+| thd | 128 | 140 | 132 | cpu_s |
+| noise | 50 | 75 | 59 | cpu_s |
+| stab | 220 | 324 | 220 | cpu_s |
+| power | 19 | 26 | 25 | cpu_s |
+| op | 15 | 22 | 17 | cpu_s |
+
+The trim and cm benches also run once for each of ten seeds at tt.
 
 ## Layout of the repository
 

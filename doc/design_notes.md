@@ -84,6 +84,15 @@ those of `signoff/reelf.toml`.
 - **A right-half-plane pole in the replica loop.** The replica drain loop's gain rises in phase
   from 8 degrees to +225 degrees at unity, which unwrapped from DC read as 405 degrees. The margin
   is now taken at the crossing with the phase in (-360, 0], which is its distance from -180.
+- **Bias loops read positive below 1 kHz.** Opened at its feedback port, the servo's well loop
+  read a gain of -3690 at DC, while a 20 nA kick into the well of the whole filter recovered to
+  within 0.1 uV. A DC probe showed why: with the loop opened, the well still reaches the
+  amplifier's reference through vddl and the divider on it, and that path sets the residual at the
+  probe. The stab bench now judges only the units' loops by their low-frequency sign, and the kick
+  bench kicks all four bias loops at every corner, codes 0 and 31 of both ranges.
+- **Noise band short of the 500 kHz target.** A decade sweep stops at its last point below the stop
+  frequency, 473 kHz here, so the integral had no data up to 500 kHz. The noise sweep now runs to
+  1.06 times the target and the integral stops at the target.
 - **Garbled and stale figures.** ngspice notes on stderr split an echoed line in a shared log, and a
   failed `let` kept its old value, which the error scan missed because `\b` is a backspace in Tcl's
   regular expressions. Command benches now keep stdout and stderr apart and scan both with `\y`.
