@@ -1,7 +1,7 @@
-* Whole-filter bench fixture: the pins, a 1 kohm source per side around mid-supply and
-* 1 pF per side of next-stage load. The deck drives sp and sn against mid.
+* Whole-filter bench fixture
 .include benches/pins.spice
 
+* the deck drives sp and sn against mid
 vmid mid 0 {vdd / 2}
 rsp sp inp 1k
 rsn sn inn 1k

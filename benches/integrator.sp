@@ -1,5 +1,4 @@
-* REELF integrator: one unit on an integrating capacitor of node L, with the filter's own
-* bias and tuning; phase error at the target cutoff and DC gain at codes 0, 16 and 31
+* REELF integrator: phase error at the cutoff and DC gain of one unit on node L's capacitor
 .include benches/pins.spice
 
 xbias iref rng vreg vcm ibn vcn ibreg ibcm vbp vcp vgls vgln istr vddl vdd 0 bias

@@ -1,5 +1,4 @@
-* REELF kick: current kicks into the four bias loops of the whole filter, from its operating
-* point, then 0.5 ms for each to recover; codes 0 and 31 of both ranges
+* REELF kick: recovery of the four bias loops from current kicks
 .include benches/fixture.spice
 
 vsp sp mid 0

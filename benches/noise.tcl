@@ -1,16 +1,11 @@
-# noise: output noise at the trimmed code of each range, 10 kHz to the target cutoff,
-# against 0.5 Vpp differential (0.177 V rms), with each group's share of it. noise_*_uv is
-# our integral of the density; noise_total_*_uv is ngspice's own, whose sweep runs on to
-# 1.06 times the target so that it reaches it, and the shares come from the same totals.
+# noise: dynamic range and noise shares at the trimmed code of each range
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach file {bench measure trim search} { source [file join $root tcl $file.tcl] }
-
-set units {xgin1 xgin2 xgs xwrite1 xwrite3 xread1a xread1b xread3a xread3b xgl}
 
 # Group of a device by its instance path (as ngspice names it in the noise totals)
 proc group {device} {
     regsub {^[a-z]\.} $device {} path
-    if {[regexp {^xdut\.(x[a-z0-9]+)\.(.*)$} $path -> unit rest] && $unit in $::units} {
+    if {[regexp {^xdut\.(x[a-z0-9]+)\.(.*)$} $path -> unit rest] && $unit in $bench::units} {
         foreach {name pattern} {
             regamp {^x(1|21)\.} cmfb {^x3\.} mb {^xm(1|21)\.} cascode {^xm(2|22)\.}
             core_sink {^xm(3|4|23|24)\.} shift_source {^xm(5|25)\.} shift_sink {^xm(6|7|26|27)\.}
@@ -29,6 +24,10 @@ proc group {device} {
 set figures {}
 foreach {range label target} {0 1m 1e6 1 500k 500e3} {
     set code [search::trim $range $target]
+
+    # A decade sweep stops at its last point below the stop frequency, so it runs on to 1.06
+    # times the target; the integral stops at the target, ngspice's own totals (and so the
+    # shares) take the whole sweep.
     set body [bench::fixture]
     append body "
 vsp sp mid dc 0 ac 0.5

@@ -1,5 +1,4 @@
-* REELF offset: input-referred offset of one unit wired as a termination (outputs on its own
-* inputs), with the filter's own bias and tuning, at code 16 of each range
+* REELF offset: input-referred offset of one unit wired as a termination
 .include benches/pins.spice
 
 xbias iref rng vreg vcm ibn vcn ibreg ibcm vbp vcp vgls vgln istr vddl vdd 0 bias

@@ -1,8 +1,8 @@
-* Supply, bench current, code and range pins of the filter benches. The deck sets code and
-* rng (alterparam works); ramp = 1 starts a transient from a dead supply rising over 1 us.
+* Supply, bench current, code and range pins
 
 .param code=16 rng=0 ramp=0
 
+* ramp = 1 starts a transient from a dead supply that rises over 1 us
 vdd vdd 0 dc {vdd} pwl(0 {vdd * (1 - ramp)} 1u {vdd})
 iref vdd iref 10u
 

@@ -1,9 +1,7 @@
-# power: average supply current of the idle filter over a settled transient, times 1.8 V,
-# and each branch's share from the operating point of the same circuit
+# power: idle supply power from a transient, and each branch's current
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl bench.tcl]
 
-set units {xgin1 xgin2 xgs xwrite1 xwrite3 xread1a xread1b xread3a xread3b xgl}
 set p msky130_fd_pr__pfet_01v8
 set plvt msky130_fd_pr__pfet_01v8_lvt
 set nlvt msky130_fd_pr__nfet_01v8_lvt
@@ -35,7 +33,7 @@ op
 let total_ua = -i(vdd) * 1e6
 echo \"total_ua = \$&total_ua\"
 "
-foreach unit $units {
+foreach unit $bench::units {
     dict for {branch devices} [branches $unit] {
         set terms {}
         foreach device $devices { lappend terms "abs(@$device\[id\])" }
@@ -56,7 +54,7 @@ foreach line [split $log \n] {
     dict set sums $branch [expr {[dict get $sums $branch] + $value}]
     incr count
 }
-if {$count != 4 * [llength $units]} { error "the run printed $count branch currents, not [expr {4 * [llength $units]}]" }
+if {$count != 4 * [llength $bench::units]} { error "the run printed $count branch currents, not [expr {4 * [llength $bench::units]}]" }
 
 bench::figure power_mw [expr {$supply * 1.8e-3}]
 bench::figure supply_ua $supply

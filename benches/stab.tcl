@@ -1,6 +1,4 @@
-# stab: loop gains by double injection at codes 0 and 31 of both ranges. Each node's
-# common-mode loop is opened between all the unit outputs on the node and the node itself;
-# one regulate loop per node is opened between a regamp output and its MC gate.
+# stab: loop gains by double injection, codes 0 and 31 of both ranges
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach file {bench loop} { source [file join $root tcl $file.tcl] }
 

@@ -1,10 +1,7 @@
-# thd: 1 MHz range at the trimmed code. A 200 kHz tone set for 0.5 Vpp differential at the
-# output gives THD from harmonics 2 to 5; a tone at the trimmed cutoff, 0.125 V peak per side
-# at the input, gives the worst forward bias and well-source headroom of any MB well.
+# thd: THD and well forward bias, 1 MHz range, trimmed code
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach file {bench measure trim search} { source [file join $root tcl $file.tcl] }
 
-set units {xgin1 xgin2 xgs xwrite1 xwrite3 xread1a xread1b xread3a xread3b xgl}
 set wells {wellp welln}
 
 # One tone through the filter; returns {dt vd forward headroom} over the record
@@ -20,7 +17,7 @@ vsn sn mid dc 0 sin(0 [expr {-$amplitude}] $frequency)
 save outp outn vdd xdut.vddl"
     set forward {}
     set headroom {}
-    foreach unit $::units {
+    foreach unit $bench::units {
         foreach well $::wells {
             append body " xdut.$unit.$well"
             lappend forward "(v(xdut.vddl) - v(xdut.$unit.$well))"
@@ -69,6 +66,7 @@ set amplitude [expr {0.125 / $gain}]
 lassign [tone tone200k $code 200e3 $amplitude 25e-6 4] dt vd fwd200 room200
 set peak [expr {0.5 * ([tcl::mathfunc::max {*}$vd] - [tcl::mathfunc::min {*}$vd])}]
 
+# full scale at the input, at the cutoff where node 1 swings most: the wells' worst case
 lassign [tone tonefc $code $fc 0.125 25e-6 8] dtfc vdfc fwdfc roomfc
 
 bench::figure thd_db [measure::thd $vd $dt 200e3]

@@ -1,12 +1,5 @@
 #!/usr/bin/env tclsh
-# Third-order elliptic ladder of REELF: prototype elements and the gm-C capacitors.
-#
-#   tclsh filter/ladder.tcl                      prototype values (1 ohm, 1 rad/s)
-#   tclsh filter/ladder.tcl -g 83u -fc 1e6 -cin 182f -cout 155f -cload 1p -tau 3.75n
-#                                                 capacitor per side of every node, net of the
-#                                                 OTAs' own capacitance, its cap_mim_m3_1 size,
-#                                                 and the series resistor that cancels an input
-#                                                 lag of tau (res_high_po_5p73 length at tt)
+# Third-order elliptic ladder of REELF: prototype elements and the gm-C capacitors
 #
 # The ladder is Rs, shunt C1, series L2 with C2 across it, shunt C3, RL, with Rs = RL = 1.
 # The characteristic function is the third-order elliptic one,

@@ -1,10 +1,12 @@
-# Running ngspice from a command bench: decks from the sign-off header, the cell netlists
-# and the shared fixture, one thread, in $SIGNOFF_DIR
+# ngspice runs of the command benches
 package provide reelf::bench 1.0
 
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable cpu 0.0
+
+    # the ten units of filter/reelf.spice
+    variable units {xgin1 xgin2 xgs xwrite1 xwrite3 xread1a xread1b xread3a xread3b xgl}
 }
 
 proc bench::env {name} {

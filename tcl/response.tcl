@@ -1,5 +1,4 @@
-# Typical magnitude response of both ranges at the default code, from the schematic netlists:
-# tables in build/response and the datasheet plot doc/response.png
+# Typical response of both ranges at the default code, and its plot
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach file {bench measure search plot} { source [file join $root tcl $file.tcl] }
 

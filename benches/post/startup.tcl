@@ -1,5 +1,4 @@
-# startup: time after the 1 us ramp until VSD is within 2% of its DC value and the
-# output common mode within 20 mV of mid-supply, and both stay there
+# startup: settling after the supply ramp, against the DC operating point
 source [file join [file dirname [info script]] common.tcl]
 
 set dc [dict create]
@@ -7,6 +6,7 @@ foreach line [split [post::text run.log] \n] {
     if {[regexp {^dc_vsd\s+(\S+)\s+(\S+)\s*$} $line -> range value]} { dict set dc $range $value }
 }
 
+# settled once VSD stays within 2 % of its DC value and the output common mode within 20 mV
 set worst 0.0
 foreach {range label} {0 1m 1 500k} {
     if {![dict exists $dc $range]} { error "no DC operating point for range $range" }
