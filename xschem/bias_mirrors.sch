@@ -84,7 +84,7 @@ C {lab_pin.sym} 1780 330 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1740 360 0 0 {name=l30 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1780 360 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 390 0 1 {name=l32 sig_type=std_logic lab=vbp}
-T {MPB: vbp reference, contract device} 1850 340 0 0 0.2 0.2 {}
+T {MPB: vbp reference, W=4 L=2 at 5 uA} 1850 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 620 0 0 {name=MPR L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -201,7 +201,7 @@ C {lab_pin.sym} 220 1370 0 1 {name=l81 sig_type=std_logic lab=ibreg}
 C {lab_pin.sym} 180 1400 0 0 {name=l82 sig_type=std_logic lab=ibreg}
 C {lab_pin.sym} 220 1400 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 1430 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {MIB: ibreg reference, contract device} 290 1380 0 0 0.2 0.2 {}
+T {MIB: ibreg reference, W=2 L=2 at 5 uA} 290 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1400 0 0 {name=MIC L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

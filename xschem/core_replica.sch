@@ -41,7 +41,7 @@ C {lab_pin.sym} 1260 70 0 1 {name=l9 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1220 100 0 0 {name=l10 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1260 100 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 130 0 1 {name=l12 sig_type=std_logic lab=ks}
-T {MK: core sink cascode, contract device} 1330 80 0 0 0.2 0.2 {}
+T {MK: core sink cascode, same device as in bdota} 1330 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 100 0 0 {name=MS L=2 W=64 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -50,7 +50,7 @@ C {lab_pin.sym} 1780 70 0 1 {name=l13 sig_type=std_logic lab=ks}
 C {lab_pin.sym} 1740 100 0 0 {name=l14 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1780 100 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 130 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {MS: core sink, contract device} 1850 80 0 0 0.2 0.2 {}
+T {MS: core sink, same device as in bdota} 1850 80 0 0 0.2 0.2 {}
 C {bias_ota.sym} 200 360 0 0 {name=XA}
 C {lab_pin.sym} 100 320 0 0 {name=l17 sig_type=std_logic lab=vreg}
 C {lab_pin.sym} 100 360 0 0 {name=l18 sig_type=std_logic lab=drain_fb}

@@ -24,12 +24,12 @@ C {lab_pin.sym} 220 70 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 100 0 0 {name=l2 sig_type=std_logic lab=vgls}
 C {lab_pin.sym} 220 100 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 130 0 1 {name=l4 sig_type=std_logic lab=well}
-T {MLS: level-shift source, contract device} 290 80 0 0 0.2 0.2 {}
+T {MLS: level-shift source, same device as in bdota} 290 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 720 100 0 0 {name=RLS L=36 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 70 0 1 {name=l5 sig_type=std_logic lab=well}
 C {lab_pin.sym} 720 130 0 1 {name=l6 sig_type=std_logic lab=lsin}
 C {lab_pin.sym} 700 100 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {RLS: level-shift resistor, contract device} 810 80 0 0 0.2 0.2 {}
+T {RLS: level-shift resistor, same device as in bdota} 810 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 100 0 0 {name=MLK L=0.5 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -38,7 +38,7 @@ C {lab_pin.sym} 1260 70 0 1 {name=l8 sig_type=std_logic lab=lsin}
 C {lab_pin.sym} 1220 100 0 0 {name=l9 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1260 100 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 130 0 1 {name=l11 sig_type=std_logic lab=lk}
-T {MLK: level-shift sink cascode, contract device} 1330 80 0 0 0.2 0.2 {}
+T {MLK: level-shift sink cascode, same device as in bdota} 1330 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 100 0 0 {name=MLN L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -47,7 +47,7 @@ C {lab_pin.sym} 1780 70 0 1 {name=l12 sig_type=std_logic lab=lk}
 C {lab_pin.sym} 1740 100 0 0 {name=l13 sig_type=std_logic lab=vgln}
 C {lab_pin.sym} 1780 100 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 130 0 1 {name=l15 sig_type=std_logic lab=vss}
-T {MLN: level-shift sink, contract device} 1850 80 0 0 0.2 0.2 {}
+T {MLN: level-shift sink, same device as in bdota} 1850 80 0 0 0.2 0.2 {}
 C {bias_otal.sym} 200 360 0 0 {name=XA1}
 C {lab_pin.sym} 100 320 0 0 {name=l16 sig_type=std_logic lab=lsin_fb}
 C {lab_pin.sym} 100 360 0 0 {name=l17 sig_type=std_logic lab=vcm}
