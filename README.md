@@ -116,7 +116,7 @@ The trim and cm benches also run once for each of ten seeds at tt.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells bdota, tunestr and bias with their subcells, one block a schematic |
+| `xschem/` | leaf cells bdota, tunestr and bias with their subcells, one block a schematic, netlisted by `make netlist` |
 | `filter/` | `reelf.spice`, the ladder of ten units, and `ladder.tcl`, which prints the prototype and sizes the capacitors |
 | `benches/` | the filter benches, the block benches (`unit_op.sp`, `tunestr_dc.sp`, `bias_op.sp`, `bias_loops.sp`) and the post-run scripts |
 | `tcl/` | measurements (cutoff, ripple, attenuation, THD, noise, dynamic range), `trim::pick`, loop gain, plots |
