@@ -58,7 +58,8 @@ foreach line [split $log \n] {
     if {![dict exists $worst $kind] || $score < [dict get $worst $kind]} { dict set worst $kind $score }
     incr count
 }
-set expected [expr {4 * [llength $units] / 2 * [llength [margins x y]] / 2}]
+# four code and range cases, each unit, each margin of a unit
+set expected [expr {4 * [dict size $units] * [dict size [margins x y]]}]
 if {$count != $expected} { error "the run printed $count margins, not $expected" }
 foreach kind {mb reg_low reg_high cmfb well_room well_fwd} {
     if {![dict exists $worst $kind]} { error "no $kind margin" }

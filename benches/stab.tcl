@@ -147,7 +147,8 @@ proc complex_columns {name count} {
 set dir [bench::dir]
 set filter [file join $dir reelf_probed.spice]
 lassign [probed_bias] bias_text bias_probes
-bench::write_file $filter "[probed_filter]\n[probed_unit bdota_sense 0]\n[probed_unit bdota_probe 1]\n$bias_text\n"
+set probe_unit [probed_unit bdota_probe 1]
+bench::write_file $filter "[probed_filter]\n[probed_unit bdota_sense 0]\n$probe_unit\n$bias_text\n"
 set fixture [bench::fixture $filter]
 
 # A node of the filter as the bench sees it: its ports keep their own names
@@ -157,7 +158,7 @@ proc top_net {name} {
 
 # probes: id, probe voltage sources, injection current sources (full element names),
 # driver-side nets, load-side nets
-regexp -line {^vtreg (\S+) } [probed_unit bdota_probe 1] -> out
+regexp -line {^vtreg (\S+) } $probe_unit -> out
 set probes {}
 foreach {name spec} $nodes {
     lassign $spec p n unit

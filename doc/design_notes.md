@@ -93,6 +93,10 @@ those of `signoff/reelf.toml`.
 - **Noise band short of the 500 kHz target.** A decade sweep stops at its last point below the stop
   frequency, 473 kHz here, so the integral had no data up to 500 kHz. The noise sweep now runs to
   1.06 times the target and the integral stops at the target.
+- **Run times missing under the sign-off.** The plain decks' post scripts first read ngspice's
+  "Total elapsed time" line, which `rusage time` does not print in the sign-off's runs, and its
+  "Total analysis time" restarts at every reset. They now take the wall time of the run from the
+  times at which its deck and log were written.
 - **Garbled and stale figures.** ngspice notes on stderr split an echoed line in a shared log, and a
   failed `let` kept its old value, which the error scan missed because `\b` is a backspace in Tcl's
   regular expressions. Command benches now keep stdout and stderr apart and scan both with `\y`.
