@@ -6,7 +6,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1;
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist response test tcltest signoff clean
+.PHONY: all netlist response test tcltest signoff crossings clean
 
 all: netlist response
 
@@ -21,6 +21,16 @@ $(NETDIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 # Typical response of both ranges at the default code, and its plot
 response: netlist
 	tclsh tcl/response.tcl
+
+# Crossings of the ranges, outside CI: two at a time, then the record in doc/crossings.md
+CROSSINGS = $(shell tclsh tcl/crossings.tcl names)
+crossings: netlist
+	tclsh tcl/crossings.tcl prepare
+	$(MAKE) -j2 $(CROSSINGS:%=crossing-%)
+	tclsh tcl/crossings.tcl report
+
+crossing-%:
+	tclsh tcl/crossings.tcl run $*
 
 tcltest:
 	tclsh tests/all.tcl

@@ -1,19 +1,33 @@
 # noise: dynamic range and noise shares at the trimmed code of each range
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach file {bench measure trim search} { source [file join $root tcl $file.tcl] }
+foreach file {bench measure trim search unit} { source [file join $root tcl $file.tcl] }
 
-# Group of a device by its instance path (as ngspice names it in the noise totals)
+# Each device of a unit, as the simulation names it, with the schematic device it stands for
+set matched [unit::match [bench::read_file [bench::env SIGNOFF_NETLIST]] \
+    [bench::read_file [file join $root build netlist bdota.spice]]]
+
+# Group of a device by the schematic device it stands for; a unit device that matches no
+# schematic device has already failed in unit::match
 proc group {device} {
     regsub {^[a-z]\.} $device {} path
     if {[regexp {^xdut\.(x[a-z0-9]+)\.(.*)$} $path -> unit rest] && $unit in $bench::units} {
+        # the extraction's wires and ties are plain resistors of a milliohm or so
+        if {[regexp {^r(w|tie|label|float|substrate)[0-9]*$} $rest]} { return wiring }
+        # a kit device is a subcircuit, so its generators sit one or more levels below it
+        set parts [split $rest .]
+        while {[llength $parts] > 1 && ![dict exists $::matched [join $parts .]]} {
+            set parts [lrange $parts 0 end-1]
+        }
+        if {![dict exists $::matched [join $parts .]]} { error "noise entry $device is no device of bdota" }
+        set rest [dict get $::matched [join $parts .]]
         foreach {name pattern} {
-            regamp {^x(1|21)\.} cmfb {^x3\.} mb {^xm(1|21)\.} cascode {^xm(2|22)\.}
-            core_sink {^xm(3|4|23|24)\.} shift_source {^xm(5|25)\.} shift_sink {^xm(6|7|26|27)\.}
-            rls {^xr(1|21)\.}
+            regamp {^x(1|21)\.} cmfb {^x3\.} mb {^xm(1|21)$} cascode {^xm(2|22)$}
+            core_sink {^xm(3|4|23|24)$} shift_source {^xm(5|25)$} shift_sink {^xm(6|7|26|27)$}
+            rls {^xr(1|21)$} neutralization {^xc(41|42)$} dummy {^dummy$}
         } {
             if {[regexp $pattern $rest]} { return $name }
         }
-        return unit_other
+        error "noise entry $device ($rest) is in no group"
     }
     if {[string match xdut.xbias.* $path]} { return bias }
     if {[string match xdut.xtune.* $path]} { return tune }

@@ -1,21 +1,40 @@
 # power: idle supply power from a transient, and each branch's current
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tcl bench.tcl]
+foreach file {bench unit} { source [file join $root tcl $file.tcl] }
 
-set p msky130_fd_pr__pfet_01v8
-set plvt msky130_fd_pr__pfet_01v8_lvt
-set nlvt msky130_fd_pr__nfet_01v8_lvt
+# Each device of a unit, as the simulation names it, under the schematic device it stands for
+set matched [unit::match [bench::read_file [bench::env SIGNOFF_NETLIST]] \
+    [bench::read_file [file join $root build netlist bdota.spice]]]
+set models [dict create]
+foreach device [unit::devices [unit::subcircuits [bench::read_file [bench::env SIGNOFF_NETLIST]]] bdota] {
+    lassign $device path model
+    dict set models $path $model
+}
+set standing [dict create]
+dict for {path reference} $matched { dict lappend standing $reference $path }
 
-# devices that carry each branch's current from vdd or vddl
+# schematic devices that carry each branch's current from vdd or vddl
+set branch_devices {
+    core {xm1 xm21}
+    shift {xm5 xm25}
+    regamp {x1.xm3 x1.xm4 x21.xm3 x21.xm4}
+    cmfb {x3.xm7 x3.xm8 x3.xm9 x3.xm10 x3.xm12 x3.xm13 x3.xm17 x3.xm18}
+}
+
+# current probes of each branch of unit u, every finger of every device
 proc branches {u} {
-    global p plvt nlvt
-    set d m.xdut.$u
-    dict create \
-        core [list $d.xm1.$p $d.xm21.$p] \
-        shift [list $d.xm5.$p $d.xm25.$p] \
-        regamp [list $d.x1.xm3.$p $d.x1.xm4.$p $d.x21.xm3.$p $d.x21.xm4.$p] \
-        cmfb [list $d.x3.xm7.$plvt $d.x3.xm8.$plvt $d.x3.xm9.$plvt $d.x3.xm10.$nlvt $d.x3.xm12.$plvt \
-            $d.x3.xm13.$plvt $d.x3.xm17.$plvt $d.x3.xm18.$plvt]
+    set result [dict create]
+    dict for {branch devices} $::branch_devices {
+        set probes {}
+        foreach device $devices {
+            if {![dict exists $::standing $device]} { error "the simulated bdota has no device for $device" }
+            foreach path [dict get $::standing $device] {
+                lappend probes "m.xdut.$u.$path.m[dict get $::models $path]"
+            }
+        }
+        dict set result $branch $probes
+    }
+    return $result
 }
 
 set body [bench::fixture]
