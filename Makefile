@@ -6,7 +6,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1;
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist response test tcltest signoff clean
+.PHONY: all netlist layout layout-png response test tcltest signoff clean
 
 all: netlist response
 
@@ -17,6 +17,21 @@ $(NETDIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@mkdir -p $(NETDIR) $${HOME:-/tmp}/.xschem
 	$(XSCHEM) $(XSCHEM_FLAGS) -o $(NETDIR) -N $*.spice $<
 	@test -s $@ && grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is missing or empty" >&2; rm -f $@; exit 1; }
+
+# bdota drawn by the kit's device procedures in Magic
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/bdota.gds
+
+build/layout/bdota.gds: layout/bdota.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/bdota.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -q '^bdota: ' build/layout/magic.log || { tail -20 build/layout/magic.log >&2; rm -f $@; exit 1; }
+
+layout-png: doc/bdota_layout.png
+
+doc/bdota_layout.png: build/layout/bdota.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd out=$@
 
 # Typical response of both ranges at the default code, and its plot
 response: netlist

@@ -113,22 +113,6 @@ C {lab_pin.sym} 1340 -1230 0 1 {name=l38 lab=vcn}
 C {lab_pin.sym} 1340 -1210 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 1340 -1190 0 1 {name=l40 lab=vss}
 T {regulate amplifier} 1180 -1310 0 0 0.2 0.2 {}
-C {capa.sym} 2280 -1160 0 0 {name=C1 value=12f m=1}
-C {lab_pin.sym} 2280 -1190 0 1 {name=l41 lab=wellp}
-C {lab_pin.sym} 2280 -1130 0 1 {name=l42 lab=vss}
-T {wire load: n-well to substrate, 60 um2 x 120 aF/um2, plus 5 fF of route} 2320 -1180 0 0 0.2 0.2 {}
-C {capa.sym} 2800 -1160 0 0 {name=C2 value=5f m=1}
-C {lab_pin.sym} 2800 -1190 0 1 {name=l43 lab=outp}
-C {lab_pin.sym} 2800 -1130 0 1 {name=l44 lab=vss}
-T {wire load: output route} 2840 -1180 0 0 0.2 0.2 {}
-C {capa.sym} 200 -920 0 0 {name=C3 value=3f m=1}
-C {lab_pin.sym} 200 -950 0 1 {name=l45 lab=gcp}
-C {lab_pin.sym} 200 -890 0 1 {name=l46 lab=vss}
-T {wire load: MC gate route} 240 -940 0 0 0.2 0.2 {}
-C {capa.sym} 720 -920 0 0 {name=C4 value=3f m=1}
-C {lab_pin.sym} 720 -950 0 1 {name=l47 lab=xp}
-C {lab_pin.sym} 720 -890 0 1 {name=l48 lab=vss}
-T {wire load: MB drain to MC source route} 760 -940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -680 0 0 {name=M21 L=0.5 W=25 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -215,22 +199,6 @@ C {lab_pin.sym} 1340 -510 0 1 {name=l86 lab=vcn}
 C {lab_pin.sym} 1340 -490 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 1340 -470 0 1 {name=l88 lab=vss}
 T {regulate amplifier} 1180 -590 0 0 0.2 0.2 {}
-C {capa.sym} 2280 -440 0 0 {name=C21 value=12f m=1}
-C {lab_pin.sym} 2280 -470 0 1 {name=l89 lab=welln}
-C {lab_pin.sym} 2280 -410 0 1 {name=l90 lab=vss}
-T {wire load: n-well to substrate, 60 um2 x 120 aF/um2, plus 5 fF of route} 2320 -460 0 0 0.2 0.2 {}
-C {capa.sym} 2800 -440 0 0 {name=C22 value=5f m=1}
-C {lab_pin.sym} 2800 -470 0 1 {name=l91 lab=outn}
-C {lab_pin.sym} 2800 -410 0 1 {name=l92 lab=vss}
-T {wire load: output route} 2840 -460 0 0 0.2 0.2 {}
-C {capa.sym} 200 -200 0 0 {name=C23 value=3f m=1}
-C {lab_pin.sym} 200 -230 0 1 {name=l93 lab=gcn}
-C {lab_pin.sym} 200 -170 0 1 {name=l94 lab=vss}
-T {wire load: MC gate route} 240 -220 0 0 0.2 0.2 {}
-C {capa.sym} 720 -200 0 0 {name=C24 value=3f m=1}
-C {lab_pin.sym} 720 -230 0 1 {name=l95 lab=xn}
-C {lab_pin.sym} 720 -170 0 1 {name=l96 lab=vss}
-T {wire load: MB drain to MC source route} 760 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 40 0 0 {name=C41 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 10 0 1 {name=l97 lab=inn}
 C {lab_pin.sym} 200 70 0 1 {name=l98 lab=outp}

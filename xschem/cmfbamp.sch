@@ -212,7 +212,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=C1 model=cap_mim_m3_1 W=32 
 C {lab_pin.sym} 200 -230 0 1 {name=l77 lab=vg}
 C {lab_pin.sym} 200 -170 0 1 {name=l78 lab=vss}
 T {integral capacitor, puts the loop zero near 0.25 MHz} 240 -220 0 0 0.2 0.2 {}
-C {capa.sym} 720 -200 0 0 {name=C2 value=5f m=1}
-C {lab_pin.sym} 720 -230 0 1 {name=l79 lab=out}
-C {lab_pin.sym} 720 -170 0 1 {name=l80 lab=vss}
-T {wire load: vgmb route to both MB gates} 760 -220 0 0 0.2 0.2 {}
