@@ -1,0 +1,92 @@
+* bdota DC well voltage against its target vddl - x0
+.param vsd=0.102
+.param icore=42.3u
+.param rsrc=1k
+.param vcn_ds=0.26
+.param vcp_sd=0.32
+.param x0=0.12
+
+* supplies (bench fixtures, ideal)
+Vdd vdd 0 {vdd}
+Vddl vddl 0 {vdd-0.2}
+Vcm vcm 0 {vdd/2}
+Vreg vreg 0 {vdd-0.2-vsd}
+
+* bias lines as in the unit operating-point bench
+Iibn vdd ibn {icore}
+XMibnc ibn vcn ibns 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=64 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMibn ibns ibn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=64 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Ivcn vdd vcn 5u
+XMvcn vcn vcn vcns 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Vvcns vcns 0 {vcn_ds}
+Iibreg vdd ibreg 5u
+XMibreg ibreg ibreg 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Iibcm vdd ibcm 5u
+XMibcm ibcm ibcm 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Ivbp vbp 0 5u
+Vvcps vcps 0 {vdd-vcp_sd}
+XMvcp vcp vcp vcps vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Ivcp vcp 0 5u
+
+* level-shift lines from a replica RLS held between vddl - x0 and vcm, copied by ideal
+* current-controlled sources into the vgls and vgln diodes (stands in for the servo)
+Vwell wellr 0 {vdd-0.2-x0}
+XRrep wellr wellm 0 sky130_fd_pr__res_high_po_0p35 L=36 mult=1 m=1
+Vrep wellm vcmr 0
+Vcmr vcmr 0 {vdd/2}
+XMgls vgls vgls vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=80 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Fgls vgls 0 Vrep 1
+Fgln vdd vgln Vrep 1
+XMglnc vgln vcn glns 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMgln glns vgln 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+* inputs held at vcm through the source impedance
+Vsp srcp 0 {vdd/2}
+Vsn srcn 0 {vdd/2}
+Rsp srcp inp {rsrc}
+Rsn srcn inn {rsrc}
+
+* unit under test, outputs on the integrator's 1 pF loads
+X1 inp inn outp outn vgmb vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd 0 bdota
+Clp outp 0 1p
+Cln outn 0 1p
+
+.control
+* vcn and vcp from the reference devices' own saturation voltages, then solve again
+op
+let vcn_ds = @m.xmibreg.msky130_fd_pr__nfet_01v8[vdsat] + 0.08
+let vcp_sd = @m.xmvbp.msky130_fd_pr__pfet_01v8[vdsat] + 0.08
+let vcps = v(vdd) - vcp_sd
+alter Vvcns dc = $&vcn_ds
+alter Vvcps dc = $&vcps
+destroy all
+op
+
+* the replica top node is the target vddl - x0
+let target = v(wellr)
+let well_p_mv = 1000 * (v(x1.wellp) - target)
+let well_n_mv = 1000 * (v(x1.welln) - target)
+let ocm_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
+let vsd_p = v(vddl) - v(x1.xp)
+let vsd_n = v(vddl) - v(x1.xn)
+let vsd_set = v(vddl) - v(vreg)
+let vsd_err_mv = 1000 * (abs(vsd_p - vsd_set) + abs(vsd_n - vsd_set) + abs(abs(vsd_p - vsd_set) - abs(vsd_n - vsd_set))) / 2
+let op_ok = 1
+if abs(ocm_mv) > 100
+  let op_ok = 0
+end
+if vsd_err_mv > 10
+  let op_ok = 0
+end
+echo "op_ok = $&op_ok"
+echo "ocm_mv = $&ocm_mv"
+echo "vsd_err_mv = $&vsd_err_mv"
+
+* one figure for each half; an unsettled operating point leaves them unprinted, so the row fails
+if op_ok > 0
+  echo "well_mv = $&well_p_mv"
+  echo "well_mv = $&well_n_mv"
+end
+.endc
+.end
