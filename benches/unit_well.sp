@@ -42,15 +42,18 @@ XMglnc vgln vcn glns 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad='int((nf+1)
 XMgln glns vgln 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * inputs held at vcm through the source impedance
-Vsp srcp 0 {vdd/2}
-Vsn srcn 0 {vdd/2}
+Vsp srcp 0 DC {vdd/2} AC 0.5
+Vsn srcn 0 DC {vdd/2} AC 0.5 180
 Rsp srcp inp {rsrc}
 Rsn srcn inn {rsrc}
 
-* unit under test, outputs on the integrator's 1 pF loads
+* unit under test; the outputs sit on large capacitors that short them at 100 kHz, so the
+* current into them is g times the input
 X1 inp inn outp outn vgmb vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd 0 bdota
-Clp outp 0 1p
-Cln outn 0 1p
+Vlp outp loadp 0
+Clp loadp 0 1
+Vln outn loadn 0
+Cln loadn 0 1
 
 .control
 * vcn and vcp from the reference devices' own saturation voltages, then solve again
@@ -88,5 +91,12 @@ if op_ok > 0
   echo "well_mv = $&well_p_mv"
   echo "well_mv = $&well_n_mv"
 end
+destroy all
+
+* transconductance at 100 kHz
+ac lin 1 1e5 1e5
+let g_us = 1e6 * mag((i(Vlp) - i(Vln)) / v(inp, inn))
+echo "g_us = $&g_us"
+
 .endc
 .end

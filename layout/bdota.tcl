@@ -2,13 +2,14 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bdota.tcl
 
 # Devices of the schematic
-# name model W L fingers drain gate source, W in total and L in um. MB is split into halves
-# of half the width, one for each well of the cross-quad.
+# name model W L fingers drain gate source, W in total and L in um. Fingers keep the
+# schematic's width, since the models bin by it, except MB: its halves, one for each well of
+# the cross-quad, take two 6.25 um fingers, the nearest to the schematic's 5 um.
 set core_devices {
-    M1a  pfet_01v8 12.5 0.5  5  xp   vgmb vddl
-    M1b  pfet_01v8 12.5 0.5  5  xp   vgmb vddl
-    M21a pfet_01v8 12.5 0.5  5  xn   vgmb vddl
-    M21b pfet_01v8 12.5 0.5  5  xn   vgmb vddl
+    M1a  pfet_01v8 12.5 0.5  2  xp   vgmb vddl
+    M1b  pfet_01v8 12.5 0.5  2  xp   vgmb vddl
+    M21a pfet_01v8 12.5 0.5  2  xn   vgmb vddl
+    M21b pfet_01v8 12.5 0.5  2  xn   vgmb vddl
     M2   pfet_01v8_lvt 44   0.55 4  outp gcp  xp
     M22  pfet_01v8_lvt 44   0.55 4  outn gcn  xn
     M3   nfet_01v8_lvt 64   0.5  16 outp vcn  csp
@@ -88,13 +89,13 @@ set labelled {wellp welln xp xn gcp gcn csp csn lsp lsn}
 set rows {
     sinks {
         {psub vss {- M4 M4 M24 M24 M4 M4 M24 M24 M4 M4 M24 M24 M4 M4 M24 M24
-                   M4 M4 M24 M24 M4 M4 M24 M24 M4 M4 M24 M24 M4 M4 M24 M24 -}
-                  {- M7 M7 M27 M27 -}}
+                   M24 M24 M4 M4 M24 M24 M4 M4 M24 M24 M4 M4 M24 M24 M4 M4 -}
+                  {-} {M27 M7 M7 M27} {-}}
     }
     cascodes {
         {psub vss {-} {M3 M3} {M23 M23} {M3 M3} {M23 M23} {M3 M3} {M23 M23} {M3 M3} {M23 M23}
                   {M23 M23} {M3 M3} {M23 M23} {M3 M3} {M23 M23} {M3 M3} {M23 M23} {M3 M3} {-}
-                  {-} {M6 M6} {M26 M26} {-}}
+                  {-} {M6} {M26 M26} {M6} {-}}
     }
     regamp_n {
         {psub vss {x1/M1 x1/M2 x1/M2 x1/M1} {x1/M0} {x1/M9 x1/M10} {x1/M7} {x1/M8}}
@@ -104,26 +105,26 @@ set rows {
         {psub vss {x3/M1 x3/M2 x3/M4 x3/M3} {x3/M5 x3/M6} {x3/M11 x3/M11 x3/M11 x3/M11
                    x3/M11 x3/M11 x3/M11 x3/M11} {x3/M19} {x3/M16} {x3/M10} {x3/M14 x3/M15}}
     }
-    sources {
-        {nwell vdd {- M5 M5 M25 M25 M5 M5 M25 M25 M5 M5 M25 M25 M5 M5 M25 M25 -}}
-    }
-    cascodes_p {
-        {nwell vdd {M2 M2 M2 M2} {M22 M22 M22 M22} {x1/M3 x1/M4} {x1/M5} {x1/M6}
-                   {x21/M3 x21/M4} {x21/M5} {x21/M6}}
-    }
     cmfbamp_p {
         {nwell vdd {x3/M7 x3/M7 x3/M7 x3/M7 x3/M7 x3/M7 x3/M7 x3/M7}
                    {x3/M8 x3/M8 x3/M8 x3/M8 x3/M8 x3/M8 x3/M8 x3/M8}
                    {x3/M9 x3/M9 x3/M9 x3/M9 x3/M9 x3/M9 x3/M9 x3/M9 x3/M9 x3/M9 x3/M9 x3/M9}
                    {x3/M17 x3/M18} {x3/M12} {x3/M13}}
     }
+    cascodes_p {
+        {nwell vdd {M2 M2} {M22 M22 M22 M22} {M2 M2} {x1/M3 x1/M4} {x1/M5} {x1/M6}
+                   {x21/M3 x21/M4} {x21/M5} {x21/M6}}
+    }
+    sources {
+        {nwell vdd {- M5 M5 M25 M25 M5 M5 M25 M25 M25 M25 M5 M5 M25 M25 M5 M5 -}}
+    }
     mb_upper {
-        {nwell wellp {M1a M1a M1a M1a M1a}}
-        {nwell welln {M21a M21a M21a M21a M21a}}
+        {nwell wellp {M1a M1a}}
+        {nwell welln {M21a M21a}}
     }
     mb_lower {
-        {nwell welln {M21b M21b M21b M21b M21b}}
-        {nwell wellp {M1b M1b M1b M1b M1b}}
+        {nwell welln {M21b M21b}}
+        {nwell wellp {M1b M1b}}
     }
     passives {
         {psub vss {res - R1 R21 -}}
@@ -131,6 +132,14 @@ set rows {
     }
 }
 set nmos_band {sinks cascodes regamp_n cmfbamp_n}
+
+# Order of the trunks from the rows outwards, and of the tracks in a channel. The well nodes
+# come first, to keep them short, and quiet lines sit between the two halves of a pair.
+set net_order {
+    wellp vgls welln vddl inp vss inn vdd outp vcn outn vbp xp vcp xn ibn gcp vreg gcn
+    csp vgln csn ibreg lsp ibcm lsn vcm vgmb
+}
+set pair_space 1.0
 
 # Track and trunk widths: supplies are wider
 set wide_nets {vdd 0.8 vss 0.8 vddl 0.8}
@@ -449,15 +458,34 @@ proc track_width {net} {
 }
 
 # Lay out the tracks of one channel from y upwards; returns the channel's top
+proc by_order {nets} {
+    global net_order
+    set ranked {}
+    foreach net $nets {
+        set rank [lsearch -exact $net_order $net]
+        lappend ranked [list [expr {$rank < 0 ? 1000 : $rank}] $net]
+    }
+    return [lmap item [lsort -integer -index 0 $ranked] {lindex $item 1}]
+}
+
+proc paired {net} {
+    return [expr {[lsearch -exact {wellp welln inp inn outp outn xp xn gcp gcn csp csn lsp lsn} $net] >= 0}]
+}
+
 proc place_channel {name nets y} {
-    global channels track_space
+    global channels track_space pair_space
     set y [expr {$y + 0.3}]
     set tracks {}
-    foreach net $nets {
+    set previous ""
+    foreach net [by_order $nets] {
+        if {$previous ne "" && [paired $previous] && [paired $net]} {
+            set y [expr {$y + $pair_space}]
+        }
         set half [expr {[track_width $net] / 2.0}]
         set y [expr {$y + $half}]
         dict set tracks $net [grid $y]
         set y [expr {$y + $half + $track_space}]
+        set previous $net
     }
     dict set channels $name $tracks
     return [expr {$y - $track_space + 0.3}]
@@ -501,6 +529,16 @@ foreach {row groups} $rows {
             tap_strip $well $xg $xe $ytap
             mcon_at [expr {$xg + 0.35}] $ytap
             terminal $body [expr {$xg + 0.35}] $ytap down
+            # a tall group gets a second strip above the gates, since every diffusion must
+            # lie within 15 um of a tap (LU.3)
+            if {$wtop - $ydb > 12.0 && [lindex $islands 0 0] eq "mos"} {
+                set wtop [expr {$wtop + 0.6}]
+                tap_strip $well $xg $xe $wtop
+                mcon_at [expr {$xg + 0.35}] $wtop
+                rect m1 [expr {$xg + 0.22}] $ytap [expr {$xg + 0.48}] $wtop
+                set wtop [expr {$wtop + 0.2}]
+                set ytop [expr {max($ytop, $wtop + 0.2)}]
+            }
         }
         if {$well eq "nwell"} {
             rect nwell [expr {$xg - 0.5}] [expr {$ytap - 0.5}] [expr {$xe + 0.5}] [expr {$wtop + 0.4}]
@@ -554,7 +592,8 @@ dict for {channel tracks} $channels {
 }
 set xtrunk [expr {$row_left - 2.0}]
 set trunk_x {}
-dict for {net list} $net_channels {
+foreach net [by_order [dict keys $net_channels]] {
+    set list [dict get $net_channels $net]
     if {[llength $list] < 2 && [lsearch -exact $ports $net] < 0} continue
     set width [expr {[dict exists $wide_nets $net] ? 2 * [dict get $wide_nets $net] : 0.4}]
     set xtrunk [expr {$xtrunk - $width / 2.0}]
@@ -620,4 +659,8 @@ file mkdir build/layout
 
 gds write build/layout/bdota.gds
 puts "bdota: [llength $terminals] terminals, [dict size $trunk_x] trunks"
+if {[info exists env(BDOTA_DEBUG)]} {
+    puts "TRUNKS [dict keys $trunk_x]"
+    dict for {channel tracks} $channels {puts "CHANNEL $channel [dict keys $tracks]"}
+}
 quit -noprompt
