@@ -136,7 +136,7 @@ set nmos_band {sinks cascodes regamp_n cmfbamp_n}
 # Order of the trunks from the rows outwards, and of the tracks in a channel. The well nodes
 # come first, to keep them short, and quiet lines sit between the two halves of a pair.
 set net_order {
-    wellp vgls welln vddl inp vss inn vdd outp vcn outn vbp xp vcp xn ibn gcp vreg gcn
+    wellp vdd welln vgls inp vss inn vddl outp vcn outn vbp xp vcp xn ibn gcp vreg gcn
     csp vgln csn ibreg lsp ibcm lsn vcm vgmb
 }
 set pair_space 1.0
