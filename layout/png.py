@@ -4,7 +4,7 @@ import klayout.lay as lay
 
 gds = globals().get("gds", "build/layout/bdota.gds")
 out = globals().get("out", "doc/bdota_layout.png")
-width = int(globals().get("width", "1600"))
+width = int(globals().get("width", "900"))
 window = globals().get("window", "")
 
 view = lay.LayoutView()

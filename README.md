@@ -40,7 +40,7 @@ res_high_po in series whose phase lead cancels the lag of the units' well pole.
 
 ## Results
 
-All figures come from the schematic netlists (no layout is drawn yet) in one run of
+All figures come from the schematic netlists (the drawn bdota is not yet in the filter) in one run of
 `signoff run signoff/reelf.toml`; the bench that made each is named. Corners: tt is 1.8 V,
 27 C; ss_cold is slow, 1.62 V, -40 C with resistors and capacitors high; ff_hot is fast,
 1.98 V, 85 C with them low. Mismatch rows are ten fixed seeds at tt. The current verdict is
@@ -117,9 +117,10 @@ The trim and cm benches also run once for each of ten seeds at tt.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells bdota, tunestr and bias with their subcells, one block a schematic, netlisted by `make netlist` |
+| `layout/` | `bdota.tcl`, which draws bdota in Magic from the kit's device procedures (`make layout` writes `build/layout/bdota.gds`), and `png.py`, which renders it (`make layout-png`) |
 | `filter/` | `reelf.spice`, the ladder of ten units, and `ladder.tcl`, which prints the prototype and sizes the capacitors |
 | `benches/` | the filter benches, the block benches (`unit_op.sp`, `tunestr_dc.sp`, `bias_op.sp`, `bias_loops.sp`) and the post-run scripts |
 | `tcl/` | measurements (cutoff, ripple, attenuation, THD, noise, dynamic range), `trim::pick`, loop gain, plots |
 | `tests/` | tcltest cases; inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the filter, and the drawn bdota on its own), the locked limits and the pending list |
 | `doc/` | design review table, design notes, plots |

@@ -101,6 +101,85 @@ those of `signoff/reelf.toml`.
   failed `let` kept its old value, which the error scan missed because `\b` is a backspace in Tcl's
   regular expressions. Command benches now keep stdout and stderr apart and scan both with `\y`.
 
+## Layout
+
+bdota is drawn by `layout/bdota.tcl` (`make layout`), which calls the kit's Magic device
+procedures for every island of shared diffusion and wires it at computed coordinates. Devices sit
+in rows, each between two channels of metal2 tracks: source and drain strips drop to the channel
+below on metal1, gates rise to the one above, and nets that meet more than one channel join on
+metal3 trunks left of the rows. The device list, the subcircuit port maps and the floorplan are
+tables at the top of the script, so a new size or a new port (the CMFB integral node vgi, for
+example, is one entry in `cmfbamp_ports`, one in the x3 net list and one in `ports`) is a small
+edit. The drawn cell is shown in `doc/bdota_layout.png` (`make layout-png`).
+
+| Group | As drawn |
+|---|---|
+| MB | four wells in a cross-quad (M1a M21a over M21b M1b), each with its own ntap strip and nothing else |
+| RLS | one res_high_po_0p35 call with four straight 36 um strips side by side, the outer two tied to vss |
+| M5/M25, M4/M24 | shared diffusion, AABB then BBAA, one dummy finger at each end |
+| M3/M23, M6/M26, M7/M27 | two-finger or one-finger islands in mirrored order, dummy islands at the ends |
+| regamp, cmfbamp input pairs | ABBA (regamp) and M1 M2 M4 M3 (cmfbamp) on shared tails |
+| MIM capacitors | top row beside RLS, with only their own tracks below |
+
+Figures of `signoff run signoff/bdota.toml` (extracted, Magic c-only) and of
+`signoff sim signoff/bdota.toml unit_well --schematic`:
+
+| Figure | Value |
+|---|---|
+| DRC, kit KLayout deck and Magic full rules | no violation |
+| LVS | 60 devices and 18 ports match |
+| Devices, schematic against extraction | 60 against 210 (203 MOSFETs with 10 shorted dummies, 4 resistors with 2 dummies, 3 MIM) |
+| Wiring capacitance, whole cell | 1512 fF |
+| Net capacitance: wellp, welln, outp, x3/vg | 44.3, 44.2, 77.6, 157.7 fF |
+| Unit well from vddl - x0, tt / ss_cold / ff_hot, extracted | -5.78 / -6.17 / -6.12 mV |
+| The same, schematic | -6.13 / -5.24 / -7.60 mV |
+| g at code 16, tt / ss_cold / ff_hot, extracted | 85.1 / 99.7 / 76.7 uS |
+| The same, schematic | 83.0 / 97.0 / 75.0 uS |
+
+The unit_well row bounds the well voltage of both halves at -12.5 to -0.5 mV: the schematic's
+-5.2 to -7.6 mV at the three corners, widened by 5 mV each way. By the design review's finding
+L4, one series contact in RLS (1.6 %) or one bend raises the well by 8 to 12 mV, which leaves
+that window.
+
+Failures met while drawing:
+
+- **Every device at the origin.** The kit's procedures draw at the origin of the edit cell
+  whatever the box, so the first run stacked all islands at (0, 0) and LVS found vgln and ibn
+  shorted to vss. Each island geometry is now drawn once in its own cell and placed.
+- **nwell.2a, 1.27 um well spacing.** The group well stopped at the top of the diffusion, below
+  the kit's own well around the gate contacts of the taller islands, which left notches between
+  them. The group well now reaches 0.4 um past the highest gate contact.
+- **LU.3, diffusion more than 15 um from an ntap.** M5 drawn as 20 um fingers. Groups taller
+  than 12 um get a second tap strip above the gates.
+- **poly.9, resistor to diffusion.** That second strip also landed 0.52 um above RLS, so it is
+  drawn for transistor groups only.
+- **DC well 18 mV off.** M5 and M25 as four 20 um fingers moved the extracted well to -23.9 mV
+  against the schematic's -6.1 mV (unit_well, tt), since the models do not scale a 20 um
+  finger like the schematic's 10 um one. Every finger now keeps the schematic's width, except
+  MB's.
+- **MB finger width.** The schematic's five 5 um fingers cannot make two equal halves. As 2.5 um
+  fingers (another model bin) the extracted g read 79.3 uS against 83.0 uS (-4.4 %, tt); as
+  two 6.25 um fingers per half it reads 85.1 uS (+2.6 %), which is kept. This stays open until
+  MB and the bias replica take a finger count that halves, such as nf=4.
+- **Well nodes at 70 fF.** In the first floorplan wellp ran from the top row to the level-shift
+  sources near the bottom, beside welln (16.6 fF between them). The sources now sit under the
+  MB rows, the well trunks are nearest the rows, and a supply track or trunk separates the two
+  halves of each pair: 44.3 fF, 2.8 fF of it to welln. Run by hand on the extracted cell at tt,
+  `benches/unit_op.sp` gives a unit phase error of 2.03 degrees at 1 MHz against 1.22 on the
+  schematic (well lag 1.88 against 1.19), which the filter's phase rows will see once the
+  extracted cell is in its slots.
+
+Open on the layout:
+
+- **Regamp input pair.** Each side is nf=1, W=10 in the schematic; the common centroid needs two
+  5 um fingers each, in another model bin. Not measured on its own; the regamp offset bench runs
+  on the schematic.
+- **Capacitance under the MIMs.** The extraction adds 117 fF from x3/vg to vss and about 5 fF from
+  each input to the opposite output beside the MIM devices themselves, which looks like metal4
+  over metal3 under the capacitors. Not checked against the kit's capacitor model.
+- **Filter slots.** The extracted cell is not yet in the filter: `signoff/reelf.toml` has no
+  layout key for bdota, and the benches that probe devices need the changes of design review L1.
+
 ## Open
 
 - **Every operating point needs gmin stepping.** Newton does not converge from the previous
