@@ -3,59 +3,60 @@
 
 # Devices of the schematic
 # name model W L fingers drain gate source, W in total and L in um. Fingers keep the
-# schematic's width, since the models bin by it, except MB: its halves, one for each well of
-# the cross-quad, take two 6.25 um fingers, the nearest to the schematic's 5 um.
+# schematic's width, since the models bin by it, except where matching splits a device: MB's
+# halves, one for each well of the cross-quad, take two 6.25 um fingers (the schematic has
+# five of 5 um), and each side of the regamp's common-centroid pair two of 5 um (one of 10).
 set core_devices {
-    M1a  pfet_01v8 12.5 0.5  2  xp   vgmb vddl
-    M1b  pfet_01v8 12.5 0.5  2  xp   vgmb vddl
-    M21a pfet_01v8 12.5 0.5  2  xn   vgmb vddl
-    M21b pfet_01v8 12.5 0.5  2  xn   vgmb vddl
-    M2   pfet_01v8_lvt 44   0.55 4  outp gcp  xp
-    M22  pfet_01v8_lvt 44   0.55 4  outn gcn  xn
-    M3   nfet_01v8_lvt 64   0.5  16 outp vcn  csp
-    M23  nfet_01v8_lvt 64   0.5  16 outn vcn  csn
-    M4   nfet_01v8 64   2    16 csp  ibn  vss
-    M24  nfet_01v8 64   2    16 csn  ibn  vss
-    M5   pfet_01v8 80   4    8  wellp vgls vdd
-    M25  pfet_01v8 80   4    8  welln vgls vdd
-    M6   nfet_01v8_lvt 8    0.5  2  inp  vcn  lsp
-    M26  nfet_01v8_lvt 8    0.5  2  inn  vcn  lsn
-    M7   nfet_01v8 8    2    2  lsp  vgln vss
-    M27  nfet_01v8 8    2    2  lsn  vgln vss
+    M1a  pfet_01v8     12.5 0.5  2  xp    vgmb vddl
+    M1b  pfet_01v8     12.5 0.5  2  xp    vgmb vddl
+    M21a pfet_01v8     12.5 0.5  2  xn    vgmb vddl
+    M21b pfet_01v8     12.5 0.5  2  xn    vgmb vddl
+    M2   pfet_01v8_lvt 44   0.55 4  outp  gcp  xp
+    M22  pfet_01v8_lvt 44   0.55 4  outn  gcn  xn
+    M3   nfet_01v8_lvt 64   0.5  16 outp  vcn  csp
+    M23  nfet_01v8_lvt 64   0.5  16 outn  vcn  csn
+    M4   nfet_01v8     64   2    16 csp   ibn  vss
+    M24  nfet_01v8     64   2    16 csn   ibn  vss
+    M5   pfet_01v8     80   4    8  wellp vgls vdd
+    M25  pfet_01v8     80   4    8  welln vgls vdd
+    M6   nfet_01v8_lvt 8    0.5  2  inp   vcn  lsp
+    M26  nfet_01v8_lvt 8    0.5  2  inn   vcn  lsn
+    M7   nfet_01v8     8    2    2  lsp   vgln vss
+    M27  nfet_01v8     8    2    2  lsn   vgln vss
 }
 set regamp_devices {
-    M1   nfet_01v8 10   1    2  f1   inp  tail
-    M2   nfet_01v8 10   1    2  f2   inn  tail
-    M0   nfet_01v8 2    2    1  tail ib   vss
-    M3   pfet_01v8 6    2    1  f1   vbp  vdd
-    M4   pfet_01v8 6    2    1  f2   vbp  vdd
-    M5   pfet_01v8 4    0.5  1  c1   vcp  f1
-    M6   pfet_01v8 4    0.5  1  out  vcp  f2
-    M7   nfet_01v8_lvt 2    0.5  1  c1   vcn  m1
-    M8   nfet_01v8_lvt 2    0.5  1  out  vcn  m2
-    M9   nfet_01v8 2    2    1  m1   c1   vss
-    M10  nfet_01v8 2    2    1  m2   c1   vss
+    M1  nfet_01v8     10 1   2 f1   inp tail
+    M2  nfet_01v8     10 1   2 f2   inn tail
+    M0  nfet_01v8     2  2   1 tail ib  vss
+    M3  pfet_01v8     6  2   1 f1   vbp vdd
+    M4  pfet_01v8     6  2   1 f2   vbp vdd
+    M5  pfet_01v8     4  0.5 1 c1   vcp f1
+    M6  pfet_01v8     4  0.5 1 out  vcp f2
+    M7  nfet_01v8_lvt 2  0.5 1 c1   vcn m1
+    M8  nfet_01v8_lvt 2  0.5 1 out  vcn m2
+    M9  nfet_01v8     2  2   1 m1   c1  vss
+    M10 nfet_01v8     2  2   1 m2   c1  vss
 }
 set cmfbamp_devices {
-    M1   nfet_01v8_lvt 8    0.5  1  p    sp   ta
-    M2   nfet_01v8_lvt 8    0.5  1  q    vcm  ta
-    M3   nfet_01v8_lvt 8    0.5  1  p    sn   tb
-    M4   nfet_01v8_lvt 8    0.5  1  q    vcm  tb
-    M5   nfet_01v8 2    2    1  ta   ib   vss
-    M6   nfet_01v8 2    2    1  tb   ib   vss
-    M7   pfet_01v8_lvt 8    1    8  p    p    vdd
-    M8   pfet_01v8_lvt 8    1    8  q    q    vdd
-    M9   pfet_01v8_lvt 12   1    12 out  p    vdd
-    M10  nfet_01v8_lvt 8    0.5  1  vdd  vg   out
-    M11  nfet_01v8 80   1    8  out  nb   vss
-    M16  nfet_01v8 1    2    1  pb   ib   vss
-    M17  pfet_01v8_lvt 4    1    1  pb   pb   vdd
-    M18  pfet_01v8_lvt 4    1    1  nb   pb   vdd
-    M19  nfet_01v8 10   1    1  nb   nb   vss
-    M12  pfet_01v8_lvt 0.5  4    1  vg   p    vdd
-    M13  pfet_01v8_lvt 0.5  4    1  nq   q    vdd
-    M14  nfet_01v8_lvt 0.5  2.5  1  nq   nq   out
-    M15  nfet_01v8_lvt 0.5  2.5  1  vg   nq   out
+    M1  nfet_01v8_lvt 8   0.5 1  p   sp  ta
+    M2  nfet_01v8_lvt 8   0.5 1  q   vcm ta
+    M3  nfet_01v8_lvt 8   0.5 1  p   sn  tb
+    M4  nfet_01v8_lvt 8   0.5 1  q   vcm tb
+    M5  nfet_01v8     2   2   1  ta  ib  vss
+    M6  nfet_01v8     2   2   1  tb  ib  vss
+    M7  pfet_01v8_lvt 8   1   8  p   p   vdd
+    M8  pfet_01v8_lvt 8   1   8  q   q   vdd
+    M9  pfet_01v8_lvt 12  1   12 out p   vdd
+    M10 nfet_01v8_lvt 8   0.5 1  vdd vg  out
+    M11 nfet_01v8     80  1   8  out nb  vss
+    M16 nfet_01v8     1   2   1  pb  ib  vss
+    M17 pfet_01v8_lvt 4   1   1  pb  pb  vdd
+    M18 pfet_01v8_lvt 4   1   1  nb  pb  vdd
+    M19 nfet_01v8     10  1   1  nb  nb  vss
+    M12 pfet_01v8_lvt 0.5 4   1  vg  p   vdd
+    M13 pfet_01v8_lvt 0.5 4   1  nq  q   vdd
+    M14 nfet_01v8_lvt 0.5 2.5 1  nq  nq  out
+    M15 nfet_01v8_lvt 0.5 2.5 1  vg  nq  out
 }
 
 # Resistors (name, L, first and second terminal) and MIM capacitors (name, W, L, top, bottom)
@@ -234,7 +235,7 @@ foreach {instance cell nets} $instances {
 proc gate_contact_offset {model} {
     return [expr {[string match p* $model] ? 0.32 : 0.275}]
 }
-proc island_width {model l nf} {
+proc island_width {l nf} {
     return [expr {($nf - 1) * ($l + 0.29) + $l + 0.58}]
 }
 
@@ -264,15 +265,15 @@ proc islands_of {sequence rail_of template} {
             set l [dict get $device $finger l]
             dict set device $finger placed [expr {[dict get $device $finger placed] + 1}]
         }
-        if {[llength $strips] && ($m ne $model || $w != $iw || $l != $il)} {
-            error "mixed devices in one island at $finger"
-        }
         set left [lindex $strips end]
         if {$left ne "" && $left ne $d && $left ne $s} {
             lappend islands [list $model $iw $il $strips $gates]
             set strips {}
             set gates {}
             set left ""
+        }
+        if {[llength $strips] && ($m ne $model || $w != $iw || $l != $il)} {
+            error "mixed devices in one island at $finger"
         }
         if {$left eq ""} {
             set next [lindex $sequence [expr {$i + 1}]]
@@ -326,7 +327,7 @@ proc terminal {net x y direction {layer m1}} {
 
 proc draw_mos {model w l strips gates xl ydb} {
     set nf [llength $gates]
-    set width [island_width $model $l $nf]
+    set width [island_width $l $nf]
     set offset [expr {([gate_contact_offset $model] + 0.035) / 2.0}]
     set x0 [grid [expr {$xl + $width / 2.0}]]
     set y0 [grid [expr {$ydb + $w / 2.0 + $offset}]]
@@ -349,8 +350,10 @@ proc draw_mos {model w l strips gates xl ydb} {
     return [list [expr {$xl + $width}] [expr {$ypad + 0.115}]]
 }
 
-proc draw_res {names l xl ydb} {
+proc draw_res {names xl ydb} {
     global device
+    set real [lsearch -all -inline -not -exact $names -]
+    set l [dict get $device [lindex $real 0] l]
     set count [llength $names]
     set pitch 0.83
     set width [expr {($count - 1) * $pitch + 0.35}]
@@ -405,6 +408,7 @@ set channels {}
 set band_bottom ""
 set band_top 0.0
 set band_right 0.0
+set band_taps {}
 
 proc island_list {group} {
     global rail_of
@@ -494,7 +498,6 @@ proc place_channel {name nets y} {
 foreach {row groups} $rows {
     set groups_islands {}
     set down {}
-    set up {}
     foreach group $groups {
         set islands [island_list $group]
         lappend groups_islands $islands
@@ -506,7 +509,10 @@ foreach {row groups} $rows {
     # bottom channel, tap strip, devices
     set ytap [expr {[place_channel "$row/bottom" $down $ybase] + 0.5}]
     set ydb [expr {$ytap + 0.085 + 0.6}]
-    if {$band_bottom eq "" && [lsearch -exact $nmos_band $row] >= 0} {set band_bottom $ybase}
+    if {[lsearch -exact $nmos_band $row] >= 0} {
+        if {$band_bottom eq ""} {set band_bottom $ybase}
+        lappend band_taps $ytap
+    }
     set start [llength $terminals]
     set xg $row_left
     set ytop $ydb
@@ -517,7 +523,7 @@ foreach {row groups} $rows {
         foreach island $islands {
             switch [lindex $island 0] {
                 mos {lassign [draw_mos {*}[lrange $island 1 end] $x $ydb] xend top}
-                res {lassign [draw_res [lindex $island 1] [dict get $device R1 l] $x $ydb] xend top}
+                res {lassign [draw_res [lindex $island 1] $x $ydb] xend top}
                 mim {lassign [draw_mim [lindex $island 1 0] $x $ydb] xend top}
             }
             set ytop [expr {max($ytop, $top)}]
@@ -573,7 +579,7 @@ foreach {row groups} $rows {
         dict lappend spans $channel/$net [grid $x]
     }
     if {[lsearch -exact $nmos_band $row] >= 0} {set band_top $ynext}
-    set ybase [expr {$ynext + ([lindex $rows end-1] eq $row ? 0 : 0.4)}]
+    set ybase [expr {$ynext + 0.4}]
     if {$row eq [lindex $nmos_band end]} {set ybase [expr {$ybase + 1.5}]}
 }
 
@@ -585,7 +591,6 @@ dict for {name info} $device {
 }
 
 # Trunks on metal3 left of the rows, for nets that meet more than one channel
-set trunk_nets {}
 set net_channels {}
 dict for {channel tracks} $channels {
     dict for {net y} $tracks {dict lappend net_channels $net $channel}
@@ -634,6 +639,9 @@ tap_strip psub $ring_left $ring_right $ring_bottom
 tap_strip psub $ring_left $ring_right $ring_top
 tap_column psub $ring_left $ring_bottom $ring_top
 tap_column psub $ring_right $ring_bottom $ring_top
+foreach ytap $band_taps {
+    rect li $ring_left [expr {$ytap - 0.085}] [expr {$row_left + 0.5}] [expr {$ytap + 0.085}]
+}
 
 # Port and net labels on their trunk, else on their first track
 proc label_net {net} {
@@ -659,8 +667,4 @@ file mkdir build/layout
 
 gds write build/layout/bdota.gds
 puts "bdota: [llength $terminals] terminals, [dict size $trunk_x] trunks"
-if {[info exists env(BDOTA_DEBUG)]} {
-    puts "TRUNKS [dict keys $trunk_x]"
-    dict for {channel tracks} $channels {puts "CHANNEL $channel [dict keys $tracks]"}
-}
 quit -noprompt
