@@ -128,7 +128,7 @@ Figures of `signoff run signoff/bdota.toml` (extracted, Magic c-only) and of
 |---|---|
 | DRC, kit KLayout deck and Magic full rules | no violation |
 | LVS | 60 devices and 18 ports match |
-| Devices, schematic against extraction | 60 against 210 (203 MOSFETs with 10 shorted dummies, 4 resistors with 2 dummies, 3 MIM) |
+| Devices, schematic against extraction | 60 (55 MOSFETs) against 198 (191 MOSFETs with 10 shorted dummies, 4 resistors with 2 dummies, 3 MIM) |
 | Wiring capacitance, whole cell | 1512 fF |
 | Net capacitance: wellp, welln, outp, x3/vg | 44.3, 44.2, 77.6, 157.7 fF |
 | Unit well from vddl - x0, tt / ss_cold / ff_hot, extracted | -5.78 / -6.17 / -6.12 mV |
