@@ -165,9 +165,11 @@ Failures met while drawing:
   sources near the bottom, beside welln (16.6 fF between them). The sources now sit under the
   MB rows, the well trunks are nearest the rows, and a supply track or trunk separates the two
   halves of each pair: 44.3 fF, 2.8 fF of it to welln. Run by hand on the extracted cell at tt,
-  `benches/unit_op.sp` gives a unit phase error of 2.03 degrees at 1 MHz against 1.22 on the
-  schematic (well lag 1.88 against 1.19), which the filter's phase rows will see once the
-  extracted cell is in its slots.
+  `benches/unit_op.sp` gives a unit phase error of 2.01 degrees at 1 MHz against 1.22 on the
+  schematic without wire loads (well lag 1.86 against 1.19), which the filter's phase rows will
+  see once the extracted cell is in its slots. About 15 fF of the well node is the two wells'
+  own area (72 um2 and 51 um of edge a side), and about 7 fF the level-shift source's gates
+  beside its drain strips.
 
 Open on the layout:
 
