@@ -167,9 +167,9 @@ Failures met while drawing:
   halves of each pair: 44.3 fF, 2.8 fF of it to welln. Run by hand on the extracted cell at tt,
   `benches/unit_op.sp` gives a unit phase error of 2.01 degrees at 1 MHz against 1.22 on the
   schematic without wire loads (well lag 1.86 against 1.19), which the filter's phase rows will
-  see once the extracted cell is in its slots. About 15 fF of the well node is the two wells'
-  own area (72 um2 and 51 um of edge a side), and about 7 fF the level-shift source's gates
-  beside its drain strips.
+  see once the extracted cell is in its slots. The extraction puts 17.6 fF from wellp to vss,
+  most of it the two wells themselves (72 um2 and 51 um of edge a side), and 6.8 fF to vgls,
+  the level-shift source's gates beside its drain strips.
 
 Open on the layout:
 
