@@ -177,8 +177,10 @@ Open on the layout:
   5 um fingers each, in another model bin. Not measured on its own; the regamp offset bench runs
   on the schematic.
 - **Capacitance under the MIMs.** The extraction adds 117 fF from x3/vg to vss and about 5 fF from
-  each input to the opposite output beside the MIM devices themselves, which looks like metal4
-  over metal3 under the capacitors. Not checked against the kit's capacitor model.
+  each input to the opposite output beside the MIM devices themselves. Magic's rules count
+  metal4 over metal3 at 84 aF/um2 there, which alone gives 86 fF under the 32 x 32 um plate and
+  3 fF under each 6 x 6 um one, about 4 % on top of each capacitor, although the capacitor's own
+  top plate lies between the two. Left as extracted.
 - **Filter slots.** The extracted cell is not yet in the filter: `signoff/reelf.toml` has no
   layout key for bdota, and the benches that probe devices need the changes of design review L1.
 
