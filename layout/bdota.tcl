@@ -3,7 +3,7 @@
 
 # Devices of the schematic
 # name model W L fingers drain gate source, W in total and L in um. Fingers keep the
-# schematic's width, since the models bin by it, except where matching splits a device: MB's
+# schematic's width, since the model parameters depend on it, except where matching splits a device: MB's
 # halves, one for each well of the cross-quad, take two 6.25 um fingers (the schematic has
 # five of 5 um), and each side of the regamp's common-centroid pair two of 5 um (one of 10).
 set core_devices {

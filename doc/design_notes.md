@@ -154,9 +154,9 @@ Failures met while drawing:
 - **poly.9, resistor to diffusion.** That second strip also landed 0.52 um above RLS, so it is
   drawn for transistor groups only.
 - **DC well 18 mV off.** M5 and M25 as four 20 um fingers moved the extracted well to -23.9 mV
-  against the schematic's -6.1 mV (unit_well, tt), since the models do not scale a 20 um
-  finger like the schematic's 10 um one. Every finger now keeps the schematic's width, except
-  MB's.
+  against the schematic's -6.1 mV (unit_well, tt), since the model parameters depend on the
+  finger width and the bias fixture's copy of M5 has 10 um fingers. Every finger now keeps the
+  schematic's width, except where matching splits a device (MB and the regamp input pair).
 - **MB finger width.** The schematic's five 5 um fingers cannot make two equal halves. As 2.5 um
   fingers (another model bin) the extracted g read 79.3 uS against 83.0 uS (-4.4 %, tt); as
   two 6.25 um fingers per half it reads 85.1 uS (+2.6 %), which is kept. This stays open until
