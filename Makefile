@@ -6,7 +6,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1;
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist response test tcltest signoff crossings clean
+.PHONY: all netlist layout layout-png extracted response test tcltest signoff crossings clean
 
 all: netlist response
 
@@ -17,6 +17,29 @@ $(NETDIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@mkdir -p $(NETDIR) $${HOME:-/tmp}/.xschem
 	$(XSCHEM) $(XSCHEM_FLAGS) -o $(NETDIR) -N $*.spice $<
 	@test -s $@ && grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is missing or empty" >&2; rm -f $@; exit 1; }
+
+# bdota drawn by the kit's device procedures in Magic
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/bdota.gds
+
+build/layout/bdota.gds: layout/bdota.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/bdota.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -q '^bdota: ' build/layout/magic.log || { tail -20 build/layout/magic.log >&2; rm -f $@; exit 1; }
+
+# The filter simulates bdota's extraction with its fingers merged, one device for each
+# device of the schematic, since the per-finger netlist takes three times as long
+extracted: build/extracted/bdota_merged.spice
+
+build/extracted/bdota_merged.spice: build/layout/bdota.gds $(NETDIR)/bdota.spice tcl/fingers.tcl
+	signoff extract signoff/bdota.toml bdota
+	tclsh tcl/fingers.tcl build/extracted/bdota.spice $@
+
+layout-png: doc/bdota_layout.png
+
+doc/bdota_layout.png: build/layout/bdota.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd out=$@
 
 # Typical response of both ranges at the default code, and its plot
 response: netlist
@@ -36,7 +59,7 @@ tcltest:
 	tclsh tests/all.tcl
 
 # Every configuration in signoff/, whole; the last line of each is the verdict
-signoff: netlist
+signoff: netlist extracted
 	@for config in $(SIGNOFF_CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
