@@ -7,7 +7,7 @@ xtune code4 code3 code2 code1 code0 rng istr vddl vreg vcm vdd 0 tunestr
 * input at mid-supply, as a filter node sits
 vinp inp 0 dc {vdd / 2} ac 0.5
 vinn inn 0 dc {vdd / 2} ac -0.5
-xunit inp inn outp outn vgmb vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd 0 bdota
+xunit inp inn outp outn vgmb vgi vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd 0 bdota
 
 * node L's capacitor and series resistor, per side
 xcp outp zp sky130_fd_pr__cap_mim_m3_1 w=104.27 l=104.27

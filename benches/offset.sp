@@ -3,7 +3,7 @@
 
 xbias iref rng vreg vcm ibn vcn ibreg ibcm vbp vcp vgls vgln istr vddl vdd 0 bias
 xtune code4 code3 code2 code1 code0 rng istr vddl vreg vcm vdd 0 tunestr
-xunit np nn np nn vgmb vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd 0 bdota
+xunit np nn np nn vgmb vgi vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd 0 bdota
 
 .control
 op

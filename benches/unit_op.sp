@@ -60,7 +60,7 @@ Rsp srcp inp {rsrc}
 Rsn srcn inn {rsrc}
 
 * unit under test
-X1 inp inn outp outn vgmb vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddlu vddu 0 bdota
+X1 inp inn outp outn vgmb vgi vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddlu vddu 0 bdota
 Vddlu vddl vddlu 0
 
 * integrator load: next-stage 1 pF per side plus the floating integrating capacitor

@@ -16,24 +16,24 @@ xbias iref rng vreg vcm ibn vcn ibreg ibcm vbp vcp vgls vgln istr vddl vdd vss b
 xtune code4 code3 code2 code1 code0 rng istr vddl vreg vcm vdd vss tunestr
 
 * input transconductor, 2g
-xgin1 inp inn n1n n1p vgmb1 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
-xgin2 inp inn n1n n1p vgmb1 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
+xgin1 inp inn n1n n1p vgmb1 vgi1 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
+xgin2 inp inn n1n n1p vgmb1 vgi1 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
 
 * source termination on node 1
-xgs n1p n1n n1p n1n vgmb1 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
+xgs n1p n1n n1p n1n vgmb1 vgi1 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
 
 * gyrator: writers into node L
-xwrite1 n1p n1n nln nlp vgmbl vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
-xwrite3 outp outn nlp nln vgmbl vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
+xwrite1 n1p n1n nln nlp vgmbl vgil vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
+xwrite3 outp outn nlp nln vgmbl vgil vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
 
 * gyrator: readers of node L, two units each
-xread1a nlp nln n1p n1n vgmb1 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
-xread1b nlp nln n1p n1n vgmb1 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
-xread3a nlp nln outn outp vgmb3 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
-xread3b nlp nln outn outp vgmb3 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
+xread1a nlp nln n1p n1n vgmb1 vgi1 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
+xread1b nlp nln n1p n1n vgmb1 vgi1 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
+xread3a nlp nln outn outp vgmb3 vgi3 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
+xread3b nlp nln outn outp vgmb3 vgi3 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
 
 * load termination on node 3
-xgl outp outn outp outn vgmb3 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
+xgl outp outn outp outn vgmb3 vgi3 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
 
 * integrating capacitors, bottom plate to vss, each with the series resistor whose lead
 * cancels the lag of the unit inputs' well pole (3.75 ns at tt, from benches/unit_op.sp)

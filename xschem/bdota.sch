@@ -27,6 +27,7 @@ C {iopin.sym} -300 -980 0 0 {name=p15 lab=vcp}
 C {iopin.sym} -300 -950 0 0 {name=p16 lab=vddl}
 C {iopin.sym} -300 -920 0 0 {name=p17 lab=vdd}
 C {iopin.sym} -300 -890 0 0 {name=p18 lab=vss}
+C {iopin.sym} -300 -860 0 0 {name=p19 lab=vgi}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -1400 0 0 {name=M1 L=0.5 W=25 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -244,8 +245,9 @@ C {lab_pin.sym} 100 210 0 0 {name=l101 lab=outp}
 C {lab_pin.sym} 100 230 0 0 {name=l102 lab=outn}
 C {lab_pin.sym} 100 250 0 0 {name=l103 lab=vcm}
 C {lab_pin.sym} 100 270 0 0 {name=l104 lab=vgmb}
+C {lab_pin.sym} 100 290 0 0 {name=l109 lab=vgi}
 C {lab_pin.sym} 300 210 0 1 {name=l105 lab=ibcm}
 C {lab_pin.sym} 300 230 0 1 {name=l106 lab=vcn}
 C {lab_pin.sym} 300 250 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 300 270 0 1 {name=l108 lab=vss}
-T {drives both MB gates} 140 150 0 0 0.2 0.2 {}
+T {drives both MB gates; vgi joins the integral node of every unit on the node} 140 150 0 0 0.2 0.2 {}

@@ -27,17 +27,20 @@ L 4 -100 -90 -80 -90 {}
 T {vgmb} -75 -96 0 0 0.15 0.15 {}
 B 5 -102.5 -92.5 -97.5 -87.5 {name=vgmb dir=inout}
 L 4 -100 -70 -80 -70 {}
-T {vreg} -75 -76 0 0 0.15 0.15 {}
-B 5 -102.5 -72.5 -97.5 -67.5 {name=vreg dir=inout}
+T {vgi} -75 -76 0 0 0.15 0.15 {}
+B 5 -102.5 -72.5 -97.5 -67.5 {name=vgi dir=inout}
 L 4 -100 -50 -80 -50 {}
-T {vcm} -75 -56 0 0 0.15 0.15 {}
-B 5 -102.5 -52.5 -97.5 -47.5 {name=vcm dir=inout}
+T {vreg} -75 -56 0 0 0.15 0.15 {}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=vreg dir=inout}
 L 4 -100 -30 -80 -30 {}
-T {vgls} -75 -36 0 0 0.15 0.15 {}
-B 5 -102.5 -32.5 -97.5 -27.5 {name=vgls dir=inout}
+T {vcm} -75 -36 0 0 0.15 0.15 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=vcm dir=inout}
 L 4 -100 -10 -80 -10 {}
-T {vgln} -75 -16 0 0 0.15 0.15 {}
-B 5 -102.5 -12.5 -97.5 -7.5 {name=vgln dir=inout}
+T {vgls} -75 -16 0 0 0.15 0.15 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=vgls dir=inout}
+L 4 -100 10 -80 10 {}
+T {vgln} -75 4 0 0 0.15 0.15 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=vgln dir=inout}
 L 4 80 -170 100 -170 {}
 T {ibn} 75 -176 0 1 0.15 0.15 {}
 B 5 97.5 -172.5 102.5 -167.5 {name=ibn dir=inout}

@@ -18,7 +18,8 @@ C {iopin.sym} -300 -1280 0 0 {name=p5 lab=ib}
 C {iopin.sym} -300 -1250 0 0 {name=p6 lab=vcn}
 C {iopin.sym} -300 -1220 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -300 -1190 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -1400 0 0 {name=M1 L=0.5 W=8 nf=1 mult=1
+C {iopin.sym} -300 -1160 0 0 {name=p9 lab=vg}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -1400 0 0 {name=M1 L=1 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -27,8 +28,8 @@ C {lab_pin.sym} 220 -1430 0 1 {name=l1 lab=p}
 C {lab_pin.sym} 180 -1400 0 0 {name=l2 lab=sp}
 C {lab_pin.sym} 220 -1400 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 220 -1370 0 1 {name=l4 lab=ta}
-T {senses sp, lvt for tail headroom at 0.81 V} 270 -1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -1400 0 0 {name=M2 L=0.5 W=8 nf=1 mult=1
+T {senses sp, lvt for tail headroom at 0.81 V, L=1 and 16 um2 for the output common-mode offset} 270 -1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -1400 0 0 {name=M2 L=1 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -38,7 +39,7 @@ C {lab_pin.sym} 700 -1400 0 0 {name=l6 lab=vcm}
 C {lab_pin.sym} 740 -1400 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 740 -1370 0 1 {name=l8 lab=ta}
 T {reference side, matches M1} 790 -1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -1400 0 0 {name=M3 L=0.5 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -1400 0 0 {name=M3 L=1 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -48,7 +49,7 @@ C {lab_pin.sym} 1220 -1400 0 0 {name=l10 lab=sn}
 C {lab_pin.sym} 1260 -1400 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1260 -1370 0 1 {name=l12 lab=tb}
 T {senses sn, matches M1} 1310 -1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 -1400 0 0 {name=M4 L=0.5 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 -1400 0 0 {name=M4 L=1 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -118,7 +119,7 @@ C {lab_pin.sym} 700 -920 0 0 {name=l38 lab=vg}
 C {lab_pin.sym} 740 -920 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 740 -890 0 1 {name=l40 lab=out}
 T {follower, low output impedance for the MB gates} 790 -940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -920 0 0 {name=M11 L=1 W=80 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -920 0 0 {name=M11 L=1 W=50 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -127,7 +128,7 @@ C {lab_pin.sym} 1260 -950 0 1 {name=l41 lab=out}
 C {lab_pin.sym} 1220 -920 0 0 {name=l42 lab=nb}
 C {lab_pin.sym} 1260 -920 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1260 -890 0 1 {name=l44 lab=vss}
-T {follower sink, weak inversion so it stays saturated at 0.1 V} 1310 -940 0 0 0.2 0.2 {}
+T {follower sink, weak inversion so it stays saturated at 0.1 V; 12.5 uA leaves the follower 5 uA, whose low gm lifts the proportional gain and lowers the loop zero} 1310 -940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -680 0 0 {name=M16 L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -168,7 +169,7 @@ C {lab_pin.sym} 1740 -680 0 0 {name=l58 lab=nb}
 C {lab_pin.sym} 1780 -680 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1780 -650 0 1 {name=l60 lab=vss}
 T {low-density diode, 0.25 uA/um} 1830 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -440 0 0 {name=M12 L=4 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -440 0 0 {name=M12 L=8 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -177,8 +178,8 @@ C {lab_pin.sym} 220 -470 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 180 -440 0 0 {name=l62 lab=p}
 C {lab_pin.sym} 220 -440 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 220 -410 0 1 {name=l64 lab=vg}
-T {small copy of the sensed side, sets the integral gain} 270 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -440 0 0 {name=M13 L=4 W=0.5 nf=1 mult=1
+T {1/64 copy of the sensed side, sets the integral gain; 8 um2 so the copy ratio matches} 270 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -440 0 0 {name=M13 L=8 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -188,7 +189,7 @@ C {lab_pin.sym} 700 -440 0 0 {name=l66 lab=q}
 C {lab_pin.sym} 740 -440 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 740 -410 0 1 {name=l68 lab=nq}
 T {same copy of the reference side, matches M12} 790 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -440 0 0 {name=M14 L=2.5 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -440 0 0 {name=M14 L=5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -197,8 +198,8 @@ C {lab_pin.sym} 1260 -470 0 1 {name=l69 lab=nq}
 C {lab_pin.sym} 1220 -440 0 0 {name=l70 lab=nq}
 C {lab_pin.sym} 1260 -440 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1260 -410 0 1 {name=l72 lab=out}
-T {diode on the output, so nq tracks vg} 1310 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 -440 0 0 {name=M15 L=2.5 W=0.5 nf=1 mult=1
+T {diode on the output, so nq tracks vg; 5 um2 for matching} 1310 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 -440 0 0 {name=M15 L=5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -211,7 +212,7 @@ T {pulls the reference-side copy, drain voltages match M14} 1830 -460 0 0 0.2 0.
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -230 0 1 {name=l77 lab=vg}
 C {lab_pin.sym} 200 -170 0 1 {name=l78 lab=vss}
-T {integral capacitor, puts the loop zero near 0.25 MHz} 240 -220 0 0 0.2 0.2 {}
+T {integral capacitor, joined between the units of a node through vgi} 240 -220 0 0 0.2 0.2 {}
 C {capa.sym} 720 -200 0 0 {name=C2 value=5f m=1}
 C {lab_pin.sym} 720 -230 0 1 {name=l79 lab=out}
 C {lab_pin.sym} 720 -170 0 1 {name=l80 lab=vss}

@@ -23,6 +23,9 @@ B 5 -102.5 -32.5 -97.5 -27.5 {name=vcm dir=inout}
 L 4 -100 -10 -80 -10 {}
 T {out} -75 -16 0 0 0.15 0.15 {}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=out dir=inout}
+L 4 -100 10 -80 10 {}
+T {vg} -75 4 0 0 0.15 0.15 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=vg dir=inout}
 L 4 80 -70 100 -70 {}
 T {ib} 75 -76 0 1 0.15 0.15 {}
 B 5 97.5 -72.5 102.5 -67.5 {name=ib dir=inout}
