@@ -1,6 +1,6 @@
 # stab: loop gains by double injection, codes 0 and 31 of both ranges
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach file {bench loop} { source [file join $root tcl $file.tcl] }
+foreach file {bench loop netlist} { source [file join $root tcl $file.tcl] }
 
 set nodes {node1 {n1p n1n xgs} nodel {nlp nln xwrite1} node3 {outp outn xgl}}
 
@@ -12,7 +12,7 @@ proc probed_filter {} {
     set lines {}
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 20 && [lindex $fields end] eq "bdota"} {
+        if {[llength $fields] == 21 && [lindex $fields end] eq "bdota"} {
             set sense [lrange $fields 3 4]
             foreach {name spec} $::nodes {
                 lassign $spec p n unit
@@ -51,41 +51,62 @@ proc probed_filter {} {
 }
 
 # bdota whose CMFB senses two extra ports (sensep, sensen) instead of its outputs; with
-# probe = 1 also a probe between the p-side regamp output and the MC gate it drives
+# probe = 1 also a probe between the p-side MC's gate and the net that drives it. Both are
+# found by connection, so that a flat extracted cell is probed as the schematic is: the
+# sense inputs are every MOSFET gate on outp or outn and, in the schematic, the cmfbamp
+# instance's sense pins; MC is the device between outp and xp.
+set sense_limit 4
 proc probed_unit {name probe} {
-    set text [bench::read_file [bench::env SIGNOFF_NETLIST]]
-    set start [lsearch -regexp [split $text \n] {(?i)^\.subckt bdota\s}]
-    if {$start < 0} { error "the netlist holds no bdota" }
-    set rest [lrange [split $text \n] $start end]
-    set stop [lsearch -regexp $rest {(?i)^\.ends}]
-    if {$stop < 0} { error "bdota has no .ends" }
-    set lines {}
-    set regamp 0
-    set cmfb 0
-    set head 0
-    foreach line [lrange $rest 0 $stop] {
+    global sense_limit
+    set lines [netlist::subckt [bench::read_file [bench::env SIGNOFF_NETLIST]] bdota]
+    set result {}
+    set sense {outp 0 outn 0}
+    set cascodes {}
+    set head [regexp -all -inline {\S+} [lindex $lines 0]]
+    lappend result [join [concat [lrange $head 0 0] $name [lrange $head 2 end] sensep sensen] " "]
+    foreach line [lrange $lines 1 end] {
         set fields [regexp -all -inline {\S+} $line]
-        if {[string match -nocase .subckt* $line]} {
-            lset fields 1 $name
-            lappend fields sensep sensen
-            set head 1
+        set mos [netlist::mosfet $line]
+        if {[llength $mos]} {
+            set gate [lindex $fields 2]
+            if {[dict exists $sense $gate]} {
+                lset fields 2 sense[string range $gate 3 end]
+                dict incr sense $gate
+            }
+            if {[lsort [list [lindex $fields 1] [lindex $fields 3]]] eq {outp xp}} {
+                lappend cascodes [llength $result]
+            }
         } elseif {[lindex $fields end] eq "cmfbamp"} {
-            lset fields 1 sensep
-            lset fields 2 sensen
-            incr cmfb
-        } elseif {$probe && [lindex $fields end] eq "regamp" && [lindex $fields 2] eq "xp"} {
-            set out [lindex $fields 3]
-            lset fields 3 ${out}_d
-            incr regamp
+            foreach k {1 2} net {outp outn} {
+                if {[lindex $fields $k] ne $net} { error "the cmfbamp instance senses [lindex $fields $k] on its pin $k, not $net" }
+                lset fields $k sense[string range $net 3 end]
+                dict incr sense $net
+            }
         }
-        lappend lines [join $fields " "]
+        lappend result [join $fields " "]
     }
-    if {$cmfb != 1} { error "bdota holds $cmfb cmfbamp instances, not one" }
+    dict for {net count} $sense {
+        if {$count < 1 || $count > $sense_limit} {
+            error "bdota has $count CMFB sense inputs on $net, where 1 to $sense_limit are expected"
+        }
+    }
+    if {[dict get $sense outp] != [dict get $sense outn]} { error "bdota senses outp and outn unequally: $sense" }
     if {$probe} {
-        if {$regamp != 1} { error "no regamp on the p side (inverting input xp) in bdota" }
-        set lines [linsert $lines $head "vtreg $out ${out}_d dc 0 ac 0" "itreg 0 $out dc 0 ac 0"]
+        if {![llength $cascodes]} { error "bdota has no MC between outp and xp to probe" }
+        set gates [lsort -unique [lmap k $cascodes { lindex [regexp -all -inline {\S+} [lindex $result $k]] 2 }]]
+        if {[llength $gates] != 1 || [llength $cascodes] > $sense_limit} {
+            error "bdota has [llength $cascodes] MC devices between outp and xp with gates $gates"
+        }
+        set gate [lindex $gates 0]
+        foreach k $cascodes {
+            set fields [regexp -all -inline {\S+} [lindex $result $k]]
+            lset fields 2 ${gate}_mc
+            lset result $k [join $fields " "]
+        }
+        # the probe's positive side is the load, MC's gate; the injection goes there too
+        set result [linsert $result 1 "vtreg ${gate}_mc $gate dc 0 ac 0" "itreg 0 ${gate}_mc dc 0 ac 0"]
     }
-    return [join $lines \n]
+    return [join $result \n]
 }
 
 # bias with its four loops opened where each subcell's feedback port meets the output it
@@ -158,7 +179,7 @@ proc top_net {name} {
 
 # probes: id, probe voltage sources, injection current sources (full element names),
 # driver-side nets, load-side nets
-regexp -line {^vtreg (\S+) } $probe_unit -> out
+if {![regexp -line {^vtreg (\S+) (\S+) } $probe_unit -> load driver]} { error "the probed unit has no regulate probe" }
 set probes {}
 foreach {name spec} $nodes {
     lassign $spec p n unit
@@ -166,7 +187,7 @@ foreach {name spec} $nodes {
         [list i.xdut.it_${name}_p i.xdut.it_${name}_n] \
         [list xdut.${p}_d xdut.${n}_d] [list [top_net $p] [top_net $n]]
     lappend probes reg_$name [list v.xdut.$unit.vtreg] [list i.xdut.$unit.itreg] \
-        [list xdut.$unit.${out}_d] [list xdut.$unit.$out]
+        [list xdut.$unit.$driver] [list xdut.$unit.$load]
 }
 foreach {net driver load} $bias_probes {
     lappend probes bias_$net [list v.xdut.xbias.vt_$net] [list i.xdut.xbias.it_$net] [list $driver] [list $load]
