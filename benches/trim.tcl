@@ -2,7 +2,9 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach file {bench measure trim search} { source [file join $root tcl $file.tcl] }
 
+set search::dc_codes {16}
 set figures {}
+set offset 0.0
 foreach {range label target} {0 1m 1e6 1 500k 500e3} {
     set code [search::trim $range $target]
     lassign $search::responses($range,$code) freqs gains node1 nodel input
@@ -28,7 +30,11 @@ foreach {range label target} {0 1m 1e6 1 500k 500e3} {
         }
     }
     lappend figures swing_max_${label} $worst swing_at_${label}_hz $where
+
+    # DC output offset at the default code, what the next stage sees
+    set offset [expr {max($offset, abs($search::offsets($range,16)))}]
 }
+lappend figures out_offset_mv $offset
 lappend figures cpu_s $bench::cpu
 
 foreach {name value} $figures { bench::figure $name $value }

@@ -6,8 +6,10 @@
 *   node 1:  C1 dV1/dt = 2g Vin - g V1 - 2g VL      gin (2, crossed), gs, read1 (2)
 *   node L:  CL dVL/dt = g V1 - g V3                write1 (crossed), write3
 *   node 3:  C3 dV3/dt = 2g VL - g V3               read3 (2, crossed), gl
-* Capacitors per side: tclsh filter/ladder.tcl -g 83u -cin 182f -cout 155f -tau 3.75n, with g,
-* cin, cout and the lag from benches/unit_op.sp at tt, VSD 0.102 V (code 16)
+* Capacitors per side: tclsh filter/ladder.tcl -g 83u -cin 182f -cout 155f -tau 5.95n, with g,
+* cin and cout from benches/unit_op.sp at tt, VSD 0.102 V (code 16). The lag of 5.95 ns is the
+* 3.75 ns of that bench plus what benches/integrator.sp showed after the level-shift source grew,
+* set so that the phase error is centred over the corners.
 
 .subckt reelf inp inn outp outn code4 code3 code2 code1 code0 rng iref vdd vss
 
@@ -36,19 +38,19 @@ xread3b nlp nln outn outp vgmb3 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vd
 xgl outp outn outp outn vgmb3 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
 
 * integrating capacitors, bottom plate to vss, each with the series resistor whose lead
-* cancels the lag of the unit inputs' well pole (3.75 ns at tt, from benches/unit_op.sp)
+* cancels the lag of the unit inputs' well pole (5.95 ns at tt)
 xc1p n1p z1p sky130_fd_pr__cap_mim_m3_1 w=105.21 l=105.21
-xr1p z1p vss vss sky130_fd_pr__res_high_po_5p73 l=1.85
+xr1p z1p vss vss sky130_fd_pr__res_high_po_5p73 l=3.68
 xc1n n1n z1n sky130_fd_pr__cap_mim_m3_1 w=105.21 l=105.21
-xr1n z1n vss vss sky130_fd_pr__res_high_po_5p73 l=1.85
+xr1n z1n vss vss sky130_fd_pr__res_high_po_5p73 l=3.68
 xclp nlp zlp sky130_fd_pr__cap_mim_m3_1 w=104.27 l=104.27
-xrlp zlp vss vss sky130_fd_pr__res_high_po_5p73 l=1.89
+xrlp zlp vss vss sky130_fd_pr__res_high_po_5p73 l=3.76
 xcln nln zln sky130_fd_pr__cap_mim_m3_1 w=104.27 l=104.27
-xrln zln vss vss sky130_fd_pr__res_high_po_5p73 l=1.89
+xrln zln vss vss sky130_fd_pr__res_high_po_5p73 l=3.76
 xc3p outp z3p sky130_fd_pr__cap_mim_m3_1 w=103.56 l=103.56
-xr3p z3p vss vss sky130_fd_pr__res_high_po_5p73 l=2.05
+xr3p z3p vss vss sky130_fd_pr__res_high_po_5p73 l=4.01
 xc3n outn z3n sky130_fd_pr__cap_mim_m3_1 w=103.56 l=103.56
-xr3n z3n vss vss sky130_fd_pr__res_high_po_5p73 l=2.05
+xr3n z3n vss vss sky130_fd_pr__res_high_po_5p73 l=4.01
 
 * transmission-zero capacitor across the gyrator
 xc2p n1p outp sky130_fd_pr__cap_mim_m3_1 w=39.59 l=39.59

@@ -4,11 +4,18 @@ package provide reelf::search 1.0
 namespace eval search {
     variable responses
     array set responses {}
+
+    # codes whose DC differential output the sweep also records, in mV
+    variable dc_codes {}
+    variable offsets
+    array set offsets {}
 }
 
 # AC responses of the filter at the given codes, one ngspice run
 proc search::sweep {range codes} {
     variable responses
+    variable dc_codes
+    variable offsets
     set todo {}
     foreach code $codes {
         if {![info exists responses($range,$code)]} { lappend todo $code }
@@ -24,9 +31,11 @@ save outp outn inp inn xdut.n1p xdut.n1n xdut.nlp xdut.nln
 alterparam rng = $range
 "
     foreach code $todo {
-        append body "alterparam code = $code
-reset
-ac dec 80 1k 12meg
+        append body "alterparam code = $code\nreset\n"
+        if {$code in $dc_codes} {
+            append body "op\nlet offset = 1000 * (v(outp) - v(outn))\necho \"dc_offset $range $code \$&offset\"\ndestroy all\n"
+        }
+        append body "ac dec 80 1k 12meg
 let gain = vdb(outp, outn)
 let node1 = mag(v(xdut.n1p) - v(xdut.n1n)) / mag(v(outp) - v(outn))
 let nodel = mag(v(xdut.nlp) - v(xdut.nln)) / mag(v(outp) - v(outn))
@@ -38,9 +47,14 @@ destroy all
     append body ".endc"
     set name "sweep_${range}_[join $todo _]"
     bench::deck $name "REELF trim sweep, range $range, codes $todo" $body
-    bench::run $name
+    set log [bench::run $name]
     foreach code $todo {
         set responses($range,$code) [bench::columns ac_${range}_$code.txt]
+        if {$code ni $dc_codes} continue
+        if {![regexp -line "^dc_offset $range $code (\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
+            error "the sweep printed no DC output offset for range $range code $code"
+        }
+        set offsets($range,$code) $value
     }
 }
 

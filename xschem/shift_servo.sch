@@ -16,7 +16,7 @@ C {iopin.sym} -300 420 0 0 {name=p9 lab=vgln}
 C {iopin.sym} -300 460 0 0 {name=p10 lab=vddl}
 C {iopin.sym} -300 500 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -300 540 0 0 {name=p12 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MLS L=4 W=80 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MLS L=3 W=240 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 180 100 0 0 {name=l2 sig_type=std_logic lab=vgls}
 C {lab_pin.sym} 220 100 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 130 0 1 {name=l4 sig_type=std_logic lab=well}
 T {MLS: level-shift source, same device as in bdota} 290 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 100 0 0 {name=RLS L=36 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 720 100 0 0 {name=RLS L=77 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 70 0 1 {name=l5 sig_type=std_logic lab=well}
 C {lab_pin.sym} 720 130 0 1 {name=l6 sig_type=std_logic lab=lsin}
 C {lab_pin.sym} 700 100 0 0 {name=l7 sig_type=std_logic lab=vss}
@@ -77,11 +77,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 620 0 0 {name=CGL W=60 L=60 MF=1 model=cap
 C {lab_pin.sym} 200 590 0 1 {name=l33 sig_type=std_logic lab=vgls}
 C {lab_pin.sym} 200 650 0 1 {name=l34 sig_type=std_logic lab=vdd}
 T {CGL: keeps the well loop stable without the units} 290 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 620 0 0 {name=RT L=77.81 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 620 0 0 {name=RT L=74.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 590 0 1 {name=l35 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 720 650 0 1 {name=l36 sig_type=std_logic lab=wref}
 C {lab_pin.sym} 700 620 0 0 {name=l37 sig_type=std_logic lab=vss}
-T {RT: x0 = 0.075 vddl, shortened for the head resistance} 810 600 0 0 0.2 0.2 {}
+T {RT: x0 = 0.072 of the MX source-gate voltage} 810 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1240 620 0 0 {name=RB1 L=80 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1240 590 0 1 {name=l38 sig_type=std_logic lab=wref}
 C {lab_pin.sym} 1240 650 0 1 {name=l39 sig_type=std_logic lab=w1}
@@ -139,10 +139,28 @@ C {lab_pin.sym} 180 1400 0 0 {name=l70 sig_type=std_logic lab=vss}
 T {RB11: divider unit} 290 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 720 1400 0 0 {name=RB12 L=80 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 1370 0 1 {name=l71 sig_type=std_logic lab=w11}
-C {lab_pin.sym} 720 1430 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 1430 0 1 {name=l72 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 700 1400 0 0 {name=l73 sig_type=std_logic lab=vss}
 T {RB12: divider unit} 810 1380 0 0 0.2 0.2 {}
 C {capa.sym} 1240 1400 0 0 {name=CWL value=10f m=1}
 C {lab_pin.sym} 1240 1370 0 1 {name=l74 sig_type=std_logic lab=lsin}
 C {lab_pin.sym} 1240 1430 0 1 {name=l75 sig_type=std_logic lab=vss}
 T {wire load: replica input node wiring} 1330 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 1400 0 0 {name=MX L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 1370 0 1 {name=l76 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 1740 1400 0 0 {name=l77 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 1780 1400 0 1 {name=l78 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 1780 1430 0 1 {name=l79 sig_type=std_logic lab=xd}
+T {MX: x0 falls with its source-gate voltage when hot or fast and holds with the supply} 1850 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1660 0 0 {name=MXS L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1630 0 1 {name=l80 sig_type=std_logic lab=xd}
+C {lab_pin.sym} 180 1660 0 0 {name=l81 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 220 1660 0 1 {name=l82 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1690 0 1 {name=l83 sig_type=std_logic lab=vss}
+T {MXS: 2.5 uA, about 1 uA of it through the divider} 290 1640 0 0 0.2 0.2 {}

@@ -35,11 +35,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 100 0 0 {name=CC W=25 L=25 MF=1 model=cap
 C {lab_pin.sym} 1760 70 0 1 {name=l14 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 1760 130 0 1 {name=l15 sig_type=std_logic lab=cz}
 T {CC: Miller capacitor} 1850 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 360 0 0 {name=RD1 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 360 0 0 {name=RD1 L=109.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 330 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 390 0 1 {name=l17 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 180 360 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {RD1: vddl reference = 8/9 vdd} 290 340 0 0 0.2 0.2 {}
+T {RD1: vddl reference = 0.88 vdd} 290 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 720 360 0 0 {name=RD2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 330 0 1 {name=l19 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 720 390 0 1 {name=l20 sig_type=std_logic lab=r1}
