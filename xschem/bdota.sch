@@ -57,7 +57,7 @@ C {lab_pin.sym} 1220 -1400 0 0 {name=l10 lab=vcn}
 C {lab_pin.sym} 1260 -1400 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1260 -1370 0 1 {name=l12 lab=csp}
 T {core sink cascode, matches the ibn reference} 1310 -1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 -1400 0 0 {name=M4 L=2 W=64 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -1400 0 0 {name=M4 L=4 W=128 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -66,7 +66,7 @@ C {lab_pin.sym} 1780 -1430 0 1 {name=l13 lab=csp}
 C {lab_pin.sym} 1740 -1400 0 0 {name=l14 lab=ibn}
 C {lab_pin.sym} 1780 -1400 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1780 -1370 0 1 {name=l16 lab=vss}
-T {core sink, matches the ibn reference} 1830 -1420 0 0 0.2 0.2 {}
+T {core sink, L=4 for matching, same device as the ibn reference} 1830 -1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2280 -1400 0 0 {name=R1 L=77 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2280 -1430 0 1 {name=l17 lab=wellp}
 C {lab_pin.sym} 2280 -1370 0 1 {name=l18 lab=inp}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 180 -1160 0 0 {name=l25 lab=vcn}
 C {lab_pin.sym} 220 -1160 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 220 -1130 0 1 {name=l27 lab=lsp}
 T {level-shift sink cascode, matches the vgln reference} 270 -1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -1160 0 0 {name=M7 L=2 W=8 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 720 -1160 0 0 {name=M7 L=4 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -101,7 +101,7 @@ C {lab_pin.sym} 740 -1190 0 1 {name=l28 lab=lsp}
 C {lab_pin.sym} 700 -1160 0 0 {name=l29 lab=vgln}
 C {lab_pin.sym} 740 -1160 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 740 -1130 0 1 {name=l31 lab=vss}
-T {level-shift sink, matches the vgln reference} 790 -1180 0 0 0.2 0.2 {}
+T {level-shift sink, L=4 for matching, same device as the vgln reference} 790 -1180 0 0 0.2 0.2 {}
 C {regamp.sym} 1240 -1160 0 0 {name=x1}
 C {lab_pin.sym} 1140 -1250 0 0 {name=l32 lab=vreg}
 C {lab_pin.sym} 1140 -1230 0 0 {name=l33 lab=xp}
@@ -159,7 +159,7 @@ C {lab_pin.sym} 1220 -680 0 0 {name=l58 lab=vcn}
 C {lab_pin.sym} 1260 -680 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1260 -650 0 1 {name=l60 lab=csn}
 T {core sink cascode, matches the ibn reference} 1310 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 -680 0 0 {name=M24 L=2 W=64 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -680 0 0 {name=M24 L=4 W=128 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -168,7 +168,7 @@ C {lab_pin.sym} 1780 -710 0 1 {name=l61 lab=csn}
 C {lab_pin.sym} 1740 -680 0 0 {name=l62 lab=ibn}
 C {lab_pin.sym} 1780 -680 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1780 -650 0 1 {name=l64 lab=vss}
-T {core sink, matches the ibn reference} 1830 -700 0 0 0.2 0.2 {}
+T {core sink, L=4 for matching, same device as the ibn reference} 1830 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2280 -680 0 0 {name=R21 L=77 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2280 -710 0 1 {name=l65 lab=welln}
 C {lab_pin.sym} 2280 -650 0 1 {name=l66 lab=inn}
@@ -194,7 +194,7 @@ C {lab_pin.sym} 180 -440 0 0 {name=l73 lab=vcn}
 C {lab_pin.sym} 220 -440 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 220 -410 0 1 {name=l75 lab=lsn}
 T {level-shift sink cascode, matches the vgln reference} 270 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -440 0 0 {name=M27 L=2 W=8 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 720 -440 0 0 {name=M27 L=4 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -203,7 +203,7 @@ C {lab_pin.sym} 740 -470 0 1 {name=l76 lab=lsn}
 C {lab_pin.sym} 700 -440 0 0 {name=l77 lab=vgln}
 C {lab_pin.sym} 740 -440 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 740 -410 0 1 {name=l79 lab=vss}
-T {level-shift sink, matches the vgln reference} 790 -460 0 0 0.2 0.2 {}
+T {level-shift sink, L=4 for matching, same device as the vgln reference} 790 -460 0 0 0.2 0.2 {}
 C {regamp.sym} 1240 -440 0 0 {name=x21}
 C {lab_pin.sym} 1140 -530 0 0 {name=l80 lab=vreg}
 C {lab_pin.sym} 1140 -510 0 0 {name=l81 lab=xn}

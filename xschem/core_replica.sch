@@ -42,7 +42,7 @@ C {lab_pin.sym} 1220 100 0 0 {name=l10 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1260 100 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 130 0 1 {name=l12 sig_type=std_logic lab=ks}
 T {MK: core sink cascode, same device as in bdota} 1330 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 100 0 0 {name=MS L=2 W=64 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1760 100 0 0 {name=MS L=4 W=128 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -59,10 +59,10 @@ C {lab_pin.sym} 300 320 0 1 {name=l20 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 300 360 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 400 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {holds the replica drain at vreg} 310 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 360 0 0 {name=CC W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 360 0 0 {name=CC W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 720 330 0 1 {name=l23 sig_type=std_logic lab=gc}
 C {lab_pin.sym} 720 390 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {CC: dominant pole of the drain loop} 810 340 0 0 0.2 0.2 {}
+T {CC: dominant pole of the drain loop, 1.6 pF for 45 degrees at ff_hot} 810 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 360 0 0 {name=MD L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -72,7 +72,7 @@ C {lab_pin.sym} 1220 360 0 0 {name=l26 sig_type=std_logic lab=gmb}
 C {lab_pin.sym} 1260 360 0 1 {name=l27 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 1260 390 0 1 {name=l28 sig_type=std_logic lab=gmb}
 T {MD: gate one VSG below the drain, MB margin near 55 mV on the 1 MHz range} 1330 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 360 0 0 {name=MDX L=1 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1760 360 0 0 {name=MDX L=3 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
