@@ -72,7 +72,7 @@ C {lab_pin.sym} 1220 360 0 0 {name=l26 sig_type=std_logic lab=gmb}
 C {lab_pin.sym} 1260 360 0 1 {name=l27 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 1260 390 0 1 {name=l28 sig_type=std_logic lab=gmb}
 T {MD: gate one VSG below the drain, MB margin near 55 mV on the 1 MHz range} 1330 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 360 0 0 {name=MDX L=3 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1760 360 0 0 {name=MDX L=1.2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 1780 330 0 1 {name=l29 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 1740 360 0 0 {name=l30 sig_type=std_logic lab=gmb}
 C {lab_pin.sym} 1780 360 0 1 {name=l31 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 1780 390 0 1 {name=l32 sig_type=std_logic lab=gx}
-T {MDX: on rng, margin near 40 mV, as much as the noise of the 500 kHz range allows} 1850 340 0 0 0.2 0.2 {}
+T {MDX: on rng, margin near 22 mV, as much as the noise of the 500 kHz range allows} 1850 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 620 0 0 {name=MSW L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
