@@ -58,7 +58,7 @@ C {lab_pin.sym} 1220 -1400 0 0 {name=l10 lab=vcn}
 C {lab_pin.sym} 1260 -1400 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1260 -1370 0 1 {name=l12 lab=csp}
 T {core sink cascode, matches the ibn reference} 1310 -1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 -1400 0 0 {name=M4 L=2 W=64 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -1400 0 0 {name=M4 L=4 W=128 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -67,13 +67,13 @@ C {lab_pin.sym} 1780 -1430 0 1 {name=l13 lab=csp}
 C {lab_pin.sym} 1740 -1400 0 0 {name=l14 lab=ibn}
 C {lab_pin.sym} 1780 -1400 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1780 -1370 0 1 {name=l16 lab=vss}
-T {core sink, matches the ibn reference} 1830 -1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2280 -1400 0 0 {name=R1 L=36 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {core sink, L=4 for matching, same device as the ibn reference} 1830 -1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2280 -1400 0 0 {name=R1 L=77 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2280 -1430 0 1 {name=l17 lab=wellp}
 C {lab_pin.sym} 2280 -1370 0 1 {name=l18 lab=inp}
 C {lab_pin.sym} 2260 -1400 0 0 {name=l19 lab=vss}
-T {RLS, matches the level-shift replica} 2320 -1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -1400 0 0 {name=M5 L=4 W=80 nf=8 mult=1
+T {RLS, one straight 0.69 um strip for matching, same as the level-shift replica} 2320 -1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -1400 0 0 {name=M5 L=3 W=240 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -82,7 +82,7 @@ C {lab_pin.sym} 2820 -1430 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} 2780 -1400 0 0 {name=l21 lab=vgls}
 C {lab_pin.sym} 2820 -1400 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 2820 -1370 0 1 {name=l23 lab=wellp}
-T {level-shift source, matches the vgls replica} 2870 -1420 0 0 0.2 0.2 {}
+T {level-shift source, W/L 80 keeps Vdsat near 0.1 V at the top of the well swing, L=3 for its output conductance on the node} 2870 -1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -1160 0 0 {name=M6 L=0.5 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -93,7 +93,7 @@ C {lab_pin.sym} 180 -1160 0 0 {name=l25 lab=vcn}
 C {lab_pin.sym} 220 -1160 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 220 -1130 0 1 {name=l27 lab=lsp}
 T {level-shift sink cascode, matches the vgln reference} 270 -1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -1160 0 0 {name=M7 L=2 W=8 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 720 -1160 0 0 {name=M7 L=4 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -102,7 +102,7 @@ C {lab_pin.sym} 740 -1190 0 1 {name=l28 lab=lsp}
 C {lab_pin.sym} 700 -1160 0 0 {name=l29 lab=vgln}
 C {lab_pin.sym} 740 -1160 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 740 -1130 0 1 {name=l31 lab=vss}
-T {level-shift sink, matches the vgln reference} 790 -1180 0 0 0.2 0.2 {}
+T {level-shift sink, L=4 for matching, same device as the vgln reference} 790 -1180 0 0 0.2 0.2 {}
 C {regamp.sym} 1240 -1160 0 0 {name=x1}
 C {lab_pin.sym} 1140 -1250 0 0 {name=l32 lab=vreg}
 C {lab_pin.sym} 1140 -1230 0 0 {name=l33 lab=xp}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 1220 -680 0 0 {name=l58 lab=vcn}
 C {lab_pin.sym} 1260 -680 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1260 -650 0 1 {name=l60 lab=csn}
 T {core sink cascode, matches the ibn reference} 1310 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 -680 0 0 {name=M24 L=2 W=64 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -680 0 0 {name=M24 L=4 W=128 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -153,13 +153,13 @@ C {lab_pin.sym} 1780 -710 0 1 {name=l61 lab=csn}
 C {lab_pin.sym} 1740 -680 0 0 {name=l62 lab=ibn}
 C {lab_pin.sym} 1780 -680 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1780 -650 0 1 {name=l64 lab=vss}
-T {core sink, matches the ibn reference} 1830 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2280 -680 0 0 {name=R21 L=36 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {core sink, L=4 for matching, same device as the ibn reference} 1830 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2280 -680 0 0 {name=R21 L=77 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2280 -710 0 1 {name=l65 lab=welln}
 C {lab_pin.sym} 2280 -650 0 1 {name=l66 lab=inn}
 C {lab_pin.sym} 2260 -680 0 0 {name=l67 lab=vss}
-T {RLS, matches the level-shift replica} 2320 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -680 0 0 {name=M25 L=4 W=80 nf=8 mult=1
+T {RLS, one straight 0.69 um strip for matching, same as the level-shift replica} 2320 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -680 0 0 {name=M25 L=3 W=240 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -168,7 +168,7 @@ C {lab_pin.sym} 2820 -710 0 1 {name=l68 lab=vdd}
 C {lab_pin.sym} 2780 -680 0 0 {name=l69 lab=vgls}
 C {lab_pin.sym} 2820 -680 0 1 {name=l70 lab=vdd}
 C {lab_pin.sym} 2820 -650 0 1 {name=l71 lab=welln}
-T {level-shift source, matches the vgls replica} 2870 -700 0 0 0.2 0.2 {}
+T {level-shift source, W/L 80 keeps Vdsat near 0.1 V at the top of the well swing, L=3 for its output conductance on the node} 2870 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -440 0 0 {name=M26 L=0.5 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -179,7 +179,7 @@ C {lab_pin.sym} 180 -440 0 0 {name=l73 lab=vcn}
 C {lab_pin.sym} 220 -440 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 220 -410 0 1 {name=l75 lab=lsn}
 T {level-shift sink cascode, matches the vgln reference} 270 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -440 0 0 {name=M27 L=2 W=8 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 720 -440 0 0 {name=M27 L=4 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -188,7 +188,7 @@ C {lab_pin.sym} 740 -470 0 1 {name=l76 lab=lsn}
 C {lab_pin.sym} 700 -440 0 0 {name=l77 lab=vgln}
 C {lab_pin.sym} 740 -440 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 740 -410 0 1 {name=l79 lab=vss}
-T {level-shift sink, matches the vgln reference} 790 -460 0 0 0.2 0.2 {}
+T {level-shift sink, L=4 for matching, same device as the vgln reference} 790 -460 0 0 0.2 0.2 {}
 C {regamp.sym} 1240 -440 0 0 {name=x21}
 C {lab_pin.sym} 1140 -530 0 0 {name=l80 lab=vreg}
 C {lab_pin.sym} 1140 -510 0 0 {name=l81 lab=xn}
