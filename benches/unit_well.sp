@@ -49,7 +49,7 @@ Rsn srcn inn {rsrc}
 
 * unit under test; the outputs sit on large capacitors that short them at 100 kHz, so the
 * current into them is g times the input
-X1 inp inn outp outn vgmb vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd 0 bdota
+X1 inp inn outp outn vgmb vgi vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd 0 bdota
 Vlp outp loadp 0
 Clp loadp 0 1
 Vln outn loadn 0

@@ -11,58 +11,58 @@ set core_devices {
     M1b  pfet_01v8     12.5 0.5  2  xp    vgmb vddl
     M21a pfet_01v8     12.5 0.5  2  xn    vgmb vddl
     M21b pfet_01v8     12.5 0.5  2  xn    vgmb vddl
-    M2   pfet_01v8_lvt 44   0.55 4  outp  gcp  xp
-    M22  pfet_01v8_lvt 44   0.55 4  outn  gcn  xn
+    M2   pfet_01v8_lvt 52   0.65 4  outp  gcp  xp
+    M22  pfet_01v8_lvt 52   0.65 4  outn  gcn  xn
     M3   nfet_01v8_lvt 64   0.5  16 outp  vcn  csp
     M23  nfet_01v8_lvt 64   0.5  16 outn  vcn  csn
-    M4   nfet_01v8     64   2    16 csp   ibn  vss
-    M24  nfet_01v8     64   2    16 csn   ibn  vss
-    M5   pfet_01v8     80   4    8  wellp vgls vdd
-    M25  pfet_01v8     80   4    8  welln vgls vdd
+    M4   nfet_01v8     128  4    32 csp   ibn  vss
+    M24  nfet_01v8     128  4    32 csn   ibn  vss
+    M5   pfet_01v8     240  3    24 wellp vgls vdd
+    M25  pfet_01v8     240  3    24 welln vgls vdd
     M6   nfet_01v8_lvt 8    0.5  2  inp   vcn  lsp
     M26  nfet_01v8_lvt 8    0.5  2  inn   vcn  lsn
-    M7   nfet_01v8     8    2    2  lsp   vgln vss
-    M27  nfet_01v8     8    2    2  lsn   vgln vss
+    M7   nfet_01v8     16   4    4  lsp   vgln vss
+    M27  nfet_01v8     16   4    4  lsn   vgln vss
 }
 set regamp_devices {
-    M1  nfet_01v8     10 1   2 f1   inp tail
-    M2  nfet_01v8     10 1   2 f2   inn tail
-    M0  nfet_01v8     2  2   1 tail ib  vss
-    M3  pfet_01v8     6  2   1 f1   vbp vdd
-    M4  pfet_01v8     6  2   1 f2   vbp vdd
-    M5  pfet_01v8     4  0.5 1 c1   vcp f1
-    M6  pfet_01v8     4  0.5 1 out  vcp f2
-    M7  nfet_01v8_lvt 2  0.5 1 c1   vcn m1
-    M8  nfet_01v8_lvt 2  0.5 1 out  vcn m2
-    M9  nfet_01v8     2  2   1 m1   c1  vss
-    M10 nfet_01v8     2  2   1 m2   c1  vss
+    M1  nfet_01v8     10  1   2 f1   inp tail
+    M2  nfet_01v8     10  1   2 f2   inn tail
+    M0  nfet_01v8     3   2   1 tail ib  vss
+    M3  pfet_01v8     9   2   1 f1   vbp vdd
+    M4  pfet_01v8     9   2   1 f2   vbp vdd
+    M5  pfet_01v8     6   0.5 1 c1   vcp f1
+    M6  pfet_01v8     6   0.5 1 out  vcp f2
+    M7  nfet_01v8_lvt 3   0.5 1 c1   vcn m1
+    M8  nfet_01v8_lvt 3   0.5 1 out  vcn m2
+    M9  nfet_01v8     1.5 1   1 m1   c1  vss
+    M10 nfet_01v8     1.5 1   1 m2   c1  vss
 }
 set cmfbamp_devices {
-    M1  nfet_01v8_lvt 8   0.5 1  p   sp  ta
-    M2  nfet_01v8_lvt 8   0.5 1  q   vcm ta
-    M3  nfet_01v8_lvt 8   0.5 1  p   sn  tb
-    M4  nfet_01v8_lvt 8   0.5 1  q   vcm tb
+    M1  nfet_01v8_lvt 16  1   2  p   sp  ta
+    M2  nfet_01v8_lvt 16  1   2  q   vcm ta
+    M3  nfet_01v8_lvt 16  1   2  p   sn  tb
+    M4  nfet_01v8_lvt 16  1   2  q   vcm tb
     M5  nfet_01v8     2   2   1  ta  ib  vss
     M6  nfet_01v8     2   2   1  tb  ib  vss
     M7  pfet_01v8_lvt 8   1   8  p   p   vdd
     M8  pfet_01v8_lvt 8   1   8  q   q   vdd
     M9  pfet_01v8_lvt 12  1   12 out p   vdd
     M10 nfet_01v8_lvt 8   0.5 1  vdd vg  out
-    M11 nfet_01v8     80  1   8  out nb  vss
+    M11 nfet_01v8     50  1   5  out nb  vss
     M16 nfet_01v8     1   2   1  pb  ib  vss
     M17 pfet_01v8_lvt 4   1   1  pb  pb  vdd
     M18 pfet_01v8_lvt 4   1   1  nb  pb  vdd
     M19 nfet_01v8     10  1   1  nb  nb  vss
-    M12 pfet_01v8_lvt 0.5 4   1  vg  p   vdd
-    M13 pfet_01v8_lvt 0.5 4   1  nq  q   vdd
-    M14 nfet_01v8_lvt 0.5 2.5 1  nq  nq  out
-    M15 nfet_01v8_lvt 0.5 2.5 1  vg  nq  out
+    M12 pfet_01v8_lvt 1   8   1  vg  p   vdd
+    M13 pfet_01v8_lvt 1   8   1  nq  q   vdd
+    M14 nfet_01v8_lvt 1   5   1  nq  nq  out
+    M15 nfet_01v8_lvt 1   5   1  vg  nq  out
 }
 
-# Resistors (name, L, first and second terminal) and MIM capacitors (name, W, L, top, bottom)
+# Resistors (name, model, L, first and second terminal) and MIM capacitors (name, W, L, top, bottom)
 set core_resistors {
-    R1  36 inp wellp
-    R21 36 inn welln
+    R1  res_high_po_0p69 77 inp wellp
+    R21 res_high_po_0p69 77 inn welln
 }
 set core_capacitors {
     C41 6 6 inn outp
@@ -74,37 +74,45 @@ set cmfbamp_capacitors {
 
 # Subcircuit instances: ports in the schematic's order, and the nets they meet
 set regamp_ports  {inp inn out ib vbp vcp vcn vdd vss}
-set cmfbamp_ports {sp sn vcm out ib vcn vdd vss}
+set cmfbamp_ports {sp sn vcm out vg ib vcn vdd vss}
 set instances {
     x1  regamp  {vreg xp gcp ibreg vbp vcp vcn vdd vss}
     x21 regamp  {vreg xn gcn ibreg vbp vcp vcn vdd vss}
-    x3  cmfbamp {outp outn vcm vgmb ibcm vcn vdd vss}
+    x3  cmfbamp {outp outn vcm vgmb vgi ibcm vcn vdd vss}
 }
 
-set ports {inp inn outp outn vgmb vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss}
+set ports {inp inn outp outn vgmb vgi vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss}
 set labelled {wellp welln xp xn gcp gcn csp csn lsp lsn}
 
 # Floorplan, bottom to top. A row holds groups, each in one well (or the substrate) with one
 # tap strip; a group holds islands of shared diffusion, written as finger sequences. "-" is
 # a dummy finger, tied to the rail. An island breaks where two fingers share no net.
 set rows {
-    sinks {
-        {psub vss {- M4 M4 M24 M24 M4 M4 M24 M24 M4 M4 M24 M24 M4 M4 M24 M24
-                   M24 M24 M4 M4 M24 M24 M4 M4 M24 M24 M4 M4 M24 M24 M4 M4 -}
-                  {-} {M27 M7 M7 M27} {-}}
+    sinks_a {
+        {psub vss {- M4 M4 M24 M24 M4 M4 M24 M24 M24 M24 M4 M4 M24 M24 M4 M4 -}}
+    }
+    sinks_b {
+        {psub vss {- M24 M24 M4 M4 M24 M24 M4 M4 M4 M4 M24 M24 M4 M4 M24 M24 -}}
+    }
+    sinks_c {
+        {psub vss {- M24 M24 M4 M4 M24 M24 M4 M4 M4 M4 M24 M24 M4 M4 M24 M24 -}}
+    }
+    sinks_d {
+        {psub vss {- M4 M4 M24 M24 M4 M4 M24 M24 M24 M24 M4 M4 M24 M24 M4 M4 -}}
     }
     cascodes {
         {psub vss {-} {M3 M3} {M23 M23} {M3 M3} {M23 M23} {M3 M3} {M23 M23} {M3 M3} {M23 M23}
                   {M23 M23} {M3 M3} {M23 M23} {M3 M3} {M23 M23} {M3 M3} {M23 M23} {M3 M3} {-}
                   {-} {M6} {M26 M26} {M6} {-}}
+        {psub vss {- M27 M27 M7 M7 M7 M7 M27 M27 -}}
     }
     regamp_n {
         {psub vss {x1/M1 x1/M2 x1/M2 x1/M1} {x1/M0} {x1/M9 x1/M10} {x1/M7} {x1/M8}}
         {psub vss {x21/M1 x21/M2 x21/M2 x21/M1} {x21/M0} {x21/M9 x21/M10} {x21/M7} {x21/M8}}
     }
     cmfbamp_n {
-        {psub vss {x3/M1 x3/M2 x3/M4 x3/M3} {x3/M5 x3/M6} {x3/M11 x3/M11 x3/M11 x3/M11
-                   x3/M11 x3/M11 x3/M11 x3/M11} {x3/M19} {x3/M16} {x3/M10} {x3/M14 x3/M15}}
+        {psub vss {x3/M1 x3/M2 x3/M4 x3/M3 x3/M3 x3/M4 x3/M2 x3/M1} {x3/M5 x3/M6}
+                   {x3/M11 x3/M11 x3/M11 x3/M11 x3/M11} {x3/M19} {x3/M16} {x3/M10} {x3/M14 x3/M15}}
     }
     cmfbamp_p {
         {nwell vdd {x3/M7 x3/M7 x3/M7 x3/M7 x3/M7 x3/M7 x3/M7 x3/M7}
@@ -116,8 +124,13 @@ set rows {
         {nwell vdd {M2 M2} {M22 M22 M22 M22} {M2 M2} {x1/M3 x1/M4} {x1/M5} {x1/M6}
                    {x21/M3 x21/M4} {x21/M5} {x21/M6}}
     }
-    sources {
-        {nwell vdd {- M5 M5 M25 M25 M5 M5 M25 M25 M25 M25 M5 M5 M25 M25 M5 M5 -}}
+    sources_a {
+        {nwell vdd {- M5 M5 M25 M25 M5 M5 M25 M25 M5 M5 M25 M25
+                   M25 M25 M5 M5 M25 M25 M5 M5 M25 M25 M5 M5 -}}
+    }
+    sources_b {
+        {nwell vdd {- M25 M25 M5 M5 M25 M25 M5 M5 M25 M25 M5 M5
+                   M5 M5 M25 M25 M5 M5 M25 M25 M5 M5 M25 M25 -}}
     }
     mb_upper {
         {nwell wellp {M1a M1a}}
@@ -132,13 +145,13 @@ set rows {
         {none {} {mim C41} {mim C42} {mim x3/C1}}
     }
 }
-set nmos_band {sinks cascodes regamp_n cmfbamp_n}
+set nmos_band {sinks_a sinks_b sinks_c sinks_d cascodes regamp_n cmfbamp_n}
 
 # Order of the trunks from the rows outwards, and of the tracks in a channel. The well nodes
 # come first, to keep them short, and quiet lines sit between the two halves of a pair.
 set net_order {
     wellp vdd welln vgls inp vss inn vddl outp vcn outn vbp xp vcp xn ibn gcp vreg gcn
-    csp vgln csn ibreg lsp ibcm lsn vcm vgmb
+    csp vgln csn ibreg lsp ibcm lsn vcm vgmb vgi
 }
 set pair_space 1.0
 
@@ -219,8 +232,10 @@ set identity {}
 foreach net [concat $ports $labelled] {dict set identity $net $net}
 add_devices "" $core_devices $identity
 add_capacitors "" $core_capacitors $identity
-foreach {name l one two} $core_resistors {
-    dict set device $name [dict create model res w 0.35 l $l fingers 1 placed 0 nets [list $one $two]]
+foreach {name kind l one two} $core_resistors {
+    set w [string map {p .} [string range $kind end-3 end]]
+    dict set device $name [dict create model res kind $kind w $w l $l fingers 1 placed 0 \
+        nets [list $one $two]]
 }
 foreach {instance cell nets} $instances {
     set netmap {}
@@ -353,15 +368,17 @@ proc draw_mos {model w l strips gates xl ydb} {
 proc draw_res {names xl ydb} {
     global device
     set real [lsearch -all -inline -not -exact $names -]
+    set kind [dict get $device [lindex $real 0] kind]
+    set w [dict get $device [lindex $real 0] w]
     set l [dict get $device [lindex $real 0] l]
     set count [llength $names]
-    set pitch 0.83
-    set width [expr {($count - 1) * $pitch + 0.35}]
+    set pitch [expr {$w + 0.48}]
+    set width [expr {($count - 1) * $pitch + $w}]
     set x0 [grid [expr {$xl + $width / 2.0}]]
     set y0 [grid [expr {$ydb + $l / 2.0 + 2.0}]]
-    set parameters [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
+    set parameters [dict merge [sky130::sky130_fd_pr__${kind}_defaults] \
         [list l $l nx $count guard 0]]
-    place [cell_name res_high_po_0p35 l$l nx$count] $x0 $y0 sky130::sky130_fd_pr__res_high_po_0p35_draw $parameters
+    place [cell_name $kind l$l nx$count] $x0 $y0 sky130::sky130_fd_pr__${kind}_draw $parameters
     set x [expr {$x0 - ($count - 1) * $pitch / 2.0}]
     foreach name $names {
         if {$name eq "-"} {
@@ -414,13 +431,14 @@ proc island_list {group} {
     global rail_of
     set result {}
     set entries [lrange $group 2 end]
+    set index -1
     foreach entry $entries {
+        incr index
         set kind [lindex $entry 0]
         if {$kind eq "res" || $kind eq "mim"} {
             lappend result [list $kind [lrange $entry 1 end]]
         } else {
             # a lone dummy takes its size from the nearest real finger of the group
-            set index [lsearch -exact $entries $entry]
             set template ""
             foreach other [concat [lrange $entries $index end] [lreverse [lrange $entries 0 $index]]] {
                 set real [lsearch -all -inline -not -exact $other -]
@@ -645,16 +663,21 @@ foreach ytap $band_taps {
 
 # Port and net labels on their trunk, else on their first track
 proc label_net {net} {
-    global trunk_x channels net_channels
+    global trunk_x channels net_channels spans ports
     if {[dict exists $trunk_x $net]} {
         lassign [dict get $trunk_x $net] xt width
         set channel [lindex [dict get $net_channels $net] 0]
         set y [dict get $channels $channel $net]
         box [grid [expr {$xt - 0.1}]]um [grid [expr {$y + 0.2}]]um [grid [expr {$xt + 0.1}]]um [grid [expr {$y + 0.3}]]um
         label $net c metal3
-    } else {
+    } elseif {[lsearch -exact $ports $net] < 0} {
+        # an inner net on one channel only is labelled on its track
         set channel [lindex [dict get $net_channels $net] 0]
         set y [dict get $channels $channel $net]
+        set x [tcl::mathfunc::min {*}[dict get $spans $channel/$net]]
+        box [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+        label $net c metal2
+    } else {
         error "no trunk for $net"
     }
 }
