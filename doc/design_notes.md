@@ -34,6 +34,25 @@ those of `signoff/reelf.toml`.
   output conductance is comparable to the load's admittance. The unit bench now adds the unit's
   own output admittance, measured with a test current.
 
+- **Level-shift source out of saturation at the top of the well swing.** W=80 L=4 ran in moderate
+  inversion with a Vdsat of 0.13 to 0.17 V, so the op bench's well headroom was 13.5 mV (ss_cold)
+  to 14.6 mV (tt) against 30 mV. A first try at W=160 L=2 (W/L 80, Vdsat near 0.1 V) gave 42.6,
+  50.2 and 34.8 mV at tt, ss_cold and ff_hot, but its output conductance on the node it reads rose
+  to about 1.2 uS and took the 500 kHz range a further 4 % slow in the trim bench. W=240 L=3 keeps
+  W/L 80 with 0.85 to 0.97 uS, and gives 43.5, 50.8 and 35.5 mV (op bench). Its larger drain
+  loads the well, so the series resistors of the integrating capacitors were refit (see Filter).
+- **Unit offset, first steps.** A DC sensitivity run of one unit at tt, with the per-device sigma
+  from thirty copies of each device in one mismatch draw, puts the 1 MHz range's offset at one
+  sigma at 7.8 mV from the MB pair (1.46 mV of threshold per device, times 3.8), about 5.5 mV from
+  the two regamp input pairs (2.9 mV per mV of regamp offset), 3.0 mV from the core sinks, 2.2 mV
+  from the level-shift sinks, 2.1 mV from the level-shift sources and 0.3 mV from RLS. RLS is now
+  one straight res_high_po_0p69 strip of L=77 (36.8 kohm at tt, as before), the level-shift sinks
+  are W=16 L=4 and the core sinks W=128 L=4 (with their references in bias). Over the ten seeds
+  of the offset bench the unit offset went from 22.2 and 28.7 mV to 12.9 and 15.9 mV (1 MHz and
+  500 kHz ranges, tt). An MB of four times the area (W=50 L=1) was tried and dropped: it added
+  1.4 degrees of lag at the cutoff on the 1 MHz range (integrator bench, tt), which the series
+  resistors cannot take back at every corner within 0.5 degree.
+
 ## Tuning string (tunestr)
 
 - **VSD 0.63 % high at code 16.** The mirror copy that carries the string current sits at a higher
@@ -42,6 +61,12 @@ those of `signoff/reelf.toml`.
   divider is now res_high_po_0p69 L=317 (1.6 mV on the same draw).
 - **Code sources ignored by op.** The op point took a pulse source's initial value. The tunestr
   bench now sets each pulse to a constant level for its DC points.
+
+- **Same code 16 on both ranges.** With the 500 kHz range's MB margin raised, its g at a code fell
+  to about 0.45 of the 1 MHz range's instead of 0.5 (and to 0.37 at a 28 mV margin). The always-on
+  sink now carries 0.59 of istr and the switched one 0.41, so the 500 kHz range's VSD is 0.59 of
+  the 1 MHz range's at every code. Code 16 is then at +0.2 % on the 500 kHz range and -0.02 % on
+  the 1 MHz range (trim bench, tt).
 
 ## Bias
 
@@ -62,6 +87,24 @@ those of `signoff/reelf.toml`.
 - **Servo amplifier offset 3.4 mV.** The symmetric OTA's output sat far from its mirror node with
   L=2 mirrors; L=4 mirrors give about 2 mV.
 
+- **x0 grew with the supply.** x0 = 0.075 vddl was 0.132 V at 1.98 V, and the thd bench's
+  full-scale tone at the cutoff forward biased a well by 0.334 V at ff_hot. x0 is now 0.072 of the
+  source-gate voltage of a diode-connected pfet_01v8 (MX, W=4 L=1, about 1.5 uA) at the foot of
+  the servo's divider, so it holds with the supply and falls when the die is fast or hot: 85, 76
+  and 69 mV of DC forward bias at ss_cold, tt and ff_hot (op bench). The tone now gives 0.232 V at
+  ff_hot (thd bench).
+- **Well headroom with the smaller x0.** With x0 at 69 mV the level-shift source needs more room
+  at 1.98 V, so vddl is now 0.88 vdd (0.194 V below vdd at 1.62 V, 0.238 V at 1.98 V). This costs
+  the CMFB output 14 mV at ss_cold, where cmfb_range is 63.7 mV against 50 mV (op bench).
+- **500 kHz range margin against its noise.** With MB at the 1 MHz range's margin (about 55 mV) on
+  both ranges, the dynamic range of the 500 kHz range fell from 48.9 to 45.9 dB (noise bench,
+  tt), because gds/gmb, the gain of the regulate amplifier's noise, grows with the margin over
+  VSD. At 41 mV it was 46.6 dB. The switched diode MDX is now W=1 L=1.2, which leaves 20 to 23 mV
+  of margin (op bench) and 48.6 dB. mb_margin stays open at 19.7 mV (ff_hot): a margin of 50 mV on
+  this range needs about 2.6 dB less regulate-amplifier noise.
+- **Replica drain loop at 40.9 degrees.** CC is now 28 x 28 um (1.6 pF), which gives 52.8
+  degrees at 1.2 MHz at ff_hot (stab bench).
+
 ## Filter
 
 - **Cutoff 11 % low at code 16.** The capacitors were first sized for an assumed 95 uS. They are now
@@ -71,9 +114,16 @@ those of `signoff/reelf.toml`.
   1.35 degrees at 1 MHz. A res_high_po_5p73 of 178 to 189 ohm in series with each grounded MIM leads
   by w R Cmim^2 / Ctotal, which cancels it; the ripple is back to 0.90 dB on both ranges and the
   integrator's phase error is within -0.19 to +0.04 degrees.
-- **500 kHz range 22.6 % slow at code 16 (open).** The replica leaves MB only 17 to 20 mV of
-  overdrive above VSD on the 500 kHz range, so MB works near the edge of saturation where its body
-  transconductance falls. The trim still finds code 22 at tt, but the range has little room left.
+- **500 kHz range 22.6 % slow at code 16.** The replica left MB only 17 to 20 mV of overdrive above
+  VSD on the 500 kHz range, where its body transconductance falls. The string share above brings
+  code 16 to +0.2 % (trim bench, tt).
+- **Lag of the larger level-shift source.** The new source's drain moved the well pole, and the
+  phase error at the cutoff rose to 0.82 to 0.85 degree (integrator bench, tt). A lag of 5.66 ns
+  in ladder.tcl still left 0.546 degree at ff_hot. At 5.95 ns the error is -0.43 to +0.46 degree
+  over the three corners.
+- **Cutoff 4.5 % low at code 16 after x0 came down.** A smaller forward bias lowers the body
+  factor and g. The capacitors are now sized for 79.3 uS (ladder.tcl), which puts code 16 at
+  -0.02 % (trim bench, tt).
 
 ## Benches
 
@@ -106,6 +156,10 @@ those of `signoff/reelf.toml`.
 - **Every operating point needs gmin stepping.** Newton does not converge from the previous
   solution even for an unchanged circuit, in bdota and in bias alone, so each of the cm bench's 64
   points costs about 3.6 s. The cause is not found yet.
-- **Unit offset.** The offset bench gives 22 mV (1 MHz range) and 29 mV (500 kHz range) at one sigma
-  over ten seeds, against 5 mV. The regamp offset times gds/gmb, the level-shift source and RLS
-  matching and the MB threshold each add several mV.
+- **Unit offset.** The offset bench gives 12.9 mV (1 MHz range) and 15.9 mV (500 kHz range) at one
+  sigma over ten seeds, against 5 mV. The MB pair alone is 7.8 mV and the regamp input pairs
+  about 5.5 mV. A larger MB needs a well pole that the series resistors can cancel at every
+  corner. The mismatch run also moves the DC forward bias of the worst well to 150 mV at ff_hot
+  (op bench, ten seeds), 81 mV above the nominal 69 mV, so with the tone's 0.232 V the budget is
+  0.313 V against 0.3 V. The filter's output offset in the same kind of run is 2.2 to 48.4 mV
+  (trim bench, ten seeds, tt, code 16, worse range).
