@@ -117,183 +117,183 @@ C {lab_pin.sym} 1040 -350 0 0 {name=l53 lab=code4}
 C {lab_pin.sym} 1160 -350 0 0 {name=l54 lab=code4_b}
 C {lab_pin.sym} 1100 -410 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 1100 -290 0 0 {name=l56 lab=vss}
-T {geometric string, step 3.38 %} 1500 -1300 0 0 0.3 0.3 {}
+T {geometric string, step 3.70 %} 1500 -1300 0 0 0.3 0.3 {}
 T {5.73 um wide so the head stays under a third of the shortest segment} 1500 -1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -1150 0 0 {name=R3 L=24.97 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -1150 0 0 {name=R3 L=23.70 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -1180 0 0 {name=l57 lab=vddl}
 C {lab_pin.sym} 1600 -1120 0 0 {name=l58 lab=bulk1}
 C {lab_pin.sym} 1580 -1150 0 0 {name=l59 lab=vss}
-T {bulk to tap 0, 4 x 1.489 kohm} 1620 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -1050 0 0 {name=R4 L=24.97 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {bulk to tap 0, 4 x 1.417 kohm} 1620 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -1050 0 0 {name=R4 L=23.70 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -1080 0 0 {name=l60 lab=bulk1}
 C {lab_pin.sym} 1600 -1020 0 0 {name=l61 lab=bulk2}
 C {lab_pin.sym} 1580 -1050 0 0 {name=l62 lab=vss}
 T {bulk unit} 1620 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -950 0 0 {name=R5 L=24.97 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -950 0 0 {name=R5 L=23.70 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -980 0 0 {name=l63 lab=bulk2}
 C {lab_pin.sym} 1600 -920 0 0 {name=l64 lab=bulk3}
 C {lab_pin.sym} 1580 -950 0 0 {name=l65 lab=vss}
 T {bulk unit} 1620 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -850 0 0 {name=R6 L=24.97 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -850 0 0 {name=R6 L=23.70 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -880 0 0 {name=l66 lab=bulk3}
 C {lab_pin.sym} 1600 -820 0 0 {name=l67 lab=tap0}
 C {lab_pin.sym} 1580 -850 0 0 {name=l68 lab=vss}
 T {bulk unit} 1620 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -750 0 0 {name=R7 L=2.26 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -750 0 0 {name=R7 L=2.41 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -780 0 0 {name=l69 lab=tap0}
 C {lab_pin.sym} 1600 -720 0 0 {name=l70 lab=tap1}
 C {lab_pin.sym} 1580 -750 0 0 {name=l71 lab=vss}
-T {tap 0 to 1, 201.0 ohm with head} 1620 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -650 0 0 {name=R8 L=2.38 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 0 to 1, 209.8 ohm with head} 1620 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -650 0 0 {name=R8 L=2.55 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -680 0 0 {name=l72 lab=tap1}
 C {lab_pin.sym} 1600 -620 0 0 {name=l73 lab=tap2}
 C {lab_pin.sym} 1580 -650 0 0 {name=l74 lab=vss}
-T {tap 1 to 2, 207.8 ohm with head} 1620 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -550 0 0 {name=R9 L=2.51 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 1 to 2, 217.5 ohm with head} 1620 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -550 0 0 {name=R9 L=2.69 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -580 0 0 {name=l75 lab=tap2}
 C {lab_pin.sym} 1600 -520 0 0 {name=l76 lab=tap3}
 C {lab_pin.sym} 1580 -550 0 0 {name=l77 lab=vss}
-T {tap 2 to 3, 215.2 ohm with head} 1620 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -450 0 0 {name=R10 L=2.64 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 2 to 3, 225.6 ohm with head} 1620 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -450 0 0 {name=R10 L=2.84 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -480 0 0 {name=l78 lab=tap3}
 C {lab_pin.sym} 1600 -420 0 0 {name=l79 lab=tap4}
 C {lab_pin.sym} 1580 -450 0 0 {name=l80 lab=vss}
-T {tap 3 to 4, 222.5 ohm with head} 1620 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -350 0 0 {name=R11 L=2.77 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 3 to 4, 233.9 ohm with head} 1620 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -350 0 0 {name=R11 L=2.99 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -380 0 0 {name=l81 lab=tap4}
 C {lab_pin.sym} 1600 -320 0 0 {name=l82 lab=tap5}
 C {lab_pin.sym} 1580 -350 0 0 {name=l83 lab=vss}
-T {tap 4 to 5, 229.9 ohm with head} 1620 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -250 0 0 {name=R12 L=2.9 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 4 to 5, 242.6 ohm with head} 1620 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -250 0 0 {name=R12 L=3.15 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -280 0 0 {name=l84 lab=tap5}
 C {lab_pin.sym} 1600 -220 0 0 {name=l85 lab=tap6}
 C {lab_pin.sym} 1580 -250 0 0 {name=l86 lab=vss}
-T {tap 5 to 6, 237.3 ohm with head} 1620 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -150 0 0 {name=R13 L=3.05 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 5 to 6, 251.5 ohm with head} 1620 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -150 0 0 {name=R13 L=3.32 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -180 0 0 {name=l87 lab=tap6}
 C {lab_pin.sym} 1600 -120 0 0 {name=l88 lab=tap7}
 C {lab_pin.sym} 1580 -150 0 0 {name=l89 lab=vss}
-T {tap 6 to 7, 245.8 ohm with head} 1620 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -50 0 0 {name=R14 L=3.19 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 6 to 7, 260.8 ohm with head} 1620 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 -50 0 0 {name=R14 L=3.49 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -80 0 0 {name=l90 lab=tap7}
 C {lab_pin.sym} 1600 -20 0 0 {name=l91 lab=tap8}
 C {lab_pin.sym} 1580 -50 0 0 {name=l92 lab=vss}
-T {tap 7 to 8, 253.7 ohm with head} 1620 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 50 0 0 {name=R15 L=3.34 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 7 to 8, 270.5 ohm with head} 1620 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 50 0 0 {name=R15 L=3.66 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 20 0 0 {name=l93 lab=tap8}
 C {lab_pin.sym} 1600 80 0 0 {name=l94 lab=tap9}
 C {lab_pin.sym} 1580 50 0 0 {name=l95 lab=vss}
-T {tap 8 to 9, 262.3 ohm with head} 1620 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 150 0 0 {name=R16 L=3.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 8 to 9, 280.5 ohm with head} 1620 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 150 0 0 {name=R16 L=3.84 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 120 0 0 {name=l96 lab=tap9}
 C {lab_pin.sym} 1600 180 0 0 {name=l97 lab=tap10}
 C {lab_pin.sym} 1580 150 0 0 {name=l98 lab=vss}
-T {tap 9 to 10, 271.3 ohm with head} 1620 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 250 0 0 {name=R17 L=3.66 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 9 to 10, 290.9 ohm with head} 1620 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 250 0 0 {name=R17 L=4.03 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 220 0 0 {name=l99 lab=tap10}
 C {lab_pin.sym} 1600 280 0 0 {name=l100 lab=tap11}
 C {lab_pin.sym} 1580 250 0 0 {name=l101 lab=vss}
-T {tap 10 to 11, 280.4 ohm with head} 1620 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 350 0 0 {name=R18 L=3.83 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 10 to 11, 301.6 ohm with head} 1620 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 350 0 0 {name=R18 L=4.23 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 320 0 0 {name=l102 lab=tap11}
 C {lab_pin.sym} 1600 380 0 0 {name=l103 lab=tap12}
 C {lab_pin.sym} 1580 350 0 0 {name=l104 lab=vss}
-T {tap 11 to 12, 290.1 ohm with head} 1620 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 450 0 0 {name=R19 L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 11 to 12, 312.8 ohm with head} 1620 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 450 0 0 {name=R19 L=4.44 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 420 0 0 {name=l105 lab=tap12}
 C {lab_pin.sym} 1600 480 0 0 {name=l106 lab=tap13}
 C {lab_pin.sym} 1580 450 0 0 {name=l107 lab=vss}
-T {tap 12 to 13, 299.7 ohm with head} 1620 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 550 0 0 {name=R20 L=4.18 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 12 to 13, 324.4 ohm with head} 1620 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 550 0 0 {name=R20 L=4.65 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 520 0 0 {name=l108 lab=tap13}
 C {lab_pin.sym} 1600 580 0 0 {name=l109 lab=tap14}
 C {lab_pin.sym} 1580 550 0 0 {name=l110 lab=vss}
-T {tap 13 to 14, 309.9 ohm with head} 1620 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 650 0 0 {name=R21 L=4.36 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 13 to 14, 336.4 ohm with head} 1620 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 650 0 0 {name=R21 L=4.87 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 620 0 0 {name=l111 lab=tap14}
 C {lab_pin.sym} 1600 680 0 0 {name=l112 lab=tap15}
 C {lab_pin.sym} 1580 650 0 0 {name=l113 lab=vss}
-T {tap 14 to 15, 320.1 ohm with head} 1620 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1600 750 0 0 {name=R22 L=4.55 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 14 to 15, 348.8 ohm with head} 1620 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1600 750 0 0 {name=R22 L=5.09 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 720 0 0 {name=l114 lab=tap15}
 C {lab_pin.sym} 1600 780 0 0 {name=l115 lab=tap16}
 C {lab_pin.sym} 1580 750 0 0 {name=l116 lab=vss}
-T {tap 15 to 16, 330.9 ohm with head} 1620 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -1150 0 0 {name=R23 L=4.75 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 15 to 16, 361.7 ohm with head} 1620 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -1150 0 0 {name=R23 L=5.33 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -1180 0 0 {name=l117 lab=tap16}
 C {lab_pin.sym} 2100 -1120 0 0 {name=l118 lab=tap17}
 C {lab_pin.sym} 2080 -1150 0 0 {name=l119 lab=vss}
-T {tap 16 to 17, 342.2 ohm with head} 2120 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -1050 0 0 {name=R24 L=4.95 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 16 to 17, 375.1 ohm with head} 2120 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -1050 0 0 {name=R24 L=5.57 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -1080 0 0 {name=l120 lab=tap17}
 C {lab_pin.sym} 2100 -1020 0 0 {name=l121 lab=tap18}
 C {lab_pin.sym} 2080 -1050 0 0 {name=l122 lab=vss}
-T {tap 17 to 18, 353.6 ohm with head} 2120 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -950 0 0 {name=R25 L=5.17 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 17 to 18, 389.0 ohm with head} 2120 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -950 0 0 {name=R25 L=5.83 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -980 0 0 {name=l123 lab=tap18}
 C {lab_pin.sym} 2100 -920 0 0 {name=l124 lab=tap19}
 C {lab_pin.sym} 2080 -950 0 0 {name=l125 lab=vss}
-T {tap 18 to 19, 366.1 ohm with head} 2120 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -850 0 0 {name=R26 L=5.38 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 18 to 19, 403.4 ohm with head} 2120 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -850 0 0 {name=R26 L=6.09 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -880 0 0 {name=l126 lab=tap19}
 C {lab_pin.sym} 2100 -820 0 0 {name=l127 lab=tap20}
 C {lab_pin.sym} 2080 -850 0 0 {name=l128 lab=vss}
-T {tap 19 to 20, 378.0 ohm with head} 2120 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -750 0 0 {name=R27 L=5.61 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 19 to 20, 418.3 ohm with head} 2120 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -750 0 0 {name=R27 L=6.36 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -780 0 0 {name=l129 lab=tap20}
 C {lab_pin.sym} 2100 -720 0 0 {name=l130 lab=tap21}
 C {lab_pin.sym} 2080 -750 0 0 {name=l131 lab=vss}
-T {tap 20 to 21, 391.0 ohm with head} 2120 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -650 0 0 {name=R28 L=5.84 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 20 to 21, 433.8 ohm with head} 2120 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -650 0 0 {name=R28 L=6.65 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -680 0 0 {name=l132 lab=tap21}
 C {lab_pin.sym} 2100 -620 0 0 {name=l133 lab=tap22}
 C {lab_pin.sym} 2080 -650 0 0 {name=l134 lab=vss}
-T {tap 21 to 22, 404.1 ohm with head} 2120 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -550 0 0 {name=R29 L=6.08 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 21 to 22, 449.8 ohm with head} 2120 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -550 0 0 {name=R29 L=6.94 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -580 0 0 {name=l135 lab=tap22}
 C {lab_pin.sym} 2100 -520 0 0 {name=l136 lab=tap23}
 C {lab_pin.sym} 2080 -550 0 0 {name=l137 lab=vss}
-T {tap 22 to 23, 417.7 ohm with head} 2120 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -450 0 0 {name=R30 L=6.33 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 22 to 23, 466.5 ohm with head} 2120 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -450 0 0 {name=R30 L=7.25 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -480 0 0 {name=l138 lab=tap23}
 C {lab_pin.sym} 2100 -420 0 0 {name=l139 lab=tap24}
 C {lab_pin.sym} 2080 -450 0 0 {name=l140 lab=vss}
-T {tap 23 to 24, 431.9 ohm with head} 2120 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -350 0 0 {name=R31 L=6.59 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 23 to 24, 483.7 ohm with head} 2120 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -350 0 0 {name=R31 L=7.56 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -380 0 0 {name=l141 lab=tap24}
 C {lab_pin.sym} 2100 -320 0 0 {name=l142 lab=tap25}
 C {lab_pin.sym} 2080 -350 0 0 {name=l143 lab=vss}
-T {tap 24 to 25, 446.6 ohm with head} 2120 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -250 0 0 {name=R32 L=6.85 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 24 to 25, 501.6 ohm with head} 2120 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -250 0 0 {name=R32 L=7.89 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -280 0 0 {name=l144 lab=tap25}
 C {lab_pin.sym} 2100 -220 0 0 {name=l145 lab=tap26}
 C {lab_pin.sym} 2080 -250 0 0 {name=l146 lab=vss}
-T {tap 25 to 26, 461.4 ohm with head} 2120 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -150 0 0 {name=R33 L=7.13 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 25 to 26, 520.2 ohm with head} 2120 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -150 0 0 {name=R33 L=8.23 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -180 0 0 {name=l147 lab=tap26}
 C {lab_pin.sym} 2100 -120 0 0 {name=l148 lab=tap27}
 C {lab_pin.sym} 2080 -150 0 0 {name=l149 lab=vss}
-T {tap 26 to 27, 477.3 ohm with head} 2120 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -50 0 0 {name=R34 L=7.41 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 26 to 27, 539.5 ohm with head} 2120 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2100 -50 0 0 {name=R34 L=8.58 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -80 0 0 {name=l150 lab=tap27}
 C {lab_pin.sym} 2100 -20 0 0 {name=l151 lab=tap28}
 C {lab_pin.sym} 2080 -50 0 0 {name=l152 lab=vss}
-T {tap 27 to 28, 493.1 ohm with head} 2120 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2100 50 0 0 {name=R35 L=7.71 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 27 to 28, 559.4 ohm with head} 2120 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2100 50 0 0 {name=R35 L=8.94 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 20 0 0 {name=l153 lab=tap28}
 C {lab_pin.sym} 2100 80 0 0 {name=l154 lab=tap29}
 C {lab_pin.sym} 2080 50 0 0 {name=l155 lab=vss}
-T {tap 28 to 29, 510.2 ohm with head} 2120 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2100 150 0 0 {name=R36 L=8.01 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 28 to 29, 580.1 ohm with head} 2120 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2100 150 0 0 {name=R36 L=9.32 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 120 0 0 {name=l156 lab=tap29}
 C {lab_pin.sym} 2100 180 0 0 {name=l157 lab=tap30}
 C {lab_pin.sym} 2080 150 0 0 {name=l158 lab=vss}
-T {tap 29 to 30, 527.2 ohm with head} 2120 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2100 250 0 0 {name=R37 L=8.32 model=res_high_po_5p73 spiceprefix=X mult=1}
+T {tap 29 to 30, 601.6 ohm with head} 2120 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2100 250 0 0 {name=R37 L=9.72 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 220 0 0 {name=l159 lab=tap30}
 C {lab_pin.sym} 2100 280 0 0 {name=l160 lab=tap31}
 C {lab_pin.sym} 2080 250 0 0 {name=l161 lab=vss}
-T {tap 30 to 31, 544.8 ohm with head} 2120 240 0 0 0.2 0.2 {}
+T {tap 30 to 31, 623.8 ohm with head} 2120 240 0 0 0.2 0.2 {}
 T {tap selection tree, code0 nearest the taps} 2800 -1300 0 0 0.3 0.3 {}
 C {tunestr_tg.sym} 3000 -1150 0 0 {name=x7}
 C {lab_pin.sym} 2940 -1150 0 0 {name=l162 lab=tap0}
