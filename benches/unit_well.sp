@@ -4,18 +4,18 @@
 .param rsrc=1k
 .param vcn_ds=0.26
 .param vcp_sd=0.32
-.param x0=0.12
+.param x0=0.077
 
 * supplies (bench fixtures, ideal)
 Vdd vdd 0 {vdd}
-Vddl vddl 0 {vdd-0.2}
+Vddl vddl 0 {0.88*vdd}
 Vcm vcm 0 {vdd/2}
-Vreg vreg 0 {vdd-0.2-vsd}
+Vreg vreg 0 {0.88*vdd-vsd}
 
 * bias lines as in the unit operating-point bench
 Iibn vdd ibn {icore}
 XMibnc ibn vcn ibns 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=64 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMibn ibns ibn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=64 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMibn ibns ibn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=128 nf=32 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 Ivcn vdd vcn 5u
 XMvcn vcn vcn vcns 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 Vvcns vcns 0 {vcn_ds}
@@ -31,15 +31,15 @@ Ivcp vcp 0 5u
 
 * level-shift lines from a replica RLS held between vddl - x0 and vcm, copied by ideal
 * current-controlled sources into the vgls and vgln diodes (stands in for the servo)
-Vwell wellr 0 {vdd-0.2-x0}
-XRrep wellr wellm 0 sky130_fd_pr__res_high_po_0p35 L=36 mult=1 m=1
+Vwell wellr 0 {0.88*vdd-x0}
+XRrep wellr wellm 0 sky130_fd_pr__res_high_po_0p69 L=77 mult=1 m=1
 Vrep wellm vcmr 0
 Vcmr vcmr 0 {vdd/2}
-XMgls vgls vgls vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=80 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMgls vgls vgls vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=240 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 Fgls vgls 0 Vrep 1
 Fgln vdd vgln Vrep 1
 XMglnc vgln vcn glns 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMgln glns vgln 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMgln glns vgln 0 0 sky130_fd_pr__nfet_01v8 L=4 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * inputs held at vcm through the source impedance
 Vsp srcp 0 DC {vdd/2} AC 0.5
