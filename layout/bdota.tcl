@@ -151,7 +151,7 @@ set nmos_band {sinks_a sinks_b sinks_c sinks_d cascodes regamp_n cmfbamp_n}
 # come first, to keep them short, and quiet lines sit between the two halves of a pair.
 set net_order {
     wellp vdd welln vgls inp vss inn vddl outp vcn outn vbp xp vcp xn ibn gcp vreg gcn
-    csp vgln csn ibreg lsp ibcm lsn vcm vgmb vgi
+    csp vgln csn ibreg lsp ibcm lsn vgmb vcm vgi
 }
 set pair_space 1.0
 
