@@ -165,31 +165,33 @@ edit. The drawn cell is shown in `doc/bdota_layout.png` (`make layout-png`).
 | Group | As drawn |
 |---|---|
 | MB | four wells in a cross-quad (M1a M21a over M21b M1b), each with its own ntap strip and nothing else |
-| RLS | one res_high_po_0p35 call with four straight 36 um strips side by side, the outer two tied to vss |
-| M5/M25, M4/M24 | shared diffusion, AABB then BBAA, one dummy finger at each end |
-| M3/M23, M6/M26, M7/M27 | two-finger or one-finger islands in mirrored order, dummy islands at the ends |
-| regamp, cmfbamp input pairs | ABBA (regamp) and M1 M2 M4 M3 (cmfbamp) on shared tails |
+| RLS | one res_high_po_0p69 call with four straight 77 um strips side by side, the outer two tied to vss |
+| M4/M24 | four rows of 16 fingers on shared diffusion, AABB then BBAA, the middle two rows with the halves swapped, one dummy finger at each end of a row |
+| M5/M25 | two rows of 24 fingers, laid out like the sinks, the second row swapped |
+| M3/M23, M6/M26 | two-finger or one-finger islands in mirrored order, dummy islands at the ends |
+| M7/M27 | one island in its own tap group, M27 M27 M7 M7 M7 M7 M27 M27 between two dummies |
+| regamp, cmfbamp input pairs | ABBA (regamp) and M1 M2 M4 M3 M3 M4 M2 M1 (cmfbamp) on shared tails |
 | MIM capacitors | top row beside RLS, with only their own tracks below |
 
-Figures of `signoff run signoff/bdota.toml` (extracted, Magic c-only) and of
-`signoff sim signoff/bdota.toml unit_well --schematic`:
+The cell is 143 x 358 um. Figures of `signoff run signoff/bdota.toml` (extracted, Magic c-only)
+and of `signoff sim signoff/bdota.toml unit_well --schematic` at each corner:
 
 | Figure | Value |
 |---|---|
 | DRC, kit KLayout deck and Magic full rules | no violation |
-| LVS | 60 devices and 18 ports match |
-| Devices, schematic against extraction | 60 (55 MOSFETs) against 198 (191 MOSFETs with 10 shorted dummies, 4 resistors with 2 dummies, 3 MIM) |
-| Wiring capacitance, whole cell | 1512 fF |
-| Net capacitance: wellp, welln, outp, x3/vg | 44.3, 44.2, 77.6, 157.7 fF |
-| Unit well from vddl - x0, tt / ss_cold / ff_hot, extracted | -5.78 / -6.17 / -6.12 mV |
-| The same, schematic | -6.13 / -5.24 / -7.60 mV |
-| g at code 16, tt / ss_cold / ff_hot, extracted | 85.1 / 99.7 / 76.7 uS |
-| The same, schematic | 83.0 / 97.0 / 75.0 uS |
+| LVS | 60 devices and 19 ports match |
+| Devices, schematic against extraction | 60 (55 MOSFETs) against 275 (268 MOSFETs with 18 shorted dummies, 4 resistors with 2 dummies, 3 MIM) |
+| Wiring capacitance, whole cell | 2007 fF |
+| Net capacitance: wellp, welln, outp, vgi | 81.4, 81.4, 82.4, 156.5 fF |
+| Unit well from vddl - x0, tt / ss_cold / ff_hot, extracted | -7.51 / -9.93 / -5.64 mV |
+| The same, schematic | -7.69 / -8.02 / -7.58 mV |
+| g at code 16, tt / ss_cold / ff_hot, extracted | 83.0 / 96.6 / 75.6 uS |
+| The same, schematic | 80.9 / 93.9 / 73.9 uS |
 
-The unit_well row bounds the well voltage of both halves at -12.5 to -0.5 mV: the schematic's
--5.2 to -7.6 mV at the three corners, widened by 5 mV each way. By the design review's finding
-L4, one series contact in RLS (1.6 %) or one bend raises the well by 8 to 12 mV, which leaves
-that window.
+The unit_well row bounds the well voltage of both halves at -12.5 to -2.6 mV. The upper bound is
+the schematic's highest figure plus 5 mV, and the lower one is kept from the first cut, 4.5 mV
+below the schematic's lowest. By the design review's finding L4, one series contact in RLS or one
+bend raises the well by 8 mV or more, which leaves that window.
 
 Failures met while drawing:
 
@@ -221,18 +223,35 @@ Failures met while drawing:
   most of it the two wells themselves (72 um2 and 51 um of edge a side), and 6.8 fF to vgls,
   the level-shift source's gates beside its drain strips.
 
+- **Inner net without a trunk.** With the larger M7 and M27 moved into the cascode row, lsp and
+  lsn meet only that row's lower channel, so they get no metal3 trunk, and the script stopped at
+  their labels. An inner net on one channel is now labelled on its metal2 track.
+- **Unit well at +288 mV.** After the new sizes, `signoff sim signoff/bdota.toml unit_well
+  --schematic` read +288 mV and g 3.1 uS at tt, because the bench's vgls diode (W=80 L=4) and
+  replica resistor (res_high_po_0p35, 36 um) no longer copied M5 and RLS. The bench now takes the
+  fixture of `benches/unit_op.sp` (0.88 vdd on vddl, x0 of 77 mV, the new diode and replica sizes)
+  and the vgi port, and reads -7.69 mV on the schematic at tt.
+- **vgi beside vgmb.** With vgi next to vgmb in the track order, 21.2 fF joined the CMFB integral
+  node to the amplifier's output. vcm now runs between them: 15.5 fF remains, most of it inside
+  the cmfbamp row, where M10's gate and M15's drain sit beside the output strips.
+- **Well nodes at 81 fF.** M5 and M25 are three times as wide as in the first cut, and their drain
+  strips and tracks span two rows: wellp has 28.2 fF to vdd, 22.3 fF to vgls and 21.2 fF to vss,
+  but still only 3.3 fF to welln. The well lag this adds has not been measured on the extracted
+  unit.
+
 Open on the layout:
 
 - **Regamp input pair.** Each side is nf=1, W=10 in the schematic; the common centroid needs two
   5 um fingers each, in another model bin. Not measured on its own; the regamp offset bench runs
   on the schematic.
-- **Capacitance under the MIMs.** The extraction adds 117 fF from x3/vg to vss and about 5 fF from
+- **Capacitance under the MIMs.** The extraction adds 112 fF from vgi to vss and about 5 fF from
   each input to the opposite output beside the MIM devices themselves. Magic's rules count
   metal4 over metal3 at 84 aF/um2 there, which alone gives 86 fF under the 32 x 32 um plate and
   3 fF under each 6 x 6 um one, about 4 % on top of each capacitor, although the capacitor's own
   top plate lies between the two. Left as extracted.
-- **Filter slots.** The extracted cell is not yet in the filter: `signoff/reelf.toml` has no
-  layout key for bdota, and the benches that probe devices need the changes of design review L1.
+- **Filter slots.** Every bdota slot of the filter simulates the merged extraction of this cell
+  (`make extracted`, 65 devices). It was rebuilt from the cell as now drawn, but no filter bench
+  has been run on it since.
 
 ## Open
 
