@@ -52,9 +52,10 @@ Findings
      - MC with its body on its source needs its gate at -0.06 to 0.10 V slow and cold, below a
        folded cascode's output floor.
      - blocks
-     - MC is a pfet_01v8_lvt, W=44 L=0.55.
-     - ``op`` rows ``regamp_low`` (met, 39 mV at ss_cold) and ``regamp_high`` (open, -22 mV at
-       ff_hot).
+     - MC is a pfet_01v8_lvt, W=52 L=0.65: the longer channel raises its threshold most at the
+       small, hot current, which keeps its gate under the regamp's ceiling.
+     - ``op`` rows ``regamp_low`` and ``regamp_high``: met, 20.9 mV at ss_cold and 10.9 mV at
+       ff_hot with MC at W=52 L=0.65 (``signoff sim``, schematic).
    * - R3
      - At 30 mV of VSD the regamp offset is multiplied by gds/gmb (about 27).
      - margin
@@ -94,7 +95,8 @@ Findings
        resistance: a DC gain of 24 to 30 dB.
      - blocks
      - Long level-shift sources, cascoded sinks, core sinks at W=64.
-     - ``integrator`` row ``integrator_dc_gain`` (at least 50 dB): open, 48.2 dB at ff_hot.
+     - ``integrator`` row ``integrator_dc_gain`` (at least 50 dB): met, 53.6 dB at ff_hot since MC
+       is W=52 L=0.65 (``signoff sim``, schematic).
    * - R9
      - With the stopband edge at 2 fc the ladder gives 30.8 dB at 1.94 fc.
      - margin
@@ -114,7 +116,9 @@ Findings
      - blocks
      - Each node's combined loop is measured with all its units opened at once.
      - ``stab`` rows ``pm_cmfb_node1``, ``pm_cmfb_nodel``, ``pm_cmfb_node3`` and the locked
-       ``pm_cmfb``: node L has 41 degrees at tt and 27 degrees at ff_hot; open.
+       ``pm_cmfb``: met, 63.5 degrees least (node 1 at ss_cold) since the CMFB follower runs at
+       5 uA, which lifts the proportional gain and lowers the loop zero (``signoff sim``,
+       schematic, tt, ss_cold and ff_hot).
    * - R12
      - A trim bench sweeping all 64 codes at five corners and ten seeds takes about 200
        CPU-minutes.
@@ -199,8 +203,9 @@ Findings
        mismatch the integrators of one node have no common equilibrium and all but one go to a
        rail.
      - minor
-     - Open. Suggested: bring the integral node out and join it per node too.
-     - ``cm`` row ``output_cm_mismatch``: 15.3 mV at the worst of ten seeds, met.
+     - The integral node is the bdota port vgi, joined per node like vgmb.
+     - ``op`` rows ``integral_range`` and ``integral_range_mismatch``; ``cm`` rows
+       ``output_cm_mismatch`` and ``output_cm_sigma``.
    * - F7
      - RLS is 36.8 kohm at typical, not 34 kohm, and the series resistor, RLS and the MIM track
        differently over the corners, leaving about 0.2 degree of error.

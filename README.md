@@ -24,7 +24,7 @@ of the same thesis.
 
 The transconductance of a unit is g = beta K VSD, so the cutoff follows VSD = vddl - vreg, which
 the string sets from a bench current and a resistor tap. Units that drive the same node share one
-MB gate line, so their CMFB amplifiers act as one. Each integrating capacitor has a small
+MB gate line (vgmb) and one CMFB integral node (vgi), so their CMFB amplifiers act as one. Each integrating capacitor has a small
 res_high_po in series whose phase lead cancels the lag of the units' well pole.
 
 ## Ports

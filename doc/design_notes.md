@@ -27,6 +27,52 @@ those of `signoff/reelf.toml`.
   VSD 0.03 V. A 1.5x proportional push and 1/64 integral copies put the zero near 0.25 MHz.
 - **MC gate above the regamp's ceiling at ff_hot.** With MC at W=40 L=0.5 the regamp output sat
   8 mV too high at VSD 0.03 V. W=44 L=0.55 leaves +10 mV there and +44 mV at ss_cold, VSD 0.17 V.
+- **Node L's common-mode loop at 27 degrees (pm_cmfb, pm_cmfb_nodel).** The loop gain is the
+  CMFB gain times the MB gate transconductance, beta times VSD, so its crossing moves 5.7 to 1 over
+  codes and ranges. Node L has only its two writers on about 22 pF, and on the 500 kHz range at
+  code 0 it crossed at 0.31 MHz, just above the integral zero (27.2 degrees at ff_hot, 41.2 at tt).
+  The follower sink is now W=50 (12.5 uA), which leaves the follower about 5 uA against 12.5 uA
+  before. Its lower gm raises the proportional gain and lowers the zero together, so their ratio
+  moves by about 4. Node L then crosses at 0.41 MHz with 68.3 degrees at ff_hot. The worst node,
+  code and range over the three corners is now 63.5 degrees (node 1 at ss_cold, code 31, 17 MHz).
+  The integral copy current and capacitor are unchanged, so the integral node slews as fast as
+  before.
+- **Integrators of one node with no common equilibrium (F6).** Only vgmb was joined between the
+  units of a node, and each unit kept its own 2 pF integral node. Under mismatch the copies of one
+  node cannot all balance at one vgmb, so all but one integrator rail. The integral node is now a
+  bdota port (vgi), joined per node like vgmb (vgi1, vgil, vgi3). The op bench prints the worst
+  integral node's room between its two current sources (integral_mv, rows integral_range and
+  integral_range_mismatch).
+- **Output common mode spread under mismatch.** Ten seeds gave 15.3 mV worst and 9.2 mV rms of
+  deviation, so three sigma was near 28 mV. The integral mirrors were the smallest devices of the
+  DC path (M12, M13 at 2 um2 and M14, M15 at 1.25 um2, copying the W=8 L=1 loads at 1/64), and the
+  sense pair was 4 um2. They are now 8 um2 (W=1 L=8), 5 um2 (W=1 L=5) and 16 um2 (W=16 L=1), and
+  the shared integrator of each node averages its units' errors. The cm bench now also prints
+  the signed worst deviation, whose sigma over the seeds is the row output_cm_sigma. Ten seeds at
+  tt now give 2.37 mV of sigma and 4.38 mV worst, and the nominal deviation is 0.32, 0.25 and
+  0.40 mV at tt, ss_cold and ff_hot (cm bench, schematic). The vcm divider in tunestr was not
+  changed.
+- **Regulate loop at 44 degrees at ss_cold (pm_regulate).** The regamp's NMOS mirror (W=2 L=2)
+  put a pole near 130 MHz under a 100 MHz crossing. At W=1 L=1 the mirror pole moves about four
+  times higher, and the loop had 52.0 degrees at ss_cold (range 1, code 31, 111 MHz, stab bench
+  on that case alone). The mirror now runs at 5 uA/um, with 87 mV of room on its drain at ss_cold.
+- **Regamp output above its PMOS cascode's ceiling (regamp_high).** At ff_hot on the 500 kHz range
+  at code 0, MC carries 6 uA in weak inversion with a threshold of 0.29 V, so its gate sat 22 mV
+  above the ceiling, while at ss_cold and code 31 the regamp floor left only 39 mV. A longer MC at
+  the same W/L raises the threshold more at the small, hot current than at the large, cold one
+  (L=0.75: +43 mV against +24 mV of VSG). The larger gate slows the regulate loop and adds
+  integrator lag at ff_hot, so each try was checked on the integrator bench at ff_hot:
+  1. MC W=60 L=0.75, enough for regamp_high by a sweep of MC alone at the two corner points: the
+     regulate loop fell to 22 to 45 MHz and the integrator lag rose to 1.03 degrees (limit 0.5).
+  2. The same MC with a 7.5 uA regamp tail (fold sources W=9, every other device scaled to keep
+     its density): 0.68 degrees.
+  3. MC W=56 L=0.7 with the 7.5 uA tail: 0.56 degrees.
+  4. MC W=52 L=0.65 with the 7.5 uA tail: 0.45 degrees (0.46 before any change), regamp_high
+     +10.9 mV at ff_hot and regamp_low +20.9 mV at ss_cold. This is the design now. The faster
+     tail alone, with the old MC, gave 43.4 degrees at ss_cold (155 MHz), so the longer MC is also
+     what keeps the regulate loop below its mirror pole. The regulate loop now has 53.3 degrees
+     at ss_cold, 59.3 at tt and 64.0 at ff_hot, and the longer MC lifts the unit's DC gain on
+     node L's capacitor to 53.6 dB at ff_hot (48.2 dB before).
 - **Body-to-drain feedthrough.** About 70 fF from each MB well to its drain, against a body gm of
   23 uS at VSD 0.03 V, gave 1.1 degrees of lag. Cross-coupled 6 x 6 um MIM capacitors from each
   input to the opposite output cancel it.
@@ -77,6 +123,12 @@ those of `signoff/reelf.toml`.
 
 ## Benches
 
+- **Probes tied to instance names.** stab edited the cmfbamp and regamp instance lines, and op read
+  devices by fixed paths (xm1, x1.xm8), none of which survive extraction. Both now find devices by
+  their connections (tcl/netlist.tcl), in the schematic and in a flat extracted cell alike. The
+  CMFB sense inputs are every MOSFET gate on outp or outn plus, in the schematic, the cmfbamp
+  pins. The regulate probe sits at the gate of MC, the device between outp and xp. Each fails
+  with a message when it finds no match or more than it expects.
 - **Node probe did not open the CMFB loop.** Each unit's CMFB senses its own outputs, so a probe
   between the unit outputs and the node left every CMFB loop closed on the driver side. The stab
   bench's probed copy has every unit sense on the load side of its node's probe, as it senses the
@@ -103,9 +155,13 @@ those of `signoff/reelf.toml`.
 
 ## Open
 
-- **Every operating point needs gmin stepping.** Newton does not converge from the previous
-  solution even for an unchanged circuit, in bdota and in bias alone, so each of the cm bench's 64
-  points costs about 3.6 s. The cause is not found yet.
+- **Every operating point needs gmin stepping.** Each of the cm bench's 64 points costs about
+  3.6 s. The separate CMFB integrators were not the cause: with vgi joined per node the stab and
+  op runs still step gmin at every point. The unit bench (bdota alone on ideal bias lines) needs it
+  too, while the bias bench alone does not. With vgi, vgmb, gcp and gcn held by sources at their
+  solved values it still steps, and only with the outputs held as well does Newton converge from
+  its zero start, so the high-impedance cascoded outputs are what it cannot find. A .nodeset of
+  the outputs and of those four nodes did not help. No option settings were tried.
 - **Unit offset.** The offset bench gives 22 mV (1 MHz range) and 29 mV (500 kHz range) at one sigma
   over ten seeds, against 5 mV. The regamp offset times gds/gmb, the level-shift source and RLS
   matching and the MB threshold each add several mV.
