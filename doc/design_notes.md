@@ -51,7 +51,8 @@ those of `signoff/reelf.toml`.
   the signed worst deviation, whose sigma over the seeds is the row output_cm_sigma. Ten seeds at
   tt now give 2.37 mV of sigma and 4.38 mV worst, and the nominal deviation is 0.32, 0.25 and
   0.40 mV at tt, ss_cold and ff_hot (cm bench, schematic). The vcm divider in tunestr was not
-  changed.
+  changed. The op bench's mismatch run (ten seeds, tt) leaves every shared integral node 448 to
+  485 mV inside the range of its two current sources. The power bench gives 3.64 mW at tt.
 - **Regulate loop at 44 degrees at ss_cold (pm_regulate).** The regamp's NMOS mirror (W=2 L=2)
   put a pole near 130 MHz under a 100 MHz crossing. At W=1 L=1 the mirror pole moves about four
   times higher, and the loop had 52.0 degrees at ss_cold (range 1, code 31, 111 MHz, stab bench
