@@ -38,7 +38,7 @@ C {lab_pin.sym} 180 -1400 0 0 {name=l2 lab=vgmb}
 C {lab_pin.sym} 220 -1400 0 1 {name=l3 lab=wellp}
 C {lab_pin.sym} 220 -1370 0 1 {name=l4 lab=xp}
 T {MB, triode, own n-well, same device as the bias replica} 270 -1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -1400 0 0 {name=M2 L=0.65 W=52 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -1400 0 0 {name=M2 L=0.55 W=44 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -47,7 +47,7 @@ C {lab_pin.sym} 740 -1430 0 1 {name=l5 lab=xp}
 C {lab_pin.sym} 700 -1400 0 0 {name=l6 lab=gcp}
 C {lab_pin.sym} 740 -1400 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 740 -1370 0 1 {name=l8 lab=outp}
-T {MC, lvt; L=0.65 raises its threshold most at small currents, which keeps its gate under the regamp ceiling when fast and hot} 790 -1420 0 0 0.2 0.2 {}
+T {MC, lvt, L keeps its gate inside the regamp range at both corners} 790 -1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -1400 0 0 {name=M3 L=0.5 W=64 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -140,7 +140,7 @@ C {lab_pin.sym} 180 -680 0 0 {name=l50 lab=vgmb}
 C {lab_pin.sym} 220 -680 0 1 {name=l51 lab=welln}
 C {lab_pin.sym} 220 -650 0 1 {name=l52 lab=xn}
 T {MB, triode, own n-well, same device as the bias replica} 270 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -680 0 0 {name=M22 L=0.65 W=52 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -680 0 0 {name=M22 L=0.55 W=44 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -149,7 +149,7 @@ C {lab_pin.sym} 740 -710 0 1 {name=l53 lab=xn}
 C {lab_pin.sym} 700 -680 0 0 {name=l54 lab=gcn}
 C {lab_pin.sym} 740 -680 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 740 -650 0 1 {name=l56 lab=outn}
-T {MC, lvt; L=0.65 raises its threshold most at small currents, which keeps its gate under the regamp ceiling when fast and hot} 790 -700 0 0 0.2 0.2 {}
+T {MC, lvt, L keeps its gate inside the regamp range at both corners} 790 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -680 0 0 {name=M23 L=0.5 W=64 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
