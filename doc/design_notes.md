@@ -53,6 +53,11 @@ those of `signoff/reelf.toml`.
   0.40 mV at tt, ss_cold and ff_hot (cm bench, schematic). The vcm divider in tunestr was not
   changed. The op bench's mismatch run (ten seeds, tt) leaves every shared integral node 448 to
   485 mV inside the range of its two current sources. The power bench gives 3.64 mW at tt.
+- **Regamp and MC change taken back (dynamic range).** With the 7.5 uA regamp tail, the W=1 L=1
+  mirror and MC at W=52 L=0.65 the noise bench gave 47.3 dB of dynamic range at tt on both ranges
+  (48.5 and 48.9 dB before), with 85 % of the noise power in the regulate amplifiers. Every regamp
+  and MC size is back to the first cut, so pm_regulate (44.1 degrees at ss_cold) and regamp_high
+  (-22.3 mV at ff_hot) stay open. The noise bench was not rerun after the change was taken back.
 - **Regulate loop at 44 degrees at ss_cold (pm_regulate).** The regamp's NMOS mirror (W=2 L=2)
   put a pole near 130 MHz under a 100 MHz crossing. At W=1 L=1 the mirror pole moves about four
   times higher, and the loop had 52.0 degrees at ss_cold (range 1, code 31, 111 MHz, stab bench
