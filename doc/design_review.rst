@@ -52,10 +52,9 @@ Findings
      - MC with its body on its source needs its gate at -0.06 to 0.10 V slow and cold, below a
        folded cascode's output floor.
      - blocks
-     - MC is a pfet_01v8_lvt, W=52 L=0.65: the longer channel raises its threshold most at the
-       small, hot current, which keeps its gate under the regamp's ceiling.
-     - ``op`` rows ``regamp_low`` and ``regamp_high``: met, 20.9 mV at ss_cold and 10.9 mV at
-       ff_hot with MC at W=52 L=0.65 (``signoff sim``, schematic).
+     - MC is a pfet_01v8_lvt, W=44 L=0.55.
+     - ``op`` rows ``regamp_low`` (met, 39 mV at ss_cold) and ``regamp_high`` (open, -22 mV at
+       ff_hot).
    * - R3
      - At 30 mV of VSD the regamp offset is multiplied by gds/gmb (about 27).
      - margin
@@ -95,8 +94,7 @@ Findings
        resistance: a DC gain of 24 to 30 dB.
      - blocks
      - Long level-shift sources, cascoded sinks, core sinks at W=64.
-     - ``integrator`` row ``integrator_dc_gain`` (at least 50 dB): met, 53.6 dB at ff_hot since MC
-       is W=52 L=0.65 (``signoff sim``, schematic).
+     - ``integrator`` row ``integrator_dc_gain`` (at least 50 dB): open, 48.2 dB at ff_hot.
    * - R9
      - With the stopband edge at 2 fc the ladder gives 30.8 dB at 1.94 fc.
      - margin

@@ -74,7 +74,7 @@ those of `signoff/reelf.toml`.
      its density): 0.68 degrees.
   3. MC W=56 L=0.7 with the 7.5 uA tail: 0.56 degrees.
   4. MC W=52 L=0.65 with the 7.5 uA tail: 0.45 degrees (0.46 before any change), regamp_high
-     +10.9 mV at ff_hot and regamp_low +20.9 mV at ss_cold. This is the design now. The faster
+     +10.9 mV at ff_hot and regamp_low +20.9 mV at ss_cold. It was later taken back for its noise (below). The faster
      tail alone, with the old MC, gave 43.4 degrees at ss_cold (155 MHz), so the longer MC is also
      what keeps the regulate loop below its mirror pole. The regulate loop now has 53.3 degrees
      at ss_cold, 59.3 at tt and 64.0 at ff_hot, and the longer MC lifts the unit's DC gain on
