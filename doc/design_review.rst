@@ -114,7 +114,9 @@ Findings
      - blocks
      - Each node's combined loop is measured with all its units opened at once.
      - ``stab`` rows ``pm_cmfb_node1``, ``pm_cmfb_nodel``, ``pm_cmfb_node3`` and the locked
-       ``pm_cmfb``: node L has 41 degrees at tt and 27 degrees at ff_hot; open.
+       ``pm_cmfb``: met, 63.5 degrees least (node 1 at ss_cold) since the CMFB follower runs at
+       5 uA, which lifts the proportional gain and lowers the loop zero (``signoff sim``,
+       schematic, tt, ss_cold and ff_hot).
    * - R12
      - A trim bench sweeping all 64 codes at five corners and ten seeds takes about 200
        CPU-minutes.
@@ -199,8 +201,9 @@ Findings
        mismatch the integrators of one node have no common equilibrium and all but one go to a
        rail.
      - minor
-     - Open. Suggested: bring the integral node out and join it per node too.
-     - ``cm`` row ``output_cm_mismatch``: 15.3 mV at the worst of ten seeds, met.
+     - The integral node is the bdota port vgi, joined per node like vgmb.
+     - ``op`` rows ``integral_range`` and ``integral_range_mismatch``; ``cm`` rows
+       ``output_cm_mismatch`` and ``output_cm_sigma``.
    * - F7
      - RLS is 36.8 kohm at typical, not 34 kohm, and the series resistor, RLS and the MIM track
        differently over the corners, leaving about 0.2 degree of error.
