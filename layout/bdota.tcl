@@ -11,8 +11,8 @@ set core_devices {
     M1b  pfet_01v8     12.5 0.5  2  xp    vgmb vddl
     M21a pfet_01v8     12.5 0.5  2  xn    vgmb vddl
     M21b pfet_01v8     12.5 0.5  2  xn    vgmb vddl
-    M2   pfet_01v8_lvt 52   0.65 4  outp  gcp  xp
-    M22  pfet_01v8_lvt 52   0.65 4  outn  gcn  xn
+    M2   pfet_01v8_lvt 44   0.55 4  outp  gcp  xp
+    M22  pfet_01v8_lvt 44   0.55 4  outn  gcn  xn
     M3   nfet_01v8_lvt 64   0.5  16 outp  vcn  csp
     M23  nfet_01v8_lvt 64   0.5  16 outn  vcn  csn
     M4   nfet_01v8     128  4    32 csp   ibn  vss
@@ -27,15 +27,15 @@ set core_devices {
 set regamp_devices {
     M1  nfet_01v8     10  1   2 f1   inp tail
     M2  nfet_01v8     10  1   2 f2   inn tail
-    M0  nfet_01v8     3   2   1 tail ib  vss
-    M3  pfet_01v8     9   2   1 f1   vbp vdd
-    M4  pfet_01v8     9   2   1 f2   vbp vdd
-    M5  pfet_01v8     6   0.5 1 c1   vcp f1
-    M6  pfet_01v8     6   0.5 1 out  vcp f2
-    M7  nfet_01v8_lvt 3   0.5 1 c1   vcn m1
-    M8  nfet_01v8_lvt 3   0.5 1 out  vcn m2
-    M9  nfet_01v8     1.5 1   1 m1   c1  vss
-    M10 nfet_01v8     1.5 1   1 m2   c1  vss
+    M0  nfet_01v8     2   2   1 tail ib  vss
+    M3  pfet_01v8     6   2   1 f1   vbp vdd
+    M4  pfet_01v8     6   2   1 f2   vbp vdd
+    M5  pfet_01v8     4   0.5 1 c1   vcp f1
+    M6  pfet_01v8     4   0.5 1 out  vcp f2
+    M7  nfet_01v8_lvt 2   0.5 1 c1   vcn m1
+    M8  nfet_01v8_lvt 2   0.5 1 out  vcn m2
+    M9  nfet_01v8     2   2   1 m1   c1  vss
+    M10 nfet_01v8     2   2   1 m2   c1  vss
 }
 set cmfbamp_devices {
     M1  nfet_01v8_lvt 16  1   2  p   sp  ta

@@ -231,7 +231,7 @@ edit. The drawn cell is shown in `doc/bdota_layout.png` (`make layout-png`).
 | regamp, cmfbamp input pairs | ABBA (regamp) and M1 M2 M4 M3 M3 M4 M2 M1 (cmfbamp) on shared tails |
 | MIM capacitors | top row beside RLS, with only their own tracks below |
 
-The cell is 143 x 358 um. Figures of `signoff run signoff/bdota.toml` (extracted, Magic c-only)
+The cell is 143 x 358 um (51,000 um2). Figures of `signoff run signoff/bdota.toml` (extracted, Magic c-only)
 and of `signoff sim signoff/bdota.toml unit_well --schematic` at each corner:
 
 | Figure | Value |
@@ -239,11 +239,11 @@ and of `signoff sim signoff/bdota.toml unit_well --schematic` at each corner:
 | DRC, kit KLayout deck and Magic full rules | no violation |
 | LVS | 60 devices and 19 ports match |
 | Devices, schematic against extraction | 60 (55 MOSFETs) against 275 (268 MOSFETs with 18 shorted dummies, 4 resistors with 2 dummies, 3 MIM) |
-| Wiring capacitance, whole cell | 2007 fF |
-| Net capacitance: wellp, welln, outp, vgi | 81.4, 81.4, 82.4, 156.5 fF |
+| Wiring capacitance, whole cell | 1984 fF |
+| Net capacitance: wellp, welln, outp, vgi | 81.4, 81.4, 81.4, 156.2 fF |
 | Unit well from vddl - x0, tt / ss_cold / ff_hot, extracted | -7.51 / -9.93 / -5.64 mV |
 | The same, schematic | -7.69 / -8.02 / -7.58 mV |
-| g at code 16, tt / ss_cold / ff_hot, extracted | 83.0 / 96.6 / 75.6 uS |
+| g at code 16, tt / ss_cold / ff_hot, extracted | 83.0 / 96.7 / 75.6 uS |
 | The same, schematic | 80.9 / 93.9 / 73.9 uS |
 
 The unit_well row bounds the well voltage of both halves at -12.5 to -2.6 mV. The upper bound is
@@ -290,7 +290,7 @@ Failures met while drawing:
   fixture of `benches/unit_op.sp` (0.88 vdd on vddl, x0 of 77 mV, the new diode and replica sizes)
   and the vgi port, and reads -7.69 mV on the schematic at tt.
 - **vgi beside vgmb.** With vgi next to vgmb in the track order, 21.2 fF joined the CMFB integral
-  node to the amplifier's output. vcm now runs between them: 15.5 fF remains, most of it inside
+  node to the amplifier's output. vcm now runs between them: 15.3 fF remains, most of it inside
   the cmfbamp row, where M10's gate and M15's drain sit beside the output strips.
 - **Well nodes at 81 fF.** M5 and M25 are three times as wide as in the first cut, and their drain
   strips and tracks span two rows: wellp has 28.2 fF to vdd, 22.3 fF to vgls and 21.2 fF to vss,
