@@ -231,7 +231,7 @@ edit. The drawn cell is shown in `doc/bdota_layout.png` (`make layout-png`).
 | regamp, cmfbamp input pairs | ABBA (regamp) and M1 M2 M4 M3 M3 M4 M2 M1 (cmfbamp) on shared tails |
 | MIM capacitors | top row beside RLS, with only their own tracks below |
 
-The cell is 143 x 358 um (51,000 um2). Figures of `signoff run signoff/bdota.toml` (extracted, Magic c-only)
+The cell is 143 x 356 um (51,000 um2). Figures of `signoff run signoff/bdota.toml` (extracted, Magic c-only)
 and of `signoff sim signoff/bdota.toml unit_well --schematic` at each corner:
 
 | Figure | Value |
