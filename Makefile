@@ -47,7 +47,7 @@ response: netlist
 
 # Crossings of the ranges, outside CI: two at a time, then the record in doc/crossings.md
 CROSSINGS = $(shell tclsh tcl/crossings.tcl names)
-crossings: netlist
+crossings: netlist extracted
 	tclsh tcl/crossings.tcl prepare
 	$(MAKE) -j2 $(CROSSINGS:%=crossing-%)
 	tclsh tcl/crossings.tcl report

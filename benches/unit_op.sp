@@ -107,7 +107,7 @@ let reg_fold_mv = 1000 * (fold_p + fold_n - abs(fold_p - fold_n)) / 2
 * CMFB output range: follower sink M11 below, integral source M12 above
 let cmfb_out_v = v(vgmb)
 let cmfb_low = v(vgmb) - @m.x1.x3.xm11.msky130_fd_pr__nfet_01v8[vdsat]
-let cmfb_high = vdd_v - v(x1.x3.vg) - @m.x1.x3.xm12.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let cmfb_high = vdd_v - v(vgi) - @m.x1.x3.xm12.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let cmfb_margin_mv = 1000 * (cmfb_low + cmfb_high - abs(cmfb_low - cmfb_high)) / 2
 
 * level-shift source headroom at a 0.16 V positive input peak

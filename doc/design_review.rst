@@ -215,5 +215,156 @@ Findings
      - The 6 x 6 um neutralization capacitor is about 76 fF against about 20 fF of MB
        well-to-drain coupling, which leads by 0.23 degree.
      - minor
-     - Open. To be resized against the extracted coupling once bdota is drawn.
-     - ``integrator`` rows ``integrator_lag`` and ``integrator_lead``.
+     - Open. The device model gives 18.4 to 19.6 fF of well-to-drain capacitance over the corners
+       and VSD against 65 to 87 fF of MIM; the capacitor was not resized, since its lead is folded
+       into the series resistors' lag.
+     - ``coupling`` bench at every corner, printed row ``neutralization_ratio``: 3.2 to 4.4.
+
+Corners, mismatch and the drawn cell
+------------------------------------
+
+The second stage of work changed the plan again, and one reviewer who had only the specification
+and the plan worked the changes through at the worst corners by calculation and single-device
+operating points. The changes:
+
+* x0 is 0.072 of the source-gate voltage of a diode-connected pfet_01v8 (W=4 L=1) instead of a
+  share of vddl, and vddl is 0.88 vdd.
+* The level-shift source is W=240 L=3, RLS is one res_high_po_0p69 strip of L=77, and the
+  level-shift and core sinks are L=4.
+* On the 500 kHz range the string takes 0.59 of the string current and the replica's MB margin is
+  held near 22 mV.
+* The CMFB integral node is the bdota port vgi, joined per node like vgmb; the CMFB follower sink is
+  W=50 and the sense pairs W=16 L=1.
+* The trim step is 3.70 % (3.08:1 over the 32 codes).
+* bdota is drawn (layout/bdota.tcl). Every filter slot simulates Magic's extraction with its fingers
+  merged back to one device per schematic device, and the integrating capacitors' series resistors
+  are sized for the extraction's 9.17 ns of lag.
+
+C1 to C11 are the cases found by reading the first cut's netlists, pending list and waveforms, L1,
+L4 and L5 are the findings of the plan's second review on the drawn cell, and V1 to V3 are the
+reviewer's faults against the changes above. Figures are from the run the README names, on the
+merged extraction unless marked schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and its result
+   * - C1
+     - Node L's common-mode loop had 27.2 degrees at ff_hot: its crossing moves 5.7 to 1 with
+       beta VSD while the integral zero stays near 0.25 MHz.
+     - blocks
+     - CMFB follower sink W=50 (about 5 uA in the follower), which raises the proportional gain
+       and lowers the zero together.
+     - ``stab`` locked row ``pm_cmfb`` and rows ``pm_cmfb_node1``, ``_nodel``, ``_node3``.
+   * - C2
+     - Each unit kept its own CMFB integrator, with no common equilibrium under mismatch (F6).
+     - blocks
+     - Port vgi joined per node.
+     - ``op`` rows ``integral_range`` and ``integral_range_mismatch`` (at least 50 mV from a
+       rail). Every operating point still needs gmin stepping, in bdota alone on ideal bias too,
+       so the separate integrators were not its cause (open in the design notes).
+   * - C3
+     - The output common mode's ten-seed rms of 9.2 mV made three sigma near 28 mV.
+     - margin
+     - Larger sense pairs and integral mirrors, the shared integrator.
+     - ``cm`` row ``output_cm_sigma`` (at most 6.7 mV at one sigma).
+   * - C4
+     - The regulate loop had 44.1 degrees at ss_cold, and the regamp output rose 22 mV above its
+       cascode's ceiling at ff_hot.
+     - margin
+     - Four sizings were tried (design notes); the one that met both cost 1.2 dB of dynamic range
+       (47.3 dB at tt) and was taken back. Open.
+     - ``stab`` locked row ``pm_regulate``, ``op`` row ``regamp_high``.
+   * - C5
+     - 0.334 V of forward bias at ff_hot with the tone at the cutoff (F3).
+     - blocks
+     - x0 from a diode voltage, which falls when hot.
+     - ``thd`` row ``vfwd_hot`` (schematic 0.232 V). The mismatch run's node offsets are not
+       budgeted in: the worst well's DC forward bias reaches 150 mV in the ten-seed op run against
+       69 mV nominal, about 0.31 V in all.
+   * - C6
+     - The level-shift source had 13.5 mV to spare at ss_cold against 30 mV (F2).
+     - margin
+     - W=240 L=3 and vddl at 0.88 vdd.
+     - ``op`` row ``well_headroom``. See V1 for the fast, hot crossing.
+   * - C7
+     - The 500 kHz range's g was 0.40 of the 1 MHz range's, code 16 22.6 % slow at tt (F1).
+     - blocks
+     - The string takes 0.59 of the string current on that range, which puts code 16 near the
+       target. Its MB margin is held near 22 mV, not the 1 MHz range's 43 to 57 mV, because
+       gds/gmb multiplies the regamp noise (45.9 dB of dynamic range at 55 mV).
+     - ``trim`` printed rows ``cutoff_untrimmed_500k``; ``op`` rows ``mb_margin`` and
+       ``mb_triode_mismatch``, open.
+   * - C8
+     - The trim range must span process, supply and temperature, and was never run at the
+       crossings.
+     - blocks
+     - ``make crossings``. On the first cut the 1 MHz range's cutoff at code 16 spanned 0.61 to 1.63
+       of the target (2.68:1 against the string's 2.80:1), so the step is now 3.70 %.
+     - ``doc/crossings.md``: two of the eight crossings ran on the final design and trimmed to
+       within 2.1 %; six were not run.
+   * - C9
+     - Unit offset 22 and 29 mV at one sigma against 5 mV (F4).
+     - margin
+     - Larger level-shift and core sinks; 12.9 and 15.9 mV (schematic). The MB pair alone gives
+       7.8 mV, and an MB of four times the area added 1.4 degrees of lag. Open. The filter's
+       output offset is printed (``trim`` row ``out_offset_mismatch``).
+     - ``offset`` rows ``unit_offset_1m`` and ``unit_offset_500k``.
+   * - C10
+     - Integrator DC gain 48.2 dB at ff_hot; the replica drain loop 40.9 degrees at ff_hot.
+     - margin
+     - L=3 level-shift source and L=4 sinks; a 1.6 pF drain-loop capacitor.
+     - ``integrator`` row ``integrator_dc_gain``; ``stab`` row ``pm_replica``.
+   * - C11
+     - 80 % of the output noise comes from the regulate amplifiers, and the dynamic range sat 0.5 dB
+       above 48 dB.
+     - margin
+     - No change above was kept that took either range below 48 dB.
+     - ``noise`` locked rows ``dr_1m`` and ``dr_500k``.
+   * - L1
+     - The stab bench's probes, the power bench's branches, the noise bench's groups and the op
+       bench's device reads named schematic instances that the extraction renumbers.
+     - blocks
+     - stab and op find devices by their connections (tcl/netlist.tcl); power and noise match
+       every device to a schematic device by model and connections (tcl/unit.tcl) and fail on one
+       that matches nothing.
+     - ``stab``, ``power``, ``noise`` and ``op`` at every corner on the merged extraction.
+   * - L4
+     - A split or bent RLS adds 1.6 to 1.9 % that the replica lacks, 8 to 12 mV of well offset.
+     - margin
+     - One straight res_high_po_0p69 strip per side with a dummy strip beside each.
+     - ``signoff/bdota.toml`` row ``unit_well`` at every corner on the extraction (-12.5 to
+       -2.6 mV).
+   * - L5
+     - Magic extracts one device per finger.
+     - margin
+     - One AC sweep took 42 s per finger, 17.6 s merged and 14 s on the schematic, and the two
+       extractions agree within 0.002 dB, so the filter simulates the merged copy
+       (``make extracted``).
+     - CI wall time in the README.
+   * - V1
+     - At fast, 85 C and 1.62 V with resistors low, vdd - vddl is 0.194 V and x0 0.070 V, so the
+       level-shift source keeps 0.104 V at a 0.16 V peak against the 0.15 V it needs; the well then
+       rises 0.142 V for 0.16 V.
+     - blocks (at the crossing)
+     - Open. Suggested: x0 held between 0.116 and 0.14 V when hot.
+     - ``doc/crossings.md``, fast_hot_low: ``well_headroom_mv`` 24.1 mV against 30 mV (schematic).
+   * - V2
+     - With the 3.70 % step, code 31 at ss_cold with resistors high asks VSD 0.195 V and an MB gate
+       near 0.06 to 0.10 V, at or below the CMFB output floor.
+     - margin
+     - Open. The 3.38 % step covers 0.61 to 1.63 with no code to spare; the wider step was kept
+       for the extraction's 2.6 % and mismatch.
+     - ``op`` row ``cmfb_range`` at ss_cold, codes 0 and 31.
+   * - V3
+     - A residual of -0.74 to +0.74 degree exceeds the 0.5 degree budget of each integrator,
+       because the series resistors' lead follows the MIM and resistor corners and the well lag
+       does not.
+     - margin
+     - Open. Suggested: a smaller well (narrower level-shift source), then the resistors refitted.
+     - ``integrator`` rows ``integrator_lag`` and ``integrator_lead``; ``trim`` ripple rows.

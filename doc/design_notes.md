@@ -177,6 +177,26 @@ those of `signoff/reelf.toml`.
   factor and g. The capacitors are now sized for 79.3 uS (ladder.tcl), which puts code 16 at
   -0.02 % (trim bench, tt).
 
+- **Trim span short of the crossings.** With the first cut's 3.38 % step the 32 codes span
+  2.80:1, while the cutoff at code 16 ran from 0.61 of the target (ss, 85 C, 1.62 V, resistors low,
+  capacitors high) to 1.63 (ff, -40 C, 1.98 V, resistors high, capacitors low), 2.68:1, on the
+  1 MHz range (`make crossings` on the first cut, schematic). The fastest crossing needed code 2
+  and the slowest code 29, which left about one code for mismatch and the extracted cell. The
+  string step is now 3.70 % (3.08:1, quantization within 1.85 %), with code 16 at the same
+  resistance, so the typical trim point stays put (tunestr_dc at tt: VSD 57.1, 102.0 and
+  176.0 mV at codes 0, 16 and 31).
+- **Integrator lag of the drawn unit.** Each extracted well carries 81 fF (the W=240 level-shift
+  source's drain, spread over two rows), against the 12 fF wire load the capacitors were sized for,
+  and the integrator bench read +0.28 to +1.67 degrees on the extraction with the series resistors
+  of 5.95 ns. The resistors are now sized for 9.17 ns. The lead of a series resistor follows the
+  resistor and capacitor corners (R Cmim^2 / Ctotal is 1.27 times typical at ss_cold and 0.76 at
+  ff_hot) while the well lag does not, so no single lag centres all three corners: the best, 9.17 ns,
+  leaves -0.74 to +0.74 degree (integrator bench, extracted), and the rows integrator_lag and
+  integrator_lead stay open. A smaller well (a narrower level-shift source in one row) is the fix
+  at its cause.
+- **Capacitors for the extracted g.** The extracted unit's g at code 16 is 2.6 % above the
+  schematic's (MB drawn as 6.25 um fingers), so the ladder is sized for 81.4 uS.
+
 ## Benches
 
 - **Probes tied to instance names.** stab edited the cmfbamp and regamp instance lines, and op read
@@ -208,6 +228,14 @@ those of `signoff/reelf.toml`.
 - **Garbled and stale figures.** ngspice notes on stderr split an echoed line in a shared log, and a
   failed `let` kept its old value, which the error scan missed because `\b` is a backspace in Tcl's
   regular expressions. Command benches now keep stdout and stderr apart and scan both with `\y`.
+
+- **Breakdowns on a flat cell.** The power bench's branch currents and the noise bench's groups
+  named schematic devices (xm1, x1.xm3), which the extraction renumbers, and the noise bench would
+  have filed them all as "other". Both now match every device of the simulated bdota to a
+  schematic device by its model and connections (tcl/unit.tcl, drain and source in either order),
+  sum the fingers of one device, and fail on a device that matches nothing, except a shorted dummy.
+  On the merged extraction at tt the power bench gave 3.56 mW with the same branch sums as the
+  schematic, and the noise bench 48.3 dB with every entry in a group.
 
 ## Layout
 
@@ -310,6 +338,20 @@ Open on the layout:
 - **Filter slots.** Every bdota slot of the filter simulates the merged extraction of this cell
   (`make extracted`, 65 devices). It was rebuilt from the cell as now drawn, but no filter bench
   has been run on it since.
+
+- **Per-finger extraction three times slower.** One AC sweep of the filter at tt took 42 s of CPU
+  with Magic's per-finger extraction in every slot (202 devices a unit), 17.6 s with the fingers
+  merged back to one device per schematic device (65 with the dummies) and 14 s on the schematic;
+  the two extractions' responses agree within 0.002 dB. A whole run at three times the schematic's
+  95 CPU-minutes would not fit CI's 30 minutes, so the filter simulates the merged copy
+  (`make extracted`, tcl/fingers.tcl), which keeps every capacitor of Magic's extraction and
+  matches the schematic.
+- **Neutralization capacitor four times the coupling (open).** The coupling bench puts 18.4 to
+  19.6 fF of well-to-drain capacitance in the device model's MB over the corners and VSD, against
+  65 to 87 fF in the 6 x 6 um MIM, so the neutralization overshoots by 3.2 to 4.4 times. The first
+  cut's 70 fF had been read from the unit's whole input-to-output feedthrough. The capacitor was not
+  resized here, since its lead is folded into the series resistors' 9.17 ns; a 3 x 3 um MIM with the
+  resistors refitted is the fix.
 
 ## Open
 
