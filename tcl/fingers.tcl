@@ -6,20 +6,9 @@
 #   tclsh tcl/fingers.tcl IN OUT
 package provide reelf::fingers 1.0
 
-namespace eval fingers {}
+source [file join [file dirname [file normalize [info script]]] unit.tcl]
 
-# Netlist lines with their continuation lines joined
-proc fingers::lines {text} {
-    set result {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $result]} {
-            lset result end "[lindex $result end] [string range $line 1 end]"
-        } else {
-            lappend result $line
-        }
-    }
-    return $result
-}
+namespace eval fingers {}
 
 proc fingers::is_mos {fields} {
     expr {[llength $fields] >= 6 && [regexp -nocase {^x} [lindex $fields 0]]
@@ -53,7 +42,7 @@ proc fingers::merge {text} {
     set order {}
     array set merged {}
     set count 0
-    foreach line [lines $text] {
+    foreach line [unit::lines $text] {
         set fields [regexp -all -inline {\S+} $line]
         if {![is_mos $fields]} {
             lappend out [list line $line]
