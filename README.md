@@ -40,77 +40,95 @@ res_high_po in series whose phase lead cancels the lag of the units' well pole.
 
 ## Results
 
-All figures come from the schematic netlists (the drawn bdota is not yet in the filter) in one run of
-`signoff run signoff/reelf.toml`; the bench that made each is named. Corners: tt is 1.8 V,
-27 C; ss_cold is slow, 1.62 V, -40 C with resistors and capacitors high; ff_hot is fast,
-1.98 V, 85 C with them low. Mismatch rows are ten fixed seeds at tt. The current verdict is
-SIGNOFF OPEN: every row that is not met stands in `signoff/pending` with its reason.
+bdota is drawn (`layout/bdota.tcl`) and every unit slot of the filter simulates Magic's extraction
+of it, with its fingers merged back to one device per schematic device (`make extracted`). The
+figures below come from one run of `signoff run signoff/reelf.toml` by `.ci/run` on a clean clone
+(the extracted columns), and the first cut's schematic figures at tt from the README of that cut
+stand beside them. Corners: tt is 1.8 V, 27 C; ss_cold is slow, 1.62 V, -40 C with resistors and
+capacitors high; ff_hot is fast, 1.98 V, 85 C with them low. Mismatch rows are ten fixed seeds at
+tt. The verdict is SIGNOFF OPEN: every row that is not met stands in `signoff/pending` with its
+reason. `signoff run signoff/bdota.toml` (DRC, LVS and the unit's well row on the extraction)
+ends in SIGNOFF PASS.
 
-| Figure (specification limit) | tt | ss_cold | ff_hot | Bench | Met |
-|---|---|---|---|---|---|
-| Stopband tone rejection, 4 MHz against 100 kHz (at least 30 dB) | 32.7 | 32.6 | 32.9 | func | yes |
-| Cutoff error after trim, 1 MHz range (within 3 %) | +0.72 | -0.35 | -1.39 | trim | yes |
-| Cutoff error after trim, 500 kHz range (within 3 %) | -1.25 | +0.99 | -1.97 | trim | yes |
-| Cutoff error at code 16, 1 MHz range (printed) | +0.72 | +14.4 | -8.3 | trim | printed |
-| Cutoff error at code 16, 500 kHz range (printed) | -22.6 | -6.9 | -32.8 | trim | printed |
-| Attenuation from twice the target, 1 MHz (at least 30 dB) | 32.68 | 32.67 | 32.66 | trim | yes |
-| Attenuation from twice the target, 500 kHz (at least 30 dB) | 32.56 | 32.32 | 32.47 | trim | yes |
-| Attenuation, mismatch, worst seed (at least 30 dB) | 32.07 / 30.96 (1 MHz / 500 kHz) | | | trim | yes |
-| Passband ripple, 1 MHz range (at most 1.5 dB) | 0.90 | 0.90 | 0.91 | trim | yes |
-| Passband ripple, 500 kHz range (at most 1.5 dB) | 0.90 | 0.90 | 0.90 | trim | yes |
-| Passband ripple, mismatch, worst seed (at most 1.5 dB) | 0.98 / 0.97 | | | trim | yes |
-| THD, 0.5 Vpp at 200 kHz, 1 MHz range (at most -40 dB; -46 dB stretch) | -44.5 | -46.7 | -42.7 | thd | yes (stretch no) |
-| Output common mode from mid-supply, every code and range (within 20 mV) | 0.79 | 0.67 | 1.01 | cm | yes |
-| Output common mode, mismatch, worst seed (within 20 mV) | 15.3 | | | cm | yes |
-| Dynamic range, 1 MHz range (at least 48 dB; 54 dB stretch) | 48.5 | | | noise | yes (stretch no) |
-| Dynamic range, 500 kHz range (at least 48 dB; 54 dB stretch) | 48.9 | | | noise | yes (stretch no) |
-| Power at 1.8 V (at most 4.8 mW) | 3.56 | | | power | yes |
-| CMFB loop phase margin, worst node, code and range (at least 45 degrees) | 41.2 | 66.4 | 27.2 | stab | no |
-| Regulate loop phase margin (at least 45 degrees) | 49.3 | 44.1 | 53.7 | stab | no |
-| Start-up after a 1 us supply ramp (at most 50 us) | 27.5 | 36.4 | 26.1 | startup | yes |
+| Figure (specification limit) | first cut, schematic, tt | tt | ss_cold | ff_hot | Bench | Met |
+|---|---|---|---|---|---|---|
+| Stopband tone rejection, 4 MHz against 100 kHz (at least 30 dB) | 32.7 | 32.8 | 32.4 | 33.3 | func | yes |
+| Cutoff error after trim, 1 MHz range (within 3 %) | +0.72 | +1.48 | +1.79 | +1.08 | trim | yes |
+| Cutoff error after trim, 500 kHz range (within 3 %) | -1.25 | +1.27 | +2.02 | +1.44 | trim | yes |
+| Cutoff error at code 16, 1 MHz range (printed) | +0.72 | -2.5 | +14.1 | -14.4 | trim | printed |
+| Cutoff error at code 16, 500 kHz range (printed) | -22.6 | -3.1 | +21.1 | -19.3 | trim | printed |
+| Attenuation from twice the target, 1 MHz (at least 30 dB) | 32.68 | 32.66 | 32.13 | 32.73 | trim | yes |
+| Attenuation from twice the target, 500 kHz (at least 30 dB) | 32.56 | 31.45 | 31.18 | 29.98 | trim | no (ff_hot) |
+| Passband ripple, 1 MHz range (at most 1.5 dB) | 0.90 | 1.01 | 0.90 | 1.07 | trim | yes |
+| Passband ripple, 500 kHz range (at most 1.5 dB) | 0.90 | 0.90 | 0.90 | 0.90 | trim | yes |
+| THD, 0.5 Vpp at 200 kHz, 1 MHz range (at most -40 dB; -46 dB stretch) | -44.5 | -51.4 | -57.6 | -49.3 | thd | yes (stretch too) |
+| Output common mode from mid-supply, every code and range (within 20 mV) | 0.79 | 0.31 | 0.24 | 0.39 | cm | yes |
+| Dynamic range, 1 MHz range (at least 48 dB; 54 dB stretch) | 48.5 | 49.7 | 51.4 | 48.0 | noise | yes at tt (stretch no) |
+| Dynamic range, 500 kHz range (at least 48 dB; 54 dB stretch) | 48.9 | 49.1 | 50.5 | 47.7 | noise | yes at tt (stretch no) |
+| Power at 1.8 V (at most 4.8 mW) | 3.56 | 3.31 | | | power | yes |
+| CMFB loop phase margin, worst node, code and range (at least 45 degrees) | 41.2 | 63.5 | 64.8 | 58.5 | stab | yes |
+| Regulate loop phase margin (at least 45 degrees) | 49.3 | 43.3 | 41.3 | 46.2 | stab | no |
+| Start-up after a 1 us supply ramp (at most 50 us) | 27.5 | 38.9 | over 60 | 31.3 | startup | no (ss_cold) |
 
-The model, the trim register and its flow rows are not built yet. The rows of the project's design
-review are in `signoff/reelf.toml` and in the same run; the ones not met are listed in
-`signoff/pending`, and the review table in `doc/` gives the finding behind each.
+Mismatch (ten seeds at tt, extracted): attenuation at least 32.2 dB and ripple at most 1.07 dB on
+both ranges after trim, output common mode within 4.7 mV (2.4 mV at one sigma against the
+project's 6.7 mV), unit offset 18.9 and 23.9 mV at one sigma against 5 mV (open), and a
+differential output offset at the trimmed code of 3.4 to 46.7 mV over the ten seeds, which the
+next stage sees.
+
+In that run the sign-off refused the output common-mode figures, well under 1 mV, as lacking their
+unit prefix; the cm bench now lists them as printed in mV. The planted CMFB sense fault, which
+patches the schematic alone, gave no value instead of a failure once the extraction stood in every
+slot, and is listed in `signoff/pending`.
+
+What moved and why:
+
+- The cutoff at code 16 fell 2.5 % at tt, because the capacitors were sized for the extracted g
+  (MB drawn as 6.25 um fingers, 2.6 % above the schematic) together with the extraction's larger
+  unit capacitance. Code 17 is picked. The 500 kHz range now sits near the 1 MHz range's code,
+  since the string takes 0.59 of its current on that range.
+- The extracted wells carry 81 fF each, so the integrating capacitors' series resistors grew to
+  cancel a 9.17 ns lag. The lead of those resistors follows the resistor and capacitor corners and
+  the well lag does not, so the integrator's phase error is -0.74 to +0.74 degree over the corners
+  (integrator bench), and at ff_hot the 500 kHz range's attenuation falls to 29.98 dB.
+- THD improved by 7 dB at tt, because x0 now falls when hot and the larger level-shift source keeps
+  the well current source in saturation.
+- The dynamic range rose 1.2 dB at tt on the 1 MHz range with the larger, longer sinks and the lower
+  vddl, and the regulate amplifiers still carry most of the noise.
+- The CMFB loop of node L, now with a faster follower, no longer sets the worst margin.
+- The output common mode settles more slowly after the supply ramp at ss_cold, beyond 60 us on the
+  500 kHz range, since the CMFB integral copies were made smaller for matching.
 
 ![Typical response of both ranges at code 16](doc/response.png)
 
-The plot is the response at code 16, before trim, from `make response` (tt, schematic). The
-1 MHz range sits at 1007 kHz and the 500 kHz range at 387 kHz there; the trim brings both within
-the specification's 3 %.
+The plot is the response at code 16, before trim, from `make response` (tt, schematic, first cut).
+
+The drawn transconductor, from `make layout-png`:
+
+![bdota layout](doc/bdota_layout.png)
 
 ## Use
 
     make            # netlists of every cell from the xschem sources, then the typical response
+    make layout     # bdota drawn in Magic (build/layout/bdota.gds)
+    make extracted  # its extraction with the fingers merged, as the filter simulates it
     make test       # the Tcl tests, then signoff run on each configuration in signoff/
+    make crossings  # block benches and the trim at the crossings of the ranges, outside CI
 
 `make test` is the test command of CI (`.ci/run`, which also installs the Debian packages it
-needs). It needs ngspice, xschem, the SKY130 PDK in `$PDK_ROOT` and the `signoff` command, which
-is the project's sign-off tool: it builds nothing, runs the benches listed in
-`signoff/reelf.toml` at every corner, and judges each figure against the specification. Only a
-last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
-the pending list.
+needs). It needs ngspice, xschem, Magic, KLayout, netgen, the SKY130 PDK in `$PDK_ROOT` and the
+`signoff` command, which is the project's sign-off tool: it builds nothing, runs the benches
+listed in `signoff/reelf.toml` at every corner, checks the drawn bdota in DRC and LVS
+(`signoff/bdota.toml`), and judges each figure against the specification. Only a last line of
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending
+list.
 
-A whole run takes about 13 minutes on 8 cores (about 95 CPU-minutes). Each command bench prints
-the CPU time of its ngspice runs as `cpu_s`, and each plain deck's post script prints the wall
-time of its single-threaded run as `wall_s`. In seconds, from the CI run on a clean clone (the
-plain decks' times are wall times with eight runs sharing the cores):
-
-| Bench | tt | ss_cold | ff_hot | Measured as |
-|---|---|---|---|---|
-| func | 222 | 239 | 254 | wall_s |
-| cm | 158 | 248 | 161 | wall_s |
-| startup | 79 | 107 | 83 | wall_s |
-| integrator | 12 | 19 | 13 | wall_s |
-| kick | 41 | 53 | 35 | wall_s |
-| trim | 45 | 60 | 50 | cpu_s |
-| thd | 128 | 140 | 132 | cpu_s |
-| noise | 50 | 75 | 59 | cpu_s |
-| stab | 220 | 324 | 220 | cpu_s |
-| power | 19 | 26 | 25 | cpu_s |
-| op | 15 | 22 | 17 | cpu_s |
-
-The trim and cm benches also run once for each of ten seeds at tt.
+A whole run on the extracted cell took 46 minutes on 8 cores in the CI run behind the table
+above, against the 30 minutes CI aims at, and about 13 minutes on the schematic of the first cut.
+The transients are the slow part: func took about 1200 s of wall time at each corner (222 to 254 s
+on the first cut's schematic), cm 460 to 990 s and startup about 300 s, all with eight runs
+sharing the cores. Each command bench prints the CPU time of its ngspice runs as `cpu_s` (stab
+520 to 620 s, thd 435 to 503 s, trim 118 to 224 s, noise 110 to 185 s at the three corners).
 
 ## Layout of the repository
 
