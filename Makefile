@@ -5,8 +5,10 @@ XSCHEM  ?= xschem
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SIGNOFF_RUNS := $(SIGNOFF_CONFIGS:signoff/%.toml=signoff-%)
 
 .PHONY: all netlist layout layout-png extracted response test tcltest signoff crossings clean
+.PHONY: $(SIGNOFF_RUNS)
 
 all: netlist response
 
@@ -58,12 +60,14 @@ crossing-%:
 tcltest:
 	tclsh tests/all.tcl
 
-# Every configuration in signoff/, whole; the last line of each is the verdict
+# Every configuration in signoff/, whole and side by side, each one's output kept together;
+# the last line of each is the verdict
 signoff: netlist extracted
-	@for config in $(SIGNOFF_CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	$(MAKE) -k -j$(words $(SIGNOFF_CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%:
+	@echo "== signoff run signoff/$*.toml"
+	signoff run signoff/$*.toml
 
 test: tcltest signoff
 

@@ -9,7 +9,7 @@ vtone2n sn sn1 sin(0 -0.05 4meg)
 
 .control
 save outp outn
-tran 2n 60u 20u
+tran 5n 40u 20u
 let vd = v(outp) - v(outn)
 linearize vd
 wrdata func_out.txt vd

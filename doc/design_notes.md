@@ -225,6 +225,14 @@ those of `signoff/reelf.toml`.
   "Total elapsed time" line, which `rusage time` does not print in the sign-off's runs, and its
   "Total analysis time" restarts at every reset. They now take the wall time of the run from the
   times at which its deck and log were written.
+- **Whole run over half an hour.** The clean-clone run took 37 to 50 minutes on 8 cores, with the
+  func transient at about 1280 s for each corner. The func record is now 40 us at a 5 ns step
+  (20 us of settling, then two periods of the 100 kHz tone and eighty of the 4 MHz tone), which
+  reads the same 32.787 dB at tt on the extraction in 277 s. ngspice's KLU solver
+  (`[spice] options = "klu"`) takes func to 181 s with the same figure, and the power bench
+  reads the same currents with it. The two configurations now run side by side. A cm bench that
+  set the pins with alter instead of alterparam and reset was tried and dropped: every operating
+  point still needs gmin stepping, so it was no faster, and its alter lines did not parse.
 - **Garbled and stale figures.** ngspice notes on stderr split an echoed line in a shared log, and a
   failed `let` kept its old value, which the error scan missed because `\b` is a backspace in Tcl's
   regular expressions. Command benches now keep stdout and stderr apart and scan both with `\y`.
