@@ -363,9 +363,6 @@ Open on the layout:
 
 ## Open
 
-- **Every operating point needs gmin stepping.** Newton does not converge from the previous
-  solution even for an unchanged circuit, in bdota and in bias alone, so each of the cm bench's 64
-  points costs about 3.6 s. The cause is not found yet.
 - **Unit offset.** The offset bench gives 12.9 mV (1 MHz range) and 15.9 mV (500 kHz range) at one
   sigma over ten seeds, against 5 mV. The MB pair alone is 7.8 mV and the regamp input pairs
   about 5.5 mV. A larger MB needs a well pole that the series resistors can cancel at every
@@ -379,7 +376,9 @@ Open on the layout:
   too, while the bias bench alone does not. With vgi, vgmb, gcp and gcn held by sources at their
   solved values it still steps, and only with the outputs held as well does Newton converge from
   its zero start, so the high-impedance cascoded outputs are what it cannot find. A .nodeset of
-  the outputs and of those four nodes did not help. No option settings were tried.
-- **Unit offset.** The offset bench gives 22 mV (1 MHz range) and 29 mV (500 kHz range) at one sigma
-  over ten seeds, against 5 mV. The regamp offset times gds/gmb, the level-shift source and RLS
-  matching and the MB threshold each add several mV.
+  the outputs and of those four nodes did not help. On the whole filter at tt (extracted), a
+  .nodeset of every net two levels down took the first point to 1.3 s, but the next code still
+  stepped gmin; a DC sweep of the code does not continue from the last point either (it stepped
+  gmin at every point, 272 s for 32 codes); `option noopiter` saved 1 s of 5 s; `itl1=400` and
+  `gminsteps=3` were slower; with gmin and source stepping off, ngspice's transient operating
+  point returned an output 0.9 V off. KLU takes the gmin-stepped point from 5.0 to 3.6 s.
