@@ -6,11 +6,12 @@
 *   node 1:  C1 dV1/dt = 2g Vin - g V1 - 2g VL      gin (2, crossed), gs, read1 (2)
 *   node L:  CL dVL/dt = g V1 - g V3                write1 (crossed), write3
 *   node 3:  C3 dV3/dt = 2g VL - g V3               read3 (2, crossed), gl
-* Capacitors per side: tclsh filter/ladder.tcl -g 80.2u -cin 184.7f -cout 184.5f -tau 3.34n, for
+* Capacitors per side: tclsh filter/ladder.tcl -g 81.4u -cin 182f -cout 155f -tau 9.17n, for
 * the drawn unit's merged extraction. cin and cout are from benches/unit_op.sp at tt, VSD 0.102 V
-* (code 16), on the schematic. g is the schematic's 79.2 uS at code 16 raised by the 1.2 % that the
-* extracted unit shows (benches/unit_well.sp). The lag of 3.34 ns centres the phase error of
-* benches/integrator.sp on the extraction over the three corners.
+* (code 16), on the schematic. g is the schematic's 79.3 uS at code 16 raised by the 2.6 % that the
+* extracted unit shows (benches/unit_well.sp). The lag of 9.17 ns is the schematic's 5.95 ns plus the
+* 3.22 ns that benches/integrator.sp showed on the extraction, whose wells carry 81 fF, set so that
+* the phase error is centred over the corners.
 
 .subckt reelf inp inn outp outn code4 code3 code2 code1 code0 rng iref vdd vss
 
@@ -39,22 +40,22 @@ xread3b nlp nln outn outp vgmb3 vgi3 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp v
 xgl outp outn outp outn vgmb3 vgi3 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
 
 * integrating capacitors, bottom plate to vss, each with the series resistor whose lead
-* cancels the lag of the unit inputs' well pole (3.34 ns)
-xc1p n1p z1p sky130_fd_pr__cap_mim_m3_1 w=102.96 l=102.96
-xr1p z1p vss vss sky130_fd_pr__res_high_po_5p73 l=1.65
-xc1n n1n z1n sky130_fd_pr__cap_mim_m3_1 w=102.96 l=102.96
-xr1n z1n vss vss sky130_fd_pr__res_high_po_5p73 l=1.65
-xclp nlp zlp sky130_fd_pr__cap_mim_m3_1 w=102.24 l=102.24
-xrlp zlp vss vss sky130_fd_pr__res_high_po_5p73 l=1.67
-xcln nln zln sky130_fd_pr__cap_mim_m3_1 w=102.24 l=102.24
-xrln zln vss vss sky130_fd_pr__res_high_po_5p73 l=1.67
-xc3p outp z3p sky130_fd_pr__cap_mim_m3_1 w=101.42 l=101.42
-xr3p z3p vss vss sky130_fd_pr__res_high_po_5p73 l=1.84
-xc3n outn z3n sky130_fd_pr__cap_mim_m3_1 w=101.42 l=101.42
-xr3n z3n vss vss sky130_fd_pr__res_high_po_5p73 l=1.84
+* cancels the lag of the unit inputs' well pole (5.95 ns at tt)
+xc1p n1p z1p sky130_fd_pr__cap_mim_m3_1 w=104.14 l=104.14
+xr1p z1p vss vss sky130_fd_pr__res_high_po_5p73 l=6.54
+xc1n n1n z1n sky130_fd_pr__cap_mim_m3_1 w=104.14 l=104.14
+xr1n z1n vss vss sky130_fd_pr__res_high_po_5p73 l=6.54
+xclp nlp zlp sky130_fd_pr__cap_mim_m3_1 w=103.21 l=103.21
+xrlp zlp vss vss sky130_fd_pr__res_high_po_5p73 l=6.65
+xcln nln zln sky130_fd_pr__cap_mim_m3_1 w=103.21 l=103.21
+xrln zln vss vss sky130_fd_pr__res_high_po_5p73 l=6.65
+xc3p outp z3p sky130_fd_pr__cap_mim_m3_1 w=102.47 l=102.47
+xr3p z3p vss vss sky130_fd_pr__res_high_po_5p73 l=7.06
+xc3n outn z3n sky130_fd_pr__cap_mim_m3_1 w=102.47 l=102.47
+xr3n z3n vss vss sky130_fd_pr__res_high_po_5p73 l=7.06
 
 * transmission-zero capacitor across the gyrator
-xc2p n1p outp sky130_fd_pr__cap_mim_m3_1 w=38.91 l=38.91
-xc2n n1n outn sky130_fd_pr__cap_mim_m3_1 w=38.91 l=38.91
+xc2p n1p outp sky130_fd_pr__cap_mim_m3_1 w=39.20 l=39.20
+xc2n n1n outn sky130_fd_pr__cap_mim_m3_1 w=39.20 l=39.20
 
 .ends reelf

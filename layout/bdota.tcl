@@ -17,12 +17,12 @@ set core_devices {
     M23  nfet_01v8_lvt 64   0.5  16 outn  vcn  csn
     M4   nfet_01v8     128  4    32 csp   ibn  vss
     M24  nfet_01v8     128  4    32 csn   ibn  vss
-    M5   pfet_01v8     160  1    16 wellp vgls vdd
-    M25  pfet_01v8     160  1    16 welln vgls vdd
-    M6   nfet_01v8_lvt 16   0.5  4  inp   vcn  lsp
-    M26  nfet_01v8_lvt 16   0.5  4  inn   vcn  lsn
-    M7   nfet_01v8     32   4    8  lsp   vgln vss
-    M27  nfet_01v8     32   4    8  lsn   vgln vss
+    M5   pfet_01v8     240  3    24 wellp vgls vdd
+    M25  pfet_01v8     240  3    24 welln vgls vdd
+    M6   nfet_01v8_lvt 8    0.5  2  inp   vcn  lsp
+    M26  nfet_01v8_lvt 8    0.5  2  inn   vcn  lsn
+    M7   nfet_01v8     16   4    4  lsp   vgln vss
+    M27  nfet_01v8     16   4    4  lsn   vgln vss
 }
 set regamp_devices {
     M1  nfet_01v8     10  1   2 f1   inp tail
@@ -61,8 +61,8 @@ set cmfbamp_devices {
 
 # Resistors (name, model, L, first and second terminal) and MIM capacitors (name, W, L, top, bottom)
 set core_resistors {
-    R1  res_high_po_0p69 37.93 inp wellp
-    R21 res_high_po_0p69 37.93 inn welln
+    R1  res_high_po_0p69 77 inp wellp
+    R21 res_high_po_0p69 77 inn welln
 }
 set core_capacitors {
     C41 6 6 inn outp
@@ -103,8 +103,8 @@ set rows {
     cascodes {
         {psub vss {-} {M3 M3} {M23 M23} {M3 M3} {M23 M23} {M3 M3} {M23 M23} {M3 M3} {M23 M23}
                   {M23 M23} {M3 M3} {M23 M23} {M3 M3} {M23 M23} {M3 M3} {M23 M23} {M3 M3} {-}
-                  {-} {M6 M6} {M26 M26 M26 M26} {M6 M6} {-}}
-        {psub vss {- M27 M27 M7 M7 M7 M7 M27 M27 M27 M27 M7 M7 M7 M7 M27 M27 -}}
+                  {-} {M6} {M26 M26} {M6} {-}}
+        {psub vss {- M27 M27 M7 M7 M7 M7 M27 M27 -}}
     }
     regamp_n {
         {psub vss {x1/M1 x1/M2 x1/M2 x1/M1} {x1/M0} {x1/M9 x1/M10} {x1/M7} {x1/M8}}
@@ -124,9 +124,13 @@ set rows {
         {nwell vdd {M2 M2} {M22 M22 M22 M22} {M2 M2} {x1/M3 x1/M4} {x1/M5} {x1/M6}
                    {x21/M3 x21/M4} {x21/M5} {x21/M6}}
     }
-    sources {
-        {nwell vdd {- M5 M5 M25 M25 M25 M25 M5 M5 M5 M5 M25 M25 M25 M25 M5 M5
-                   M25 M25 M5 M5 M5 M5 M25 M25 M25 M25 M5 M5 M5 M5 M25 M25 -}}
+    sources_a {
+        {nwell vdd {- M5 M5 M25 M25 M5 M5 M25 M25 M5 M5 M25 M25
+                   M25 M25 M5 M5 M25 M25 M5 M5 M25 M25 M5 M5 -}}
+    }
+    sources_b {
+        {nwell vdd {- M25 M25 M5 M5 M25 M25 M5 M5 M25 M25 M5 M5
+                   M5 M5 M25 M25 M5 M5 M25 M25 M5 M5 M25 M25 -}}
     }
     mb_upper {
         {nwell wellp {M1a M1a}}
