@@ -40,22 +40,18 @@ Vvcps vcps 0 {vdd-vcp_sd}
 XMvcp vcp vcp vcps vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 Ivcp vcp 0 5u
 
-* level-shift lines: a replica RLS between vddl-x0 and vcm sets the current, which ideal
-* current-controlled sources copy into the vgls source and the vgln diode (bench fixture
-* standing in for the level-shift servo). The source copy's drain is held at vddl-x0, as
-* the servo holds its own, because the L=1 source would otherwise run about 2 % high as a
-* diode and pull the unit's well 21 mV down.
+* level-shift lines: a replica RLS between vddl-x0 and vcm sets the current, which
+* ideal current-controlled sources copy into the vgls and vgln diodes (bench fixture
+* standing in for the level-shift servo)
 Vwell wellr 0 {0.88*vdd-x0}
-XRrep wellr wellm 0 sky130_fd_pr__res_high_po_0p69 L=37.93 mult=1 m=1
+XRrep wellr wellm 0 sky130_fd_pr__res_high_po_0p69 L=77 mult=1 m=1
 Vrep wellm vcmr 0
 Vcmr vcmr 0 {vdd/2}
-XMgls glsd vgls vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=160 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-Fgls glsd 0 Vrep 1
-Egls vgls glsr glsd wellr 1000
-Vglsr glsr 0 {vdd-0.7}
+XMgls vgls vgls vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=240 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Fgls vgls 0 Vrep 1
 Fgln vdd vgln Vrep 1
-XMglnc vgln vcn glns 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMgln glns vgln 0 0 sky130_fd_pr__nfet_01v8 L=4 W=32 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMglnc vgln vcn glns 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMgln glns vgln 0 0 sky130_fd_pr__nfet_01v8 L=4 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * input source at vcm through the source impedance
 Vsp srcp 0 DC {vdd/2} AC 0.5

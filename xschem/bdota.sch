@@ -68,12 +68,12 @@ C {lab_pin.sym} 1740 -1400 0 0 {name=l14 lab=ibn}
 C {lab_pin.sym} 1780 -1400 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1780 -1370 0 1 {name=l16 lab=vss}
 T {core sink, L=4 for matching, same device as the ibn reference} 1830 -1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2280 -1400 0 0 {name=R1 L=37.93 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2280 -1400 0 0 {name=R1 L=77 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2280 -1430 0 1 {name=l17 lab=wellp}
 C {lab_pin.sym} 2280 -1370 0 1 {name=l18 lab=inp}
 C {lab_pin.sym} 2260 -1400 0 0 {name=l19 lab=vss}
-T {RLS, one straight 0.69 um strip for matching, same as the level-shift replica, 18.4 kohm so that the well pole stays near 1.3 degrees at 1 MHz} 2320 -1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -1400 0 0 {name=M5 L=1 W=160 nf=16 mult=1
+T {RLS, one straight 0.69 um strip for matching, same as the level-shift replica} 2320 -1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -1400 0 0 {name=M5 L=3 W=240 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -82,8 +82,8 @@ C {lab_pin.sym} 2820 -1430 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} 2780 -1400 0 0 {name=l21 lab=vgls}
 C {lab_pin.sym} 2820 -1400 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 2820 -1370 0 1 {name=l23 lab=wellp}
-T {level-shift source, 33 uA at W/L 160 keeps Vdsat near 0.1 V at the top of the well swing, L=1 keeps its drain small on the well} 2870 -1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -1160 0 0 {name=M6 L=0.5 W=16 nf=4 mult=1
+T {level-shift source, W/L 80 keeps Vdsat near 0.1 V at the top of the well swing, L=3 for its output conductance on the node} 2870 -1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -1160 0 0 {name=M6 L=0.5 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -93,7 +93,7 @@ C {lab_pin.sym} 180 -1160 0 0 {name=l25 lab=vcn}
 C {lab_pin.sym} 220 -1160 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 220 -1130 0 1 {name=l27 lab=lsp}
 T {level-shift sink cascode, matches the vgln reference} 270 -1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -1160 0 0 {name=M7 L=4 W=32 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 720 -1160 0 0 {name=M7 L=4 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -154,12 +154,12 @@ C {lab_pin.sym} 1740 -680 0 0 {name=l62 lab=ibn}
 C {lab_pin.sym} 1780 -680 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1780 -650 0 1 {name=l64 lab=vss}
 T {core sink, L=4 for matching, same device as the ibn reference} 1830 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2280 -680 0 0 {name=R21 L=37.93 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2280 -680 0 0 {name=R21 L=77 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2280 -710 0 1 {name=l65 lab=welln}
 C {lab_pin.sym} 2280 -650 0 1 {name=l66 lab=inn}
 C {lab_pin.sym} 2260 -680 0 0 {name=l67 lab=vss}
-T {RLS, one straight 0.69 um strip for matching, same as the level-shift replica, 18.4 kohm so that the well pole stays near 1.3 degrees at 1 MHz} 2320 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -680 0 0 {name=M25 L=1 W=160 nf=16 mult=1
+T {RLS, one straight 0.69 um strip for matching, same as the level-shift replica} 2320 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -680 0 0 {name=M25 L=3 W=240 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -168,8 +168,8 @@ C {lab_pin.sym} 2820 -710 0 1 {name=l68 lab=vdd}
 C {lab_pin.sym} 2780 -680 0 0 {name=l69 lab=vgls}
 C {lab_pin.sym} 2820 -680 0 1 {name=l70 lab=vdd}
 C {lab_pin.sym} 2820 -650 0 1 {name=l71 lab=welln}
-T {level-shift source, 33 uA at W/L 160 keeps Vdsat near 0.1 V at the top of the well swing, L=1 keeps its drain small on the well} 2870 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -440 0 0 {name=M26 L=0.5 W=16 nf=4 mult=1
+T {level-shift source, W/L 80 keeps Vdsat near 0.1 V at the top of the well swing, L=3 for its output conductance on the node} 2870 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -440 0 0 {name=M26 L=0.5 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -179,7 +179,7 @@ C {lab_pin.sym} 180 -440 0 0 {name=l73 lab=vcn}
 C {lab_pin.sym} 220 -440 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 220 -410 0 1 {name=l75 lab=lsn}
 T {level-shift sink cascode, matches the vgln reference} 270 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -440 0 0 {name=M27 L=4 W=32 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 720 -440 0 0 {name=M27 L=4 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

@@ -16,7 +16,7 @@ C {iopin.sym} -300 420 0 0 {name=p9 lab=vgln}
 C {iopin.sym} -300 460 0 0 {name=p10 lab=vddl}
 C {iopin.sym} -300 500 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -300 540 0 0 {name=p12 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MLS L=1 W=160 nf=16 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MLS L=3 W=240 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -25,12 +25,12 @@ C {lab_pin.sym} 180 100 0 0 {name=l2 sig_type=std_logic lab=vgls}
 C {lab_pin.sym} 220 100 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 130 0 1 {name=l4 sig_type=std_logic lab=well}
 T {MLS: level-shift source, same device as in bdota} 290 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 720 100 0 0 {name=RLS L=37.93 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 720 100 0 0 {name=RLS L=77 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 720 70 0 1 {name=l5 sig_type=std_logic lab=well}
 C {lab_pin.sym} 720 130 0 1 {name=l6 sig_type=std_logic lab=lsin}
 C {lab_pin.sym} 700 100 0 0 {name=l7 sig_type=std_logic lab=vss}
 T {RLS: level-shift resistor, same device as in bdota} 810 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 100 0 0 {name=MLK L=0.5 W=16 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 100 0 0 {name=MLK L=0.5 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 1220 100 0 0 {name=l9 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1260 100 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 130 0 1 {name=l11 sig_type=std_logic lab=lk}
 T {MLK: level-shift sink cascode, same device as in bdota} 1330 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 100 0 0 {name=MLN L=4 W=32 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1760 100 0 0 {name=MLN L=4 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
