@@ -192,10 +192,51 @@ those of `signoff/reelf.toml`.
   resistor and capacitor corners (R Cmim^2 / Ctotal is 1.27 times typical at ss_cold and 0.76 at
   ff_hot) while the well lag does not, so no single lag centres all three corners: the best, 9.17 ns,
   leaves -0.74 to +0.74 degree (integrator bench, extracted), and the rows integrator_lag and
-  integrator_lead stay open. A smaller well (a narrower level-shift source in one row) is the fix
-  at its cause.
+  integrator_lead stay open. A smaller well was tried next (below).
 - **Capacitors for the extracted g.** The extracted unit's g at code 16 is 2.6 % above the
   schematic's (MB drawn as 6.25 um fingers), so the ladder is sized for 81.4 uS.
+
+- **Smaller well at twice the level-shift current (taken back).** To cut the well pole at its
+  cause we tried M5 and M25 at W=160 L=1 (W/L 160) carrying 33 uA from an RLS of 18.4 kohm
+  (L=37.93), with the level-shift sinks and the servo's replica doubled to match and the sources
+  drawn in one row. The extracted well fell from 81.4 to 53.2 fF of wiring, the schematic well
+  from 157 to 109 fF (unit bench, tt), and with the series resistors refit for 3.34 ns the
+  integrator bench read -0.434 to +0.474 degree over tt, ss_cold and ff_hot on the extraction.
+  The trim bench at tt then failed badly: the 500 kHz range sat 49 % slow untrimmed and 15.7 %
+  slow at code 27, with atten_500k at 9.3 dB and atten_1m at 27.9 dB. The cause is M5's output
+  conductance, which reaches the filter node through RLS as the unit's input conductance. The
+  unit bench at tt reads 2.82 uS of input conductance against 0.66 uS for W=240 L=3, and node L
+  carries four reader inputs, so its resonance loses its Q, worst on the 500 kHz range, where g
+  is smallest. Other sources at 33 uA gave 1.40 uS (W=480 L=3) and 1.86 uS (pfet_01v8_hvt, W=320
+  L=2), so none keeps the input conductance near 0.7 uS.
+  The short source also upset the bench fixtures, whose diode-connected copy of it runs about
+  2 % above the unit's source at the well's lower drain voltage: unit_well read -20.9 mV on the
+  schematic at tt. A copy with its drain held at vddl - x0, as the servo holds its own, read
+  -0.03 mV (+0.52 mV extracted), and both fall outside the row's window of -12.5 to -2.6 mV.
+  At a fixed output conductance L must grow with the current, and W (so the drain capacitance)
+  with the current times L. The source's share of the well lag then grows with the current while
+  the rest of the well's share falls with it, so the total cannot drop much below 3 degrees at
+  1 MHz on the extraction (the best case, about 0.64 of today's current, saves about 0.3 degree
+  by estimate from edited netlists). Every size went back to W=240 L=3 and RLS L=77. The well
+  lag needs a cure that does not load the node, such as a source whose output conductance is
+  cancelled, or a lead that follows the well instead of the MIM and resistor corners.
+- **Series resistors for more lead at ff_hot.** With 9.6 ns in ladder.tcl the integrator bench
+  gave -0.93 to +0.61 degree, and atten_500k at ff_hot moved only from 29.98 to 29.996 dB (trim
+  bench, extracted, code 21 with the cutoff 1.15 % high), so the resistors stay at 9.17 ns.
+- **A ladder for 1.0 dB of ripple (not taken).** Designed for 1.0 dB instead of 0.9 dB,
+  ladder.tcl gives 33.5 dB at 1.94 times the cutoff instead of 33.0 dB. With the series resistors
+  at 9.17 ns and the capacitors refit the trim bench gave, on the extraction:
+
+  | Corner | atten_1m | atten_500k | ripple_1m | ripple_500k |
+  |---|---|---|---|---|
+  | tt | 33.15 dB | 31.97 dB | 1.05 dB | 0.95 dB |
+  | ss_cold | 32.65 dB | 31.69 dB | 0.98 dB | 0.97 dB |
+  | ff_hot | 33.21 dB | 30.49 dB | 1.07 dB | 0.94 dB |
+  | tt, ten seeds, worst | 32.76 dB | 30.21 dB | 1.16 dB | 1.12 dB |
+
+  Every cutoff trimmed within 1.9 % (2.1 % on the 500 kHz range under mismatch). This would close
+  atten_500k, but it departs from the 0.9 dB design ripple that the attenuation and ripple
+  margins were set by, so the ladder stays at 0.9 dB.
 
 ## Benches
 
