@@ -202,12 +202,12 @@ those of `signoff/reelf.toml`.
   drawn in one row. The extracted well fell from 81.4 to 53.2 fF of wiring, the schematic well
   from 157 to 109 fF (unit bench, tt), and with the series resistors refit for 3.34 ns the
   integrator bench read -0.434 to +0.474 degree over tt, ss_cold and ff_hot on the extraction.
-  The trim bench at tt then failed badly: the 500 kHz range sat 49 % slow untrimmed and 15.7 %
+  The trim bench at tt on the extraction then failed: the 500 kHz range sat 49 % slow untrimmed and 15.7 %
   slow at code 27, with atten_500k at 9.3 dB and atten_1m at 27.9 dB. The cause is M5's output
   conductance, which reaches the filter node through RLS as the unit's input conductance. The
   unit bench at tt reads 2.82 uS of input conductance against 0.66 uS for W=240 L=3, and node L
   carries four reader inputs, so its resonance loses its Q, worst on the 500 kHz range, where g
-  is smallest. Other sources at 33 uA gave 1.40 uS (W=480 L=3) and 1.86 uS (pfet_01v8_hvt, W=320
+  is smallest. Other sources at 33 uA gave 1.40 uS (unit bench, tt, W=480 L=3) and 1.86 uS (pfet_01v8_hvt, W=320
   L=2), so none keeps the input conductance near 0.7 uS.
   The short source also upset the bench fixtures, whose diode-connected copy of it runs about
   2 % above the unit's source at the well's lower drain voltage: unit_well read -20.9 mV on the
@@ -234,7 +234,7 @@ those of `signoff/reelf.toml`.
   | ff_hot | 33.21 dB | 30.49 dB | 1.07 dB | 0.94 dB |
   | tt, ten seeds, worst | 32.76 dB | 30.21 dB | 1.16 dB | 1.12 dB |
 
-  Every cutoff trimmed within 1.9 % (2.1 % on the 500 kHz range under mismatch). This would close
+  Every cutoff trimmed within 1.5 % at the corners and within 2.2 % under mismatch. This would close
   atten_500k, but it departs from the 0.9 dB design ripple that the attenuation and ripple
   margins were set by, so the ladder stays at 0.9 dB.
 
