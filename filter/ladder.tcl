@@ -9,7 +9,7 @@
 # L2 C2 placed on the transmission zero ws/z.
 
 namespace eval ladder {
-    variable ripple_db 0.9
+    variable ripple_db 1.0
     variable ws 1.94
 }
 

@@ -41,21 +41,21 @@ xgl outp outn outp outn vgmb3 vgi3 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp
 
 * integrating capacitors, bottom plate to vss, each with the series resistor whose lead
 * cancels the lag of the unit inputs' well pole (5.95 ns at tt)
-xc1p n1p z1p sky130_fd_pr__cap_mim_m3_1 w=104.14 l=104.14
-xr1p z1p vss vss sky130_fd_pr__res_high_po_5p73 l=6.54
-xc1n n1n z1n sky130_fd_pr__cap_mim_m3_1 w=104.14 l=104.14
-xr1n z1n vss vss sky130_fd_pr__res_high_po_5p73 l=6.54
-xclp nlp zlp sky130_fd_pr__cap_mim_m3_1 w=103.21 l=103.21
-xrlp zlp vss vss sky130_fd_pr__res_high_po_5p73 l=6.65
-xcln nln zln sky130_fd_pr__cap_mim_m3_1 w=103.21 l=103.21
-xrln zln vss vss sky130_fd_pr__res_high_po_5p73 l=6.65
-xc3p outp z3p sky130_fd_pr__cap_mim_m3_1 w=102.47 l=102.47
-xr3p z3p vss vss sky130_fd_pr__res_high_po_5p73 l=7.06
-xc3n outn z3n sky130_fd_pr__cap_mim_m3_1 w=102.47 l=102.47
-xr3n z3n vss vss sky130_fd_pr__res_high_po_5p73 l=7.06
+xc1p n1p z1p sky130_fd_pr__cap_mim_m3_1 w=106.39 l=106.39
+xr1p z1p vss vss sky130_fd_pr__res_high_po_5p73 l=6.20
+xc1n n1n z1n sky130_fd_pr__cap_mim_m3_1 w=106.39 l=106.39
+xr1n z1n vss vss sky130_fd_pr__res_high_po_5p73 l=6.20
+xclp nlp zlp sky130_fd_pr__cap_mim_m3_1 w=102.26 l=102.26
+xrlp zlp vss vss sky130_fd_pr__res_high_po_5p73 l=6.80
+xcln nln zln sky130_fd_pr__cap_mim_m3_1 w=102.26 l=102.26
+xrln zln vss vss sky130_fd_pr__res_high_po_5p73 l=6.80
+xc3p outp z3p sky130_fd_pr__cap_mim_m3_1 w=104.75 l=104.75
+xr3p z3p vss vss sky130_fd_pr__res_high_po_5p73 l=6.67
+xc3n outn z3n sky130_fd_pr__cap_mim_m3_1 w=104.75 l=104.75
+xr3n z3n vss vss sky130_fd_pr__res_high_po_5p73 l=6.67
 
 * transmission-zero capacitor across the gyrator
-xc2p n1p outp sky130_fd_pr__cap_mim_m3_1 w=39.20 l=39.20
-xc2n n1n outn sky130_fd_pr__cap_mim_m3_1 w=39.20 l=39.20
+xc2p n1p outp sky130_fd_pr__cap_mim_m3_1 w=39.55 l=39.55
+xc2n n1n outn sky130_fd_pr__cap_mim_m3_1 w=39.55 l=39.55
 
 .ends reelf

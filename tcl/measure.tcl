@@ -49,8 +49,9 @@ proc measure::gain_at {freqs gains f} {
     return [lindex $gains end]
 }
 
-# Cutoff: the last frequency where the gain, relative to the gain at ref, falls through -drop dB
-proc measure::cutoff {freqs gains {ref 10e3} {drop 0.9}} {
+# Cutoff: the last frequency where the gain, relative to the gain at ref, falls through -drop dB.
+# The default is the ladder's design ripple (filter/ladder.tcl), where the ripple band ends.
+proc measure::cutoff {freqs gains {ref 10e3} {drop 1.0}} {
     set g0 [gain_at $freqs $gains $ref]
     set level [expr {$g0 - $drop}]
     set found ""

@@ -35,9 +35,9 @@ proc near {value expected tolerance} {
 
 # Cutoff
 
-test cutoff-1 {first-order response crosses -0.9 dB where the formula says} -body {
+test cutoff-1 {first-order response crosses -1.0 dB where the formula says} -body {
     lassign [first_order 1e6] f g
-    set ref [expr {10.0 ** (0.09) * (1.0 + (1e4 / 1e6) ** 2) - 1.0}]
+    set ref [expr {10.0 ** (0.1) * (1.0 + (1e4 / 1e6) ** 2) - 1.0}]
     set expected [expr {1e6 * sqrt($ref)}]
     near [measure::cutoff $f $g] $expected [expr {2e-3 * $expected}]
 } -result 1
@@ -49,9 +49,9 @@ test cutoff-2 {a cutoff twice as high is read twice as high} -body {
     near $ratio 2.0 0.01
 } -result 1
 
-test cutoff-3 {the last fall through -0.9 dB counts, not the first} -body {
+test cutoff-3 {the last fall through -1.0 dB counts, not the first} -body {
     set f {1e4 1e5 2e5 3e5 5e5 8e5 1e6 1.2e6 2e6}
-    set g {0.0 -0.2 -1.0 -0.5 0.2 -0.5 -0.8 -1.0 -20.0}
+    set g {0.0 -0.2 -1.2 -0.5 0.2 -0.5 -0.8 -1.2 -20.0}
     set fc [measure::cutoff $f $g]
     expr {$fc > 1e6 && $fc < 1.2e6}
 } -result 1
