@@ -15,7 +15,7 @@ xmb drain gate vddl well sky130_fd_pr__pfet_01v8 L=0.5 W=25 nf=5 ad='int((nf+1)/
 * neutralization capacitor of bdota (XC41), bottom plate on the driven side as drawn
 vtop top 0 dc 0 ac 1
 vbottom bottom 0 0
-xcn top bottom sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xcn top bottom sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1
 
 .control
 let w = 2 * pi * 1e6

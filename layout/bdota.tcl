@@ -65,8 +65,8 @@ set core_resistors {
     R21 res_high_po_0p69 77 inn welln
 }
 set core_capacitors {
-    C41 3 3 inn outp
-    C42 3 3 inp outn
+    C41 6 6 inn outp
+    C42 6 6 inp outn
 }
 set cmfbamp_capacitors {
     C1 32 32 vg vss

@@ -200,11 +200,11 @@ C {lab_pin.sym} 1340 -510 0 1 {name=l86 lab=vcn}
 C {lab_pin.sym} 1340 -490 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 1340 -470 0 1 {name=l88 lab=vss}
 T {regulate amplifier} 1180 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 40 0 0 {name=C41 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 40 0 0 {name=C41 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 10 0 1 {name=l97 lab=inn}
 C {lab_pin.sym} 200 70 0 1 {name=l98 lab=outp}
-T {3 x 3 um, the MB well-to-drain capacitance of the device model (coupling bench), cancels it on the p half} 240 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 40 0 0 {name=C42 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+T {6 x 6 um, about the MB body-to-drain capacitance, cancels it on the p half} 240 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 40 0 0 {name=C42 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 10 0 1 {name=l99 lab=inp}
 C {lab_pin.sym} 720 70 0 1 {name=l100 lab=outn}
 T {cancels the MB body-to-drain current on the n half} 760 20 0 0 0.2 0.2 {}
