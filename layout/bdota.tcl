@@ -68,6 +68,9 @@ set core_capacitors {
     C41 6 6 inn outp
     C42 6 6 inp outn
 }
+set regamp_capacitors {
+    C1 16 16 tail vss
+}
 set cmfbamp_capacitors {
     C1 32 32 vg vss
 }
@@ -142,7 +145,7 @@ set rows {
     }
     passives {
         {psub vss {res - R1 R21 -}}
-        {none {} {mim C41} {mim C42} {mim x3/C1}}
+        {none {} {mim C41} {mim C42} {mim x3/C1} {mim x1/C1} {mim x21/C1}}
     }
 }
 set nmos_band {sinks_a sinks_b sinks_c sinks_d cascodes regamp_n cmfbamp_n}

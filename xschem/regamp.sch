@@ -8,6 +8,7 @@ T {regamp: folded-cascode regulate amplifier} 200 -1620 0 0 0.4 0.4 {}
 T {input pair and tail} 160 -1510 0 0 0.3 0.3 {}
 T {fold sources and cascodes} 160 -1270 0 0 0.3 0.3 {}
 T {cascoded mirror load} 160 -1030 0 0 0.3 0.3 {}
+T {tail bypass} 160 -790 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -1400 0 0 {name=p1 lab=inp}
 C {iopin.sym} -300 -1370 0 0 {name=p2 lab=inn}
 C {iopin.sym} -300 -1340 0 0 {name=p3 lab=out}
@@ -127,3 +128,7 @@ C {lab_pin.sym} 1560 -920 0 0 {name=l42 lab=c1}
 C {lab_pin.sym} 1600 -920 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1600 -890 0 1 {name=l44 lab=vss}
 T {mirror output, matches M9} 1650 -940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -680 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 -710 0 1 {name=l45 lab=tail}
+C {lab_pin.sym} 200 -650 0 1 {name=l46 lab=vss}
+T {16 x 16 um: above about 10 MHz the pair's tail is held, so inn drives only the output side and the mirror pole leaves the loop} 240 -700 0 0 0.2 0.2 {}
