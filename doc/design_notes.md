@@ -79,6 +79,24 @@ those of `signoff/reelf.toml`.
      what keeps the regulate loop below its mirror pole. The regulate loop now has 53.3 degrees
      at ss_cold, 59.3 at tt and 64.0 at ff_hot, and the longer MC lifts the unit's DC gain on
      node L's capacitor to 53.6 dB at ff_hot (48.2 dB before).
+- **Regulate loop at 41 degrees on the drawn cell (pm_regulate).** With the extracted cell in every
+  slot the loop had 41.3 degrees at ss_cold, 43.3 at tt and 46.2 at ff_hot (stab), worst on the
+  500 kHz range at code 31, where it crossed at 57.6 MHz at ss_cold. The extraction adds 46 fF of wiring
+  to c1 and 35 to 39 fF to f1 and f2, so the mirror side's poles sit close above the crossing. Since vreg is quiet, xp drives one side of the
+  pair alone, and half of its signal reaches the output through the mirror. A capacitor from the
+  tail to vss holds the tail still above about 2 gm / C, so there M2 carries the whole signal
+  straight to the output side and the mirror side carries none, while the total transconductance
+  stays the same at every frequency. This removes the mirror pole from the loop without touching
+  the mirror's size, and so without the noise that the W=1 L=1 mirror cost. The size was found with
+  an ideal capacitor added to the extracted netlist and only the regulate probes of the stab bench
+  on range 1, code 31 at ss_cold: 0.2 pF gave 50.3 degrees, 0.5 pF 58.0 and 1 pF 60.2, all between
+  54 and 59 MHz. Each regamp now has a 16 x 16 um MIM (about 0.5 pF) on its tail. On the extraction
+  of the drawn cell the loop has 60.0 degrees at ss_cold (57.7 MHz), 60.9 at tt (46.7 MHz) and
+  62.1 at ff_hot (38.0 MHz), again worst on the 500 kHz range at code 31 (stab). At ss_cold it
+  crosses at 57.7 MHz against 57.6 before, so the loop is no slower. The capacitor changes nothing
+  at DC or in the band, and the noise bench gives 49.7 and 49.1 dB of dynamic range at tt on the
+  two ranges, as before. The CMFB loops keep 65.2, 63.2 and 58.3 degrees at ss_cold, tt and
+  ff_hot.
 - **Body-to-drain feedthrough.** About 70 fF from each MB well to its drain, against a body gm of
   23 uS at VSD 0.03 V, gave 1.1 degrees of lag. Cross-coupled 6 x 6 um MIM capacitors from each
   input to the opposite output cancel it.
@@ -257,9 +275,9 @@ edit. The drawn cell is shown in `doc/bdota_layout.png` (`make layout-png`).
 | M3/M23, M6/M26 | two-finger or one-finger islands in mirrored order, dummy islands at the ends |
 | M7/M27 | one island in its own tap group, M27 M27 M7 M7 M7 M7 M27 M27 between two dummies |
 | regamp, cmfbamp input pairs | ABBA (regamp) and M1 M2 M4 M3 M3 M4 M2 M1 (cmfbamp) on shared tails |
-| MIM capacitors | top row beside RLS, with only their own tracks below |
+| MIM capacitors | top row beside RLS, the regamp tail capacitors last, with only their own tracks below |
 
-The cell is 143 x 356 um (51,000 um2). Figures of `signoff run signoff/bdota.toml` (extracted, Magic c-only)
+The cell is 146 x 358 um (52,300 um2). Figures of `signoff run signoff/bdota.toml` (extracted, Magic c-only)
 and of `signoff sim signoff/bdota.toml unit_well --schematic` at each corner:
 
 | Figure | Value |
