@@ -96,7 +96,12 @@ those of `signoff/reelf.toml`.
   crosses at 57.7 MHz against 57.6 before, so the loop is no slower. The capacitor changes nothing
   at DC or in the band, and the noise bench gives 49.7 and 49.1 dB of dynamic range at tt on the
   two ranges, as before. The CMFB loops keep 65.2, 63.2 and 58.3 degrees at ss_cold, tt and
-  ff_hot.
+  ff_hot, the power bench gives 3.31 mW, and the op bench leaves the regamp output 11.6 mV above
+  its floor at ss_cold and 12.3 mV below its ceiling at ff_hot. The integrator bench moved by
+  +0.002 to +0.006 degree at every point (0.742 degree of lag at ff_hot against 0.737, and
+  -0.734 of lead at ss_cold against -0.739). With the two tail capacitors taken out of the new
+  extraction the lag at ff_hot is still 0.742, so the shift comes from the tail trunks' wiring
+  (wellp rose from 81.4 to 81.7 fF), not from the loop.
 - **Body-to-drain feedthrough.** About 70 fF from each MB well to its drain, against a body gm of
   23 uS at VSD 0.03 V, gave 1.1 degrees of lag. Cross-coupled 6 x 6 um MIM capacitors from each
   input to the opposite output cancel it.
@@ -283,10 +288,10 @@ and of `signoff sim signoff/bdota.toml unit_well --schematic` at each corner:
 | Figure | Value |
 |---|---|
 | DRC, kit KLayout deck and Magic full rules | no violation |
-| LVS | 60 devices and 19 ports match |
-| Devices, schematic against extraction | 60 (55 MOSFETs) against 275 (268 MOSFETs with 18 shorted dummies, 4 resistors with 2 dummies, 3 MIM) |
-| Wiring capacitance, whole cell | 1984 fF |
-| Net capacitance: wellp, welln, outp, vgi | 81.4, 81.4, 81.4, 156.2 fF |
+| LVS | 62 devices and 19 ports match |
+| Devices, schematic against extraction | 62 (55 MOSFETs) against 277 (268 MOSFETs with 18 shorted dummies, 4 resistors with 2 dummies, 5 MIM) |
+| Wiring capacitance, whole cell | 2102 fF |
+| Net capacitance: wellp, welln, outp, vgi | 81.7, 81.7, 81.8, 158.7 fF |
 | Unit well from vddl - x0, tt / ss_cold / ff_hot, extracted | -7.51 / -9.93 / -5.64 mV |
 | The same, schematic | -7.69 / -8.02 / -7.58 mV |
 | g at code 16, tt / ss_cold / ff_hot, extracted | 83.0 / 96.7 / 75.6 uS |
