@@ -131,4 +131,4 @@ T {mirror output, matches M9} 1650 -940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -680 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -710 0 1 {name=l45 lab=tail}
 C {lab_pin.sym} 200 -650 0 1 {name=l46 lab=vss}
-T {16 x 16 um: above about 10 MHz the pair's tail is held, so inn drives only the output side and the mirror pole leaves the loop} 240 -700 0 0 0.2 0.2 {}
+T {16 x 16 um holds the tail near the loop's crossing, so inn drives only the output side and the mirror pole leaves the loop} 240 -700 0 0 0.2 0.2 {}
