@@ -69,7 +69,8 @@ set core_capacitors {
     C42 6 6 inp outn
 }
 set cmfbamp_capacitors {
-    C1 32 32 vg vss
+    C1 16 32 vg vss
+    C2 16 32 vg vdd
 }
 
 # Subcircuit instances: ports in the schematic's order, and the nets they meet
@@ -142,7 +143,7 @@ set rows {
     }
     passives {
         {psub vss {res - R1 R21 -}}
-        {none {} {mim C41} {mim C42} {mim x3/C1}}
+        {none {} {mim C41} {mim C42} {mim x3/C1} {mim x3/C2}}
     }
 }
 set nmos_band {sinks_a sinks_b sinks_c sinks_d cascodes regamp_n cmfbamp_n}
