@@ -157,7 +157,7 @@ Findings
      - blocks
      - VSD must enter and stay within 2 % of its value from a separate operating point, with the
        output common mode within 20 mV, on both ranges.
-     - ``startup`` (locked row ``startup``): met, 36.4 us at ss_cold.
+     - ``startup`` (locked row ``startup``): met, 31.2 us at ss_cold (extracted).
    * - F1
      - With the margin cut to about 18 mV, the 500 kHz range's g at a code is 0.40 of the 1 MHz
        range's, not 0.50, so code 16 sits near -19 % at typical and code 31 reaches only 0.90 to

@@ -68,7 +68,12 @@ ends in SIGNOFF PASS.
 | Power at 1.8 V (at most 4.8 mW) | 3.56 | 3.31 | | | power | yes |
 | CMFB loop phase margin, worst node, code and range (at least 45 degrees) | 41.2 | 63.5 | 64.8 | 58.5 | stab | yes |
 | Regulate loop phase margin (at least 45 degrees) | 49.3 | 43.3 | 41.3 | 46.2 | stab | no |
-| Start-up after a 1 us supply ramp (at most 50 us) | 27.5 | 38.9 | over 60 | 31.3 | startup | no (ss_cold) |
+| Start-up after a 1 us supply ramp (at most 50 us) | 27.5 | 14.8 | 31.2 | 14.1 | startup | yes |
+
+The start-up row comes from `signoff sim signoff/reelf.toml startup` at each corner on the
+extraction, after the CMFB integral capacitor was split between the rails (before: 38.9 us at tt,
+not settled within 61 us at ss_cold, 31.3 us at ff_hot). The rest of the table is from the whole
+run before that change, which moves no DC or small-signal figure.
 
 Mismatch (ten seeds at tt, extracted): attenuation at least 32.2 dB and ripple at most 1.07 dB on
 both ranges after trim, output common mode within 4.7 mV (2.4 mV at one sigma against the
@@ -78,8 +83,10 @@ next stage sees.
 
 In that run the sign-off refused the output common-mode figures, well under 1 mV, as lacking their
 unit prefix; the cm bench now lists them as printed in mV. The planted CMFB sense fault, which
-patches the schematic alone, gave no value instead of a failure once the extraction stood in every
-slot, and is listed in `signoff/pending`.
+then patched the schematic alone, gave no value instead of a failure once the extraction stood in
+every slot. Its patch now crosses the sense inputs in `layout/bdota.tcl` as well and its build
+remakes the layout and the extraction. On a patched copy the op bench gives cmfb_range -179.6,
+-134.1 and -218.7 mV at tt, ss_cold and ff_hot (extracted), against at least 50 mV.
 
 What moved and why:
 
@@ -96,8 +103,9 @@ What moved and why:
 - The dynamic range rose 1.2 dB at tt on the 1 MHz range with the larger, longer sinks and the lower
   vddl, and the regulate amplifiers still carry most of the noise.
 - The CMFB loop of node L, now with a faster follower, no longer sets the worst margin.
-- The output common mode settles more slowly after the supply ramp at ss_cold, beyond 60 us on the
-  500 kHz range, since the CMFB integral copies were made smaller for matching.
+- The output common mode settled more slowly after the supply ramp at ss_cold, beyond 60 us on the
+  500 kHz range, because vgi started from 0 V and the integral copies move it at about 12 mV/us.
+  Half of the integral capacitor now goes to vdd, so the ramp starts vgi near its working point.
 
 ![Typical response of both ranges at code 16](doc/response.png)
 

@@ -104,6 +104,30 @@ those of `signoff/reelf.toml`.
   500 kHz ranges, tt). An MB of four times the area (W=50 L=1) was tried and dropped: it added
   1.4 degrees of lag at the cutoff on the 1 MHz range (integrator bench, tt), which the series
   resistors cannot take back at every corner within 0.5 degree.
+- **Output common mode slow after the supply ramp at ss_cold (startup).** On the drawn cell the
+  500 kHz range had not settled by the end of the 61 us run (53.8 us on the 1 MHz range, startup
+  bench, ss_cold, extracted). A separate deck of the same run, saving the shared nodes, shows why.
+  The startup bench starts every node at zero, so each vgi starts at 0 V and must reach 0.82 V
+  (0.82 to 1.40 V over the corners and ranges). While vgi is low the follower is off, and the
+  proportional push alone must carry the 12.5 uA follower sink, which takes about 24.5 mV of
+  common-mode error. At that error the integral copies leave only about 12 mV/us for vgi, so it
+  took 55 us after the bias came up at 12 us. Larger integral copies would slew faster but also
+  move the integral zero that pm_cmfb rests on, so they were left alone. C1 is now split into
+  two 16 x 32 um halves, one to vss and one to vdd, so that the ramp lifts vgi to about
+  0.48 vdd (0.77 V at ss_cold) before the bias starts. The node's small-signal capacitance is
+  unchanged. The startup bench now gives 31.2 us at ss_cold (1 MHz range, 26.9 us on the
+  500 kHz range), 14.8 us at tt and 14.1 us at ff_hot (extracted). Note that vdd ripple above the
+  integral loop's bandwidth now reaches vgi at half its amplitude, which the common-mode loop sees
+  as an input. A split of 14 um to vss and 18 um to vdd (vgi from 0.86 V at ss_cold) settled no sooner on the hand deck
+  (38.0 us on the 500 kHz range, against 38.0 us for the even split on the same deck), so the even
+  split was kept.
+- **What now sets the start-up time.** With vgi near its working point the output common mode is
+  within 3 mV by 12 to 16 us. It then swings by up to 55 mV for about 5 us when the level-shift
+  servo comes up, because vgls slews from the supply down to about 0.5 V over the 7.2 pF MIM on
+  vgls, and vgln only rises once it gets there (23 to 33 us after the ramp at ss_cold). The
+  bias start itself moves between 4 and 13 us from one run to the next at ss_cold (two ranges in
+  one session against the 500 kHz range alone), which is where the 38 us of the hand deck comes
+  from. Both belong to the bias cell and were not changed.
 
 ## Tuning string (tunestr)
 
