@@ -212,7 +212,7 @@ T {pulls the reference-side copy, drain voltages match M14} 1830 -460 0 0 0.2 0.
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -230 0 1 {name=l77 lab=vg}
 C {lab_pin.sym} 200 -170 0 1 {name=l78 lab=vss}
-T {integral capacitor, joined between the units of a node through vgi; half of it goes to each rail} 240 -220 0 0 0.2 0.2 {}
+T {integral capacitor, joined between the units of a node through vgi, half of it on each rail} 240 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -200 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 -230 0 1 {name=l79 lab=vg}
 C {lab_pin.sym} 720 -170 0 1 {name=l80 lab=vdd}
