@@ -289,10 +289,10 @@ and of `signoff sim signoff/bdota.toml unit_well --schematic` at each corner:
 | Figure | Value |
 |---|---|
 | DRC, kit KLayout deck and Magic full rules | no violation |
-| LVS | 60 devices and 19 ports match |
-| Devices, schematic against extraction | 60 (55 MOSFETs) against 275 (268 MOSFETs with 18 shorted dummies, 4 resistors with 2 dummies, 3 MIM) |
-| Wiring capacitance, whole cell | 1984 fF |
-| Net capacitance: wellp, welln, outp, vgi | 81.4, 81.4, 81.4, 156.2 fF |
+| LVS | 61 devices and 19 ports match |
+| Devices, schematic against extraction | 61 (55 MOSFETs) against 276 (268 MOSFETs with 18 shorted dummies, 4 resistors with 2 dummies, 4 MIM) |
+| Wiring capacitance, whole cell | 2017 fF |
+| Net capacitance: wellp, welln, outp, vgi | 83.1, 83.4, 81.4, 162.6 fF |
 | Unit well from vddl - x0, tt / ss_cold / ff_hot, extracted | -7.51 / -9.93 / -5.64 mV |
 | The same, schematic | -7.69 / -8.02 / -7.58 mV |
 | g at code 16, tt / ss_cold / ff_hot, extracted | 83.0 / 96.7 / 75.6 uS |
@@ -376,6 +376,11 @@ Open on the layout:
   cut's 70 fF had been read from the unit's whole input-to-output feedthrough. The capacitor was not
   resized here, since its lead is folded into the series resistors' 9.17 ns; a 3 x 3 um MIM with the
   resistors refitted is the fix.
+- **Wells 1.7 fF heavier with the split integral capacitor.** The half of C1 on vdd (x3/C2) pulls
+  the vdd trunk up to the capacitor row, beside the well trunks, so wellp went from 81.4 to
+  83.1 fF and welln to 83.4 fF (Magic c-only), mostly more coupling to vdd. That is 2 % more of
+  the well lag that the series resistors cancel. The integrator and trim benches were not rerun
+  after it.
 
 ## Open
 
