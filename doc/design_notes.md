@@ -128,6 +128,11 @@ those of `signoff/reelf.toml`.
   bias start itself moves between 4 and 13 us from one run to the next at ss_cold (two ranges in
   one session against the 500 kHz range alone), which is where the 38 us of the hand deck comes
   from. Both belong to the bias cell and were not changed.
+- **Figures after the split (extracted).** The split changes no DC point and, with vdd an AC
+  ground, no small-signal figure of the benches. pm_cmfb is 64.8 degrees at ss_cold and 58.5 at
+  ff_hot (stab bench, as before). The op bench gives cmfb_range 327.7, 56.2 and 397.5 mV and
+  integral_range 495.4, 499.7 and 397.5 mV at tt, ss_cold and ff_hot. The noise bench gives 49.7
+  and 49.1 dB of dynamic range at tt. The stab bench was not rerun at tt.
 
 ## Tuning string (tunestr)
 
@@ -260,6 +265,13 @@ those of `signoff/reelf.toml`.
   sum the fingers of one device, and fail on a device that matches nothing, except a shorted dummy.
   On the merged extraction at tt the power bench gave 3.56 mW with the same branch sums as the
   schematic, and the noise bench 48.3 dB with every entry in a group.
+- **Planted CMFB sense fault gave no value on the drawn cell.** The patch crossed the sense
+  inputs in the schematic alone, so the extraction in every slot no longer matched it and the op
+  bench printed no cmfb_range. The patch now makes the same slip in the device table of
+  `layout/bdota.tcl` (M1 and M3 on vcm, M2 and M4 on the outputs), and the fault's build remakes
+  the netlists, the layout and the merged extraction. On a patched copy of the tree, built that
+  way, the op bench gives cmfb_range -179.6, -134.1 and -218.7 mV at tt, ss_cold and ff_hot
+  (extracted), where the clean tree gives 327.7, 56.2 and 397.5 mV.
 
 ## Layout
 
