@@ -132,7 +132,10 @@ those of `signoff/reelf.toml`.
   ground, no small-signal figure of the benches. pm_cmfb is 64.8 degrees at ss_cold and 58.5 at
   ff_hot (stab bench, as before). The op bench gives cmfb_range 327.7, 56.2 and 397.5 mV and
   integral_range 495.4, 499.7 and 397.5 mV at tt, ss_cold and ff_hot. The noise bench gives 49.7
-  and 49.1 dB of dynamic range at tt. The stab bench was not rerun at tt.
+  and 49.1 dB of dynamic range at tt. The cm bench gives 0.31 mV at tt, and over its ten seeds
+  2.89 mV of sigma and 6.56 mV worst (2.4 and 4.7 mV before). Those seeds draw the mismatch in the
+  netlist's device order, which the added capacitor shifts, so the spread moved with the draw
+  rather than with the circuit. The stab bench was not rerun at tt.
 
 ## Tuning string (tunestr)
 
