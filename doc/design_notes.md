@@ -134,8 +134,8 @@ those of `signoff/reelf.toml`.
   integral_range 495.4, 499.7 and 397.5 mV at tt, ss_cold and ff_hot. The noise bench gives 49.7
   and 49.1 dB of dynamic range at tt. The cm bench gives 0.31 mV at tt, and over its ten seeds
   2.89 mV of sigma and 6.56 mV worst (2.4 and 4.7 mV before). Those seeds draw the mismatch in the
-  netlist's device order, which the added capacitor shifts, so the spread moved with the draw
-  rather than with the circuit. The stab bench was not rerun at tt.
+  netlist's device order, which the added capacitor shifts, so the change most likely comes from
+  the draw and not from the circuit (this was not checked). The stab bench was not rerun at tt.
 
 ## Tuning string (tunestr)
 
