@@ -72,7 +72,8 @@ set regamp_capacitors {
     C1 16 16 tail vss
 }
 set cmfbamp_capacitors {
-    C1 32 32 vg vss
+    C1 16 32 vg vss
+    C2 16 32 vg vdd
 }
 
 # Subcircuit instances: ports in the schematic's order, and the nets they meet
@@ -145,7 +146,7 @@ set rows {
     }
     passives {
         {psub vss {res - R1 R21 -}}
-        {none {} {mim C41} {mim C42} {mim x3/C1} {mim x1/C1} {mim x21/C1}}
+        {none {} {mim C41} {mim C42} {mim x3/C1} {mim x3/C2} {mim x1/C1} {mim x21/C1}}
     }
 }
 set nmos_band {sinks_a sinks_b sinks_c sinks_d cascodes regamp_n cmfbamp_n}
