@@ -370,16 +370,16 @@ edit. The drawn cell is shown in `doc/bdota_layout.png` (`make layout-png`).
 | regamp, cmfbamp input pairs | ABBA (regamp) and M1 M2 M4 M3 M3 M4 M2 M1 (cmfbamp) on shared tails |
 | MIM capacitors | top row beside RLS, the regamp tail capacitors last, with only their own tracks below |
 
-The cell is 146 x 358 um (52,300 um2). Figures of `signoff run signoff/bdota.toml` (extracted, Magic c-only)
+The cell is 150 x 358 um (53,700 um2). Figures of `signoff run signoff/bdota.toml` (extracted, Magic c-only)
 and of `signoff sim signoff/bdota.toml unit_well --schematic` at each corner:
 
 | Figure | Value |
 |---|---|
 | DRC, kit KLayout deck and Magic full rules | no violation |
-| LVS | 62 devices and 19 ports match |
-| Devices, schematic against extraction | 62 (55 MOSFETs) against 277 (268 MOSFETs with 18 shorted dummies, 4 resistors with 2 dummies, 5 MIM) |
-| Wiring capacitance, whole cell | 2102 fF |
-| Net capacitance: wellp, welln, outp, vgi | 81.7, 81.7, 81.8, 158.7 fF |
+| LVS | 63 devices and 19 ports match |
+| Devices, schematic against extraction | 63 (55 MOSFETs) against 278 (268 MOSFETs with 18 shorted dummies, 4 resistors with 2 dummies, 6 MIM) |
+| Wiring capacitance, whole cell | 2135 fF |
+| Net capacitance: wellp, welln, outp, vgi | 83.4, 83.7, 81.8, 165.8 fF |
 | Unit well from vddl - x0, tt / ss_cold / ff_hot, extracted | -7.51 / -9.93 / -5.64 mV |
 | The same, schematic | -7.69 / -8.02 / -7.58 mV |
 | g at code 16, tt / ss_cold / ff_hot, extracted | 83.0 / 96.7 / 75.6 uS |
