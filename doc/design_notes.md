@@ -461,8 +461,16 @@ Open on the layout:
   19.6 fF of well-to-drain capacitance in the device model's MB over the corners and VSD, against
   65 to 87 fF in the 6 x 6 um MIM, so the neutralization overshoots by 3.2 to 4.4 times. The first
   cut's 70 fF had been read from the unit's whole input-to-output feedthrough. The capacitor was not
-  resized here, since its lead is folded into the series resistors' 9.17 ns; a 3 x 3 um MIM with the
-  resistors refitted is the fix.
+  resized here, since its lead is folded into the series resistors' 9.17 ns.
+- **Neutralization capacitor at the model's coupling (taken back).** With 3 x 3 um MIMs (19.8 fF
+  against 19.1 fF of well-to-drain capacitance at tt, coupling bench) the integrator bench read
+  +0.01 to +0.50 degree at tt, -0.62 to -0.07 at ss_cold and +0.32 to +1.27 at ff_hot (extracted),
+  against -0.11 to +0.04, -0.72 to -0.40 and +0.17 to +0.75 with the 6 x 6 um MIMs. The spread
+  over codes at tt grew from 0.15 to 0.49 degree, so the lag that the larger capacitor cancels
+  falls with g, as a feedthrough does, and is about three times the MB's own well-to-drain
+  capacitance: the well also reaches the outputs through MB's drain node and the cell's wiring.
+  The 6 x 6 um MIMs stay, and they are sized against the unit's whole feedthrough, which the
+  integrator bench's spread over codes measures, not against the device model's coupling alone.
 - **Wells 1.7 fF heavier with the split integral capacitor.** The half of C1 on vdd (x3/C2) pulls
   the vdd trunk up to the capacitor row, beside the well trunks, so wellp went from 81.4 to
   83.1 fF and welln to 83.4 fF (Magic c-only), mostly more coupling to vdd. That is 2 % more of
