@@ -467,7 +467,7 @@ Open on the layout:
   +0.01 to +0.50 degree at tt, -0.62 to -0.07 at ss_cold and +0.32 to +1.27 at ff_hot (extracted),
   against -0.11 to +0.04, -0.72 to -0.40 and +0.17 to +0.75 with the 6 x 6 um MIMs. The spread
   over codes at tt grew from 0.15 to 0.49 degree, so the lag that the larger capacitor cancels
-  falls with g, as a feedthrough does, and is about three times the MB's own well-to-drain
+  grows as g falls, as a feedthrough's does, and is about three times the MB's own well-to-drain
   capacitance: the well also reaches the outputs through MB's drain node and the cell's wiring.
   The 6 x 6 um MIMs stay, and they are sized against the unit's whole feedthrough, which the
   integrator bench's spread over codes measures, not against the device model's coupling alone.
