@@ -217,7 +217,7 @@ Findings
      - minor
      - Open. The device model gives 18.4 to 19.6 fF of well-to-drain capacitance over the corners
        and VSD against 65 to 87 fF of MIM; the capacitor was not resized, since its lead is folded
-       into the series resistors' lag.
+       into the series resistors' lag. See N1: the capacitor cancels the whole feedthrough.
      - ``coupling`` bench at every corner, printed row ``neutralization_ratio``: 3.2 to 4.4.
 
 Corners, mismatch and the drawn cell
@@ -277,9 +277,11 @@ merged extraction unless marked schematic.
      - The regulate loop had 44.1 degrees at ss_cold, and the regamp output rose 22 mV above its
        cascode's ceiling at ff_hot.
      - margin
-     - Four sizings were tried (design notes); the one that met both cost 1.2 dB of dynamic range
-       (47.3 dB at tt) and was taken back. Open.
-     - ``stab`` locked row ``pm_regulate``, ``op`` row ``regamp_high``.
+     - A 16 x 16 um MIM from each regamp's tail to vss holds the tail still near the crossing, so
+       the mirror's pole leaves the loop without the noise of a smaller mirror (four earlier sizings
+       are in the design notes).
+     - ``stab`` locked row ``pm_regulate``: 60.9, 60.0 and 62.1 degrees at tt, ss_cold and ff_hot
+       (extracted); ``op`` row ``regamp_high``.
    * - C5
      - 0.334 V of forward bias at ff_hot with the tone at the cutoff (F3).
      - blocks
@@ -366,5 +368,85 @@ merged extraction unless marked schematic.
        because the series resistors' lead follows the MIM and resistor corners and the well lag
        does not.
      - margin
-     - Open. Suggested: a smaller well (narrower level-shift source), then the resistors refitted.
-     - ``integrator`` rows ``integrator_lag`` and ``integrator_lead``; ``trim`` ripple rows.
+     - Open. A level-shift source of W=160 L=1 at twice the current met the phase rows (-0.43 to
+       +0.47 degree) but its output conductance took atten_500k to 9.3 dB, and 9.6 ns in the series
+       resistors gave -0.93 to +0.61 degree; both were taken back (design notes). The 1.0 dB
+       prototype (W1) keeps the filter rows met with the residual.
+     - ``integrator`` rows ``integrator_lag`` and ``integrator_lead`` (-0.72 to +0.75 degree);
+       ``trim`` ripple and attenuation rows.
+
+Ripple, regulate loop and start-up
+----------------------------------
+
+The third stage changed the plan again:
+
+* The ladder prototype is designed for 1.0 dB of passband ripple with the stopband edge kept at
+  1.94 fc (33.5 dB of stopband attenuation), and the cutoff is read where that ripple band ends,
+  1.0 dB below the gain at 10 kHz. With the drawn unit's wells the integrators keep a phase error
+  of -0.72 to +0.75 degree over the corners, which took the 500 kHz range's attenuation at ff_hot
+  to 29.98 dB with the 0.9 dB prototype.
+* Each regulate amplifier has a 16 x 16 um MIM from its input pair's tail to vss.
+* The CMFB integral capacitor on vgi is split into two 16 x 32 um halves, one to vss and one to vdd.
+
+One reviewer who had only the specification and the plan worked these changes through with an
+ideal model of the ladder, the kit's resistor and MIM corners and single-device operating points.
+The W rows are its findings. A second look at the neutralization capacitor (F8) is in N1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and its result
+   * - W1
+     - The 1.0 dB prototype trades lag tolerance for lead tolerance: with the cutoff trimmed 1.85 %
+       high, the ripple reaches 1.5 dB at a 0.91 degree lag on every integrator (1.12 degrees with
+       the 0.9 dB prototype), and attenuation at twice the target reaches 30 dB at a 1.06 degree
+       lead (0.90). At a crossing of slow transistors with resistors and capacitors low, the lag
+       could reach about 0.95 degree (ideal model).
+     - margin
+     - Kept, because the drawn cell's figures clear both rows at the corners and in the mismatch
+       run: ripple at most 1.20 dB and attenuation at least 30.5 dB. Ap 0.9 dB with a stopband edge
+       at 1.87 to 1.90 fc would clear both tolerances at 0.6 to 1.1 dB less ideal attenuation; it
+       was not tried. The crossings are the test.
+     - ``trim`` rows ``ripple_*`` and ``atten_*`` at every corner and over ten seeds; ``make
+       crossings`` (``doc/crossings.md``).
+   * - W2
+     - With the cutoff read at -1.0 dB the ripple figure cannot fall below 1.0 dB, so the ripple
+       row keeps at most 0.5 dB of margin, not the 0.6 dB the plan states.
+     - minor
+     - Accepted. The ripple spread includes the gain at the interpolated cutoff.
+     - ``trim`` ripple rows: 1.00 to 1.20 dB.
+   * - W3
+     - The regamp tail capacitor removes the mirror path only while the tail pole, 2 gm / C, sits
+       well below the 45 to 60 MHz crossing, which is worst cold with the MIM low.
+     - minor
+     - The margin was measured with the capacitor swept (0.2, 0.5 and 1 pF gave 50.3, 58.0 and
+       60.2 degrees at ss_cold); 0.5 pF is on the flat part of that curve.
+     - ``stab`` row ``pm_regulate`` at every corner; the crossings do not run stab.
+   * - W4
+     - Half the supply on vgi sits outside the MB gate's working range at both corners, so MB
+       starts nearly off and the CMFB must slew vgi by 0.56 to 0.71 V through 2 pF, about 1.4 us
+       at 1 uA.
+     - minor
+     - None needed: the slew is short against the start-up budget.
+     - ``startup``: 14.8, 28.8 and 14.1 us at tt, ss_cold and ff_hot (extracted).
+   * - W5
+     - vdd ripple above the integral loop's bandwidth reaches vgi at half its amplitude, where it
+       came through in full with all of the capacitor on vss.
+     - minor
+     - The specification has no supply-rejection row; the output common-mode row is a settled
+       figure.
+     - None.
+   * - N1
+     - The neutralization capacitor was four times the device model's well-to-drain capacitance
+       (F8).
+     - minor
+     - 3 x 3 um MIMs matching the model's 19 fF widened the integrator's phase spread over codes
+       at tt from 0.15 to 0.49 degree and over the corners to -0.62 to +1.27 degree, so the lag
+       that the 6 x 6 um MIM cancels is the unit's whole input-to-output feedthrough, about three
+       times the device's own. The 6 x 6 um MIMs stay.
+     - ``integrator`` bench at every corner; ``coupling`` printed row ``neutralization_ratio``.
