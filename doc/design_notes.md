@@ -278,20 +278,23 @@ those of `signoff/reelf.toml`.
 - **Series resistors for more lead at ff_hot.** With 9.6 ns in ladder.tcl the integrator bench
   gave -0.93 to +0.61 degree, and atten_500k at ff_hot moved only from 29.98 to 29.996 dB (trim
   bench, extracted, code 21 with the cutoff 1.15 % high), so the resistors stay at 9.17 ns.
-- **A ladder for 1.0 dB of ripple (not taken).** Designed for 1.0 dB instead of 0.9 dB,
-  ladder.tcl gives 33.5 dB at 1.94 times the cutoff instead of 33.0 dB. With the series resistors
-  at 9.17 ns and the capacitors refit the trim bench gave, on the extraction:
+- **A ladder for 1.0 dB of ripple.** Designed for 1.0 dB instead of 0.9 dB, ladder.tcl gives
+  33.5 dB at 1.94 times the cutoff instead of 33.0 dB. With the series resistors at 9.17 ns, the
+  capacitors refit and the cutoff still read at -0.9 dB, the trim bench gave 30.49 dB for
+  atten_500k at ff_hot and 30.21 dB at the worst of ten seeds (extracted). The cutoff is now read
+  at -1.0 dB, where this prototype's ripple band ends, so the trim places the ripple band's edge
+  on the target. On the drawn cell with the regamp tail capacitors and the split integral
+  capacitor (trim bench, extracted):
 
-  | Corner | atten_1m | atten_500k | ripple_1m | ripple_500k |
-  |---|---|---|---|---|
-  | tt | 33.15 dB | 31.97 dB | 1.05 dB | 0.95 dB |
-  | ss_cold | 32.65 dB | 31.69 dB | 0.98 dB | 0.97 dB |
-  | ff_hot | 33.21 dB | 30.49 dB | 1.07 dB | 0.94 dB |
-  | tt, ten seeds, worst | 32.76 dB | 30.21 dB | 1.16 dB | 1.12 dB |
+  | Corner | atten_1m | atten_500k | ripple_1m | ripple_500k | cutoff error, 1 MHz / 500 kHz |
+  |---|---|---|---|---|---|
+  | tt | 33.14 dB | 31.98 dB | 1.12 dB | 1.00 dB | +1.40 / +1.34 % |
+  | ss_cold | 32.65 dB | 33.37 dB | 1.00 dB | 1.00 dB | +1.82 / -2.07 % |
+  | ff_hot | 33.21 dB | 30.51 dB | 1.17 dB | 1.00 dB | +0.95 / +1.55 % |
+  | tt, ten seeds, worst | 32.42 dB | 31.16 dB | 1.20 dB | 1.12 dB | |
 
-  Every cutoff trimmed within 1.5 % at the corners and within 2.2 % under mismatch. This would close
-  atten_500k, but it departs from the 0.9 dB design ripple that the attenuation and ripple
-  margins were set by, so the ladder stays at 0.9 dB.
+  The ripple figure cannot fall below 1.0 dB by its definition, so the ripple row keeps 0.5 dB of
+  margin where the 0.9 dB prototype kept 0.6 dB; the review table weighs the trade (W1).
 
 ## Benches
 
