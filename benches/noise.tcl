@@ -46,6 +46,8 @@ foreach {range label target} {0 1m 1e6 1 500k 500e3} {
     append body "
 vsp sp mid dc 0 ac 0.5
 vsn sn mid dc 0 ac -0.5
+* ngspice has no noise analysis under KLU, which the sign-off's options select
+.option sparse
 .control
 alterparam rng = $range
 alterparam code = $code
