@@ -329,7 +329,11 @@ those of `signoff/reelf.toml`.
   (20 us of settling, then two periods of the 100 kHz tone and eighty of the 4 MHz tone), which
   reads the same 32.787 dB at tt on the extraction in 277 s. ngspice's KLU solver
   (`[spice] options = "klu"`) takes func to 181 s with the same figure, and the power bench
-  reads the same currents with it. The two configurations now run side by side. A cm bench that
+  reads the same currents with it. The two configurations now run side by side. The next clean-clone
+  run took 34.6 minutes, with the stab bench at ss_cold (909 s) started late and ending last, so the
+  longest benches are now listed first and every run skips the first Newton attempt
+  (`option noopiter`). ngspice has no noise analysis under KLU, so the noise bench, which failed
+  to run in that clean-clone run, selects its own solver with `.option sparse`. A cm bench that
   set the pins with alter instead of alterparam and reset was tried and dropped: every operating
   point still needs gmin stepping, so it was no faster, and its alter lines did not parse.
 - **Garbled and stale figures.** ngspice notes on stderr split an echoed line in a shared log, and a
@@ -501,3 +505,5 @@ Open on the layout:
   gmin at every point, 272 s for 32 codes); `option noopiter` saved 1 s of 5 s; `itl1=400` and
   `gminsteps=3` were slower; with gmin and source stepping off, ngspice's transient operating
   point returned an output 0.9 V off. KLU takes the gmin-stepped point from 5.0 to 3.6 s.
+  With `option noopiter` beside KLU, which skips the first direct Newton attempt that always
+  failed, the cm bench at ss_cold gives the same 64 points to the last digit printed.
