@@ -196,6 +196,7 @@ foreach {net driver load} $bias_probes {
 set worst_cmfb 1e9
 set worst_reg 1e9
 set positive {}
+set decks {}
 foreach {range code} {0 0 0 31 1 0 1 31} {
     set body "$fixture
 vsp sp mid dc 0
@@ -220,8 +221,13 @@ reset
     }
     append body ".endc"
     bench::deck stab_${range}_$code "REELF stab, range $range, code $code" $body
-    bench::run stab_${range}_$code
+    lappend decks stab_${range}_$code
+}
 
+# the four cases run side by side, one ngspice each
+bench::run_together $decks
+
+foreach {range code} {0 0 0 31 1 0 1 31} {
     foreach {id vsources isources drivers loads} $probes {
         set count [expr {2 * [llength $drivers] + [llength $vsources]}]
         set vrun [complex_columns ${id}_v_${range}_$code.txt $count]

@@ -68,14 +68,37 @@ proc bench::deck {name title body} {
 # NAME.err (kept apart so that notes cannot split a printed line); any ngspice error or a
 # non-zero exit fails
 proc bench::run {name} {
+    return [lindex [run_together [list $name]] 0]
+}
+
+# Runs several decks at once, one single-threaded ngspice each, and returns their logs in order
+proc bench::run_together {names} {
+    set dir [dir]
+    set here [pwd]
+    cd $dir
+    # Each pipeline is opened for writing, since Tcl will not read one whose output goes to a
+    # file; closing it waits for the run and reports its exit
+    set channels {}
+    foreach name $names {
+        lappend channels [open |[list /usr/bin/time -f "cpu_seconds %U %S" ngspice -b $name.sp >$name.log 2>$name.err] w]
+    }
+    set outcomes {}
+    foreach channel $channels {
+        lappend outcomes [list [catch {close $channel} message] $message]
+    }
+    cd $here
+    set texts {}
+    foreach name $names outcome $outcomes {
+        lappend texts [check $name {*}$outcome]
+    }
+    return $texts
+}
+
+proc bench::check {name status message} {
     variable cpu
     set dir [dir]
     set log [file join $dir $name.log]
     set err [file join $dir $name.err]
-    set here [pwd]
-    cd $dir
-    set status [catch {exec /usr/bin/time -f "cpu_seconds %U %S" ngspice -b $name.sp > $log 2> $err} message]
-    cd $here
     set text [read_file $log]
     set notes [read_file $err]
     if {$status} { error "ngspice failed on $name (see $log and $err): [lindex [split $message \n] 0]" }

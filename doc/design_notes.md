@@ -333,7 +333,10 @@ those of `signoff/reelf.toml`.
   run took 34.6 minutes, with the stab bench at ss_cold (909 s) started late and ending last, so the
   longest benches are now listed first and every run skips the first Newton attempt
   (`option noopiter`). ngspice has no noise analysis under KLU, so the noise bench, which failed
-  to run in that clean-clone run, selects its own solver with `.option sparse`. A cm bench that
+  to run in that clean-clone run, selects its own solver with `.option sparse`. The sign-off starts the
+  benches in the order of the specification's rows, not of the configuration's benches, so the
+  stab bench still started 14.5 minutes in; its four cases (both ranges at codes 0 and 31) now
+  run side by side as four single-threaded ngspice runs (91 s wall at tt alone, same margins). A cm bench that
   set the pins with alter instead of alterparam and reset was tried and dropped: every operating
   point still needs gmin stepping, so it was no faster, and its alter lines did not parse.
 - **Garbled and stale figures.** ngspice notes on stderr split an echoed line in a shared log, and a
