@@ -330,8 +330,8 @@ those of `signoff/reelf.toml`.
   reads the same 32.787 dB at tt on the extraction in 277 s. ngspice's KLU solver
   (`[spice] options = "klu"`) takes func to 181 s with the same figure, and the power bench
   reads the same currents with it. The two configurations now run side by side. The next clean-clone
-  run took 34.6 minutes, with the stab bench at ss_cold (909 s) started late and ending last, so the
-  longest benches are now listed first and every run skips the first Newton attempt
+  run took 34.6 minutes, with the stab bench at ss_cold (909 s) started late and ending last, so every
+  run now skips the first Newton attempt
   (`option noopiter`). ngspice has no noise analysis under KLU, so the noise bench, which failed
   to run in that clean-clone run, selects its own solver with `.option sparse`. The sign-off starts the
   benches in the order of the specification's rows, not of the configuration's benches, so the
