@@ -42,70 +42,69 @@ res_high_po in series whose phase lead cancels the lag of the units' well pole.
 
 bdota is drawn (`layout/bdota.tcl`) and every unit slot of the filter simulates Magic's extraction
 of it, with its fingers merged back to one device per schematic device (`make extracted`). The
-figures below come from one run of `signoff run signoff/reelf.toml` by `.ci/run` on a clean clone
-(the extracted columns), and the first cut's schematic figures at tt from the README of that cut
-stand beside them. Corners: tt is 1.8 V, 27 C; ss_cold is slow, 1.62 V, -40 C with resistors and
-capacitors high; ff_hot is fast, 1.98 V, 85 C with them low. Mismatch rows are ten fixed seeds at
-tt. The verdict is SIGNOFF OPEN: every row that is not met stands in `signoff/pending` with its
-reason. `signoff run signoff/bdota.toml` (DRC, LVS and the unit's well row on the extraction)
-ends in SIGNOFF PASS.
+extracted columns below come from one run of `.ci/run` on a clean clone with an empty HOME
+(commit "Stab bench runs its four cases side by side"), and the first cut's schematic figures at tt
+from the README of that cut stand beside them. Corners: tt is 1.8 V, 27 C; ss_cold is slow,
+1.62 V, -40 C with resistors and capacitors high; ff_hot is fast, 1.98 V, 85 C with them low.
+Mismatch rows are ten fixed seeds at tt. The verdict is SIGNOFF OPEN: every row that is not met
+stands in `signoff/pending` with its reason. `signoff run signoff/bdota.toml` (DRC, LVS and the
+unit's well row on the extraction) ends in SIGNOFF PASS.
 
 | Figure (specification limit) | first cut, schematic, tt | tt | ss_cold | ff_hot | Bench | Met |
 |---|---|---|---|---|---|---|
-| Stopband tone rejection, 4 MHz against 100 kHz (at least 30 dB) | 32.7 | 32.8 | 32.4 | 33.3 | func | yes |
-| Cutoff error after trim, 1 MHz range (within 3 %) | +0.72 | +1.48 | +1.79 | +1.08 | trim | yes |
-| Cutoff error after trim, 500 kHz range (within 3 %) | -1.25 | +1.27 | +2.02 | +1.44 | trim | yes |
-| Cutoff error at code 16, 1 MHz range (printed) | +0.72 | -2.5 | +14.1 | -14.4 | trim | printed |
-| Cutoff error at code 16, 500 kHz range (printed) | -22.6 | -3.1 | +21.1 | -19.3 | trim | printed |
-| Attenuation from twice the target, 1 MHz (at least 30 dB) | 32.68 | 32.66 | 32.13 | 32.73 | trim | yes |
-| Attenuation from twice the target, 500 kHz (at least 30 dB) | 32.56 | 31.45 | 31.18 | 29.98 | trim | no (ff_hot) |
-| Passband ripple, 1 MHz range (at most 1.5 dB) | 0.90 | 1.01 | 0.90 | 1.07 | trim | yes |
-| Passband ripple, 500 kHz range (at most 1.5 dB) | 0.90 | 0.90 | 0.90 | 0.90 | trim | yes |
-| THD, 0.5 Vpp at 200 kHz, 1 MHz range (at most -40 dB; -46 dB stretch) | -44.5 | -51.4 | -57.6 | -49.3 | thd | yes (stretch too) |
+| Stopband tone rejection, 4 MHz against 100 kHz (at least 30 dB) | 32.7 | 33.3 | 32.9 | 33.8 | func | yes |
+| Cutoff error after trim, 1 MHz range (within 3 %) | +0.72 | +1.40 | +1.82 | +0.95 | trim | yes |
+| Cutoff error after trim, 500 kHz range (within 3 %) | -1.25 | +1.34 | -2.07 | +1.55 | trim | yes |
+| Cutoff error at code 16, 1 MHz range (printed) | +0.72 | -2.6 | +14.2 | -14.5 | trim | printed |
+| Cutoff error at code 16, 500 kHz range (printed) | -22.6 | -3.1 | +21.2 | -19.1 | trim | printed |
+| Attenuation from twice the target, 1 MHz (at least 30 dB) | 32.68 | 33.14 | 32.65 | 33.21 | trim | yes |
+| Attenuation from twice the target, 500 kHz (at least 30 dB) | 32.56 | 31.98 | 33.37 | 30.51 | trim | yes |
+| Passband ripple, 1 MHz range (at most 1.5 dB) | 0.90 | 1.12 | 1.00 | 1.17 | trim | yes |
+| Passband ripple, 500 kHz range (at most 1.5 dB) | 0.90 | 1.00 | 1.00 | 1.00 | trim | yes |
+| THD, 0.5 Vpp at 200 kHz, 1 MHz range (at most -40 dB; -46 dB stretch) | -44.5 | -51.1 | -57.2 | -49.1 | thd | yes (stretch too) |
 | Output common mode from mid-supply, every code and range (within 20 mV) | 0.79 | 0.31 | 0.24 | 0.39 | cm | yes |
-| Dynamic range, 1 MHz range (at least 48 dB; 54 dB stretch) | 48.5 | 49.7 | 51.4 | 48.0 | noise | yes at tt (stretch no) |
-| Dynamic range, 500 kHz range (at least 48 dB; 54 dB stretch) | 48.9 | 49.1 | 50.5 | 47.7 | noise | yes at tt (stretch no) |
+| Dynamic range, 1 MHz range (at least 48 dB; 54 dB stretch) | 48.5 | 49.7 | | | noise | yes (stretch no) |
+| Dynamic range, 500 kHz range (at least 48 dB; 54 dB stretch) | 48.9 | 49.1 | | | noise | yes (stretch no) |
 | Power at 1.8 V (at most 4.8 mW) | 3.56 | 3.31 | | | power | yes |
-| CMFB loop phase margin, worst node, code and range (at least 45 degrees) | 41.2 | 63.5 | 64.8 | 58.5 | stab | yes |
-| Regulate loop phase margin (at least 45 degrees) | 49.3 | 43.3 | 41.3 | 46.2 | stab | no |
-| Start-up after a 1 us supply ramp (at most 50 us) | 27.5 | 14.8 | 31.2 | 14.1 | startup | yes |
+| CMFB loop phase margin, worst node, code and range (at least 45 degrees) | 41.2 | 63.3 | 67.3 | 58.5 | stab | yes |
+| Regulate loop phase margin (at least 45 degrees) | 49.3 | 60.9 | 60.0 | 62.1 | stab | yes |
+| Start-up after a 1 us supply ramp (at most 50 us) | 27.5 | 14.9 | 35.2 | 14.6 | startup | yes |
 
-The start-up row comes from `signoff sim signoff/reelf.toml startup` at each corner on the
-extraction, after the CMFB integral capacitor was split between the rails (before: 38.9 us at tt,
-not settled within 61 us at ss_cold, 31.3 us at ff_hot). The rest of the table is from the whole
-run before that change, which moves no DC or small-signal figure.
+Mismatch (ten seeds at tt, extracted): attenuation at least 31.2 dB and ripple at most 1.20 dB on
+both ranges after trim, output common mode within 7.3 mV (4.0 mV at one sigma against the
+project's 6.7 mV), unit offset 13.9 and 18.9 mV at one sigma against 5 mV (open), and a
+differential output offset at the trimmed code of 2.7 to 62.8 mV over the ten seeds, which the
+next stage sees. The planted CMFB sense fault crosses the sense inputs in the schematic and in
+`layout/bdota.tcl`, its build remakes the layout and the extraction, and the run catches it on
+cmfb_range; the planted layout fault of `signoff/bdota.toml` is caught by LVS.
 
-Mismatch (ten seeds at tt, extracted): attenuation at least 32.2 dB and ripple at most 1.07 dB on
-both ranges after trim, output common mode within 4.7 mV (2.4 mV at one sigma against the
-project's 6.7 mV), unit offset 18.9 and 23.9 mV at one sigma against 5 mV (open), and a
-differential output offset at the trimmed code of 3.4 to 46.7 mV over the ten seeds, which the
-next stage sees.
+The open project rows are the MB margin on the 500 kHz range (17.6 mV at ff_hot against 50 mV,
+held there for noise), MB leaving triode in two of ten seeds (-5.5 mV), the unit offset, and the
+integrator phase error (-0.72 to +0.75 degree against 0.5). The crossings of the ranges
+(`make crossings`, outside CI, in `doc/crossings.md`) trim within 2.1 % on both ranges at all
+eight, with ripple at most 1.41 dB.
 
-In that run the sign-off refused the output common-mode figures, well under 1 mV, as lacking their
-unit prefix; the cm bench now lists them as printed in mV. The planted CMFB sense fault, which
-then patched the schematic alone, gave no value instead of a failure once the extraction stood in
-every slot. Its patch now crosses the sense inputs in `layout/bdota.tcl` as well and its build
-remakes the layout and the extraction. On a patched copy the op bench gives cmfb_range -179.6,
--134.1 and -218.7 mV at tt, ss_cold and ff_hot (extracted), against at least 50 mV.
+What moved from the first cut and why:
 
-What moved and why:
-
-- The cutoff at code 16 fell 2.5 % at tt, because the capacitors were sized for the extracted g
+- The ladder is now designed for 1.0 dB of ripple with the stopband edge at 1.94 fc (33.5 dB), and
+  the cutoff is read at -1.0 dB, where that ripple band ends. The extracted wells carry 83 fF each,
+  and the series resistors' lead that cancels their lag follows the resistor and MIM corners while
+  the well lag does not, so the integrators keep -0.72 to +0.75 degree over the corners; with the
+  0.9 dB prototype that took the 500 kHz range's attenuation to 29.98 dB at ff_hot. The ripple
+  figure is now 1.0 dB at least, by its definition.
+- The cutoff at code 16 fell 2.6 % at tt, because the capacitors were sized for the extracted g
   (MB drawn as 6.25 um fingers, 2.6 % above the schematic) together with the extraction's larger
   unit capacitance. Code 17 is picked. The 500 kHz range now sits near the 1 MHz range's code,
   since the string takes 0.59 of its current on that range.
-- The extracted wells carry 81 fF each, so the integrating capacitors' series resistors grew to
-  cancel a 9.17 ns lag. The lead of those resistors follows the resistor and capacitor corners and
-  the well lag does not, so the integrator's phase error is -0.74 to +0.74 degree over the corners
-  (integrator bench), and at ff_hot the 500 kHz range's attenuation falls to 29.98 dB.
+- The regulate loop gained 17 to 19 degrees from a 16 x 16 um MIM on each regamp's tail, which
+  takes the NMOS mirror's pole out of the loop without touching its noise.
 - THD improved by 7 dB at tt, because x0 now falls when hot and the larger level-shift source keeps
   the well current source in saturation.
 - The dynamic range rose 1.2 dB at tt on the 1 MHz range with the larger, longer sinks and the lower
-  vddl, and the regulate amplifiers still carry most of the noise.
-- The CMFB loop of node L, now with a faster follower, no longer sets the worst margin.
-- The output common mode settled more slowly after the supply ramp at ss_cold, beyond 60 us on the
-  500 kHz range, because vgi started from 0 V and the integral copies move it at about 12 mV/us.
-  Half of the integral capacitor now goes to vdd, so the ramp starts vgi near its working point.
+  vddl, and the regulate amplifiers still carry 79 % of the noise.
+- The CMFB loop of node L, now with a faster follower, no longer sets the worst margin. Half of
+  each node's integral capacitor goes to vdd, so the supply ramp starts vgi near its working point
+  and the output common mode settles well inside the start-up limit at ss_cold.
 
 ![Typical response of both ranges at code 16](doc/response.png)
 
@@ -131,12 +130,11 @@ listed in `signoff/reelf.toml` at every corner, checks the drawn bdota in DRC an
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending
 list.
 
-A whole run on the extracted cell took 46 minutes on 8 cores in the CI run behind the table
-above, against the 30 minutes CI aims at, and about 13 minutes on the schematic of the first cut.
-The transients are the slow part: func took about 1200 s of wall time at each corner (222 to 254 s
-on the first cut's schematic), cm 460 to 990 s and startup about 300 s, all with eight runs
-sharing the cores. Each command bench prints the CPU time of its ngspice runs as `cpu_s` (stab
-520 to 620 s, thd 435 to 503 s, trim 118 to 224 s, noise 110 to 185 s at the three corners).
+A whole run of `.ci/run` on a clean clone took 25.1 minutes on 8 cores (1507 s, the run behind the
+table above), against the 30 minutes CI aims at. The two configurations run side by side, ngspice
+uses its KLU solver, and the stab bench runs its four cases at once. The cm bench's 64 operating
+points, each of which needs gmin stepping, are the largest share: about 300 to 800 s for each of
+its thirteen runs with eight runs sharing the cores.
 
 ## Layout of the repository
 
