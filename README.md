@@ -96,8 +96,8 @@ What moved from the first cut and why:
   (MB drawn as 6.25 um fingers, 2.6 % above the schematic) together with the extraction's larger
   unit capacitance. Code 17 is picked. The 500 kHz range now sits near the 1 MHz range's code,
   since the string takes 0.59 of its current on that range.
-- The regulate loop gained 17 to 19 degrees from a 16 x 16 um MIM on each regamp's tail, which
-  takes the NMOS mirror's pole out of the loop without touching its noise.
+- The regulate loop gained 16 to 19 degrees on the extraction from a 16 x 16 um MIM on each
+  regamp's tail, which takes the NMOS mirror's pole out of the loop without touching its noise.
 - THD improved by 7 dB at tt, because x0 now falls when hot and the larger level-shift source keeps
   the well current source in saturation.
 - The dynamic range rose 1.2 dB at tt on the 1 MHz range with the larger, longer sinks and the lower
@@ -133,8 +133,8 @@ list.
 A whole run of `.ci/run` on a clean clone took 25.1 minutes on 8 cores (1507 s, the run behind the
 table above), against the 30 minutes CI aims at. The two configurations run side by side, ngspice
 uses its KLU solver, and the stab bench runs its four cases at once. The cm bench's 64 operating
-points, each of which needs gmin stepping, are the largest share: about 300 to 800 s for each of
-its thirteen runs with eight runs sharing the cores.
+points, each of which needs gmin stepping, are the largest share: 207 to 512 s of wall time for each of
+its thirteen runs in that run, with eight runs sharing the cores.
 
 ## Layout of the repository
 
