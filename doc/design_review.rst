@@ -157,7 +157,7 @@ Findings
      - blocks
      - VSD must enter and stay within 2 % of its value from a separate operating point, with the
        output common mode within 20 mV, on both ranges.
-     - ``startup`` (locked row ``startup``): met, 31.2 us at ss_cold (extracted).
+     - ``startup`` (locked row ``startup``): met, 35.2 us at ss_cold (extracted, clean-clone run).
    * - F1
      - With the margin cut to about 18 mV, the 500 kHz range's g at a code is 0.40 of the 1 MHz
        range's, not 0.50, so code 16 sits near -19 % at typical and code 31 reaches only 0.90 to
@@ -308,8 +308,8 @@ merged extraction unless marked schematic.
      - blocks
      - ``make crossings``. On the first cut the 1 MHz range's cutoff at code 16 spanned 0.61 to 1.63
        of the target (2.68:1 against the string's 2.80:1), so the step is now 3.70 %.
-     - ``doc/crossings.md``: two of the eight crossings ran on the final design and trimmed to
-       within 2.1 %; six were not run.
+     - ``doc/crossings.md``: all eight crossings ran on the final design and trimmed to within
+       2.1 % on both ranges (ripple at most 1.41 dB, attenuation at least 31.2 dB).
    * - C9
      - Unit offset 22 and 29 mV at one sigma against 5 mV (F4).
      - margin
@@ -433,7 +433,7 @@ The W rows are its findings. A second look at the neutralization capacitor (F8) 
        at 1 uA.
      - minor
      - None needed: the slew is short against the start-up budget.
-     - ``startup``: 14.8, 28.8 and 14.1 us at tt, ss_cold and ff_hot (extracted).
+     - ``startup``: 14.9, 35.2 and 14.6 us at tt, ss_cold and ff_hot (extracted, clean-clone run).
    * - W5
      - vdd ripple above the integral loop's bandwidth reaches vgi at half its amplitude, where it
        came through in full with all of the capacitor on vss.
