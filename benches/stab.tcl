@@ -196,8 +196,9 @@ foreach {net driver load} $bias_probes {
 set worst_cmfb 1e9
 set worst_reg 1e9
 set positive {}
+set cases {0 0 0 31 1 0 1 31}
 set decks {}
-foreach {range code} {0 0 0 31 1 0 1 31} {
+foreach {range code} $cases {
     set body "$fixture
 vsp sp mid dc 0
 vsn sn mid dc 0
@@ -227,7 +228,7 @@ reset
 # the four cases run side by side, one ngspice each
 bench::run_together $decks
 
-foreach {range code} {0 0 0 31 1 0 1 31} {
+foreach {range code} $cases {
     foreach {id vsources isources drivers loads} $probes {
         set count [expr {2 * [llength $drivers] + [llength $vsources]}]
         set vrun [complex_columns ${id}_v_${range}_$code.txt $count]
