@@ -2,7 +2,7 @@
 package provide reelf::measure 1.0
 
 namespace eval measure {
-    namespace export cutoff ripple attenuation gain_at amplitude thd integrate_noise dynamic_range
+    namespace export cutoff f3db ripple attenuation gain_at amplitude thd integrate_noise dynamic_range
 }
 
 # Input checks
@@ -67,6 +67,11 @@ proc measure::cutoff {freqs gains {ref 10e3} {drop 1.0}} {
     }
     if {$found eq ""} { error "the gain never falls through $drop dB below its value at $ref Hz" }
     return $found
+}
+
+# -3 dB frequency, against the gain at ref
+proc measure::f3db {freqs gains {ref 10e3}} {
+    return [cutoff $freqs $gains $ref 3.0]
 }
 
 # Passband ripple: spread of the gain from ref to fc
