@@ -7,25 +7,8 @@ set corner [bench::env SIGNOFF_CORNER]
 set targets {0 1e6 1 500e3}
 set labels {0 1m 1 500k}
 
-# Unit runs at codes 0, 16 and 31 of both ranges, each at its range's cutoff
-set template [bench::read_file [file join $root benches model_unit.sp]]
-set names {}
-foreach {range target} $targets {
-    foreach code $model::codes {
-        set name unit_${range}_$code
-        set body [string map [list @ROOT@ $root @CODE@ $code @RANGE@ $range @FREQ@ $target] $template]
-        bench::deck $name "REELF model unit, range $range, code $code" $body
-        lappend names $name
-    }
-}
-
-# The filter's capacitors and series resistors alone
-set passives [model::passives [bench::read_file [file join $root filter reelf.spice]]]
-lassign [model::passives_deck $passives] elements measures
-set body [string map [list @ELEMENTS@ $elements @MEASURES@ $measures] \
-    [bench::read_file [file join $root benches model_passives.sp]]]
-bench::deck passives "REELF model passives" $body
-lappend names passives
+# Parameter runs of the unit, tunestr and bias at this corner
+set names [model::decks $root]
 
 # The transistor filter at the default code: a point at 10 kHz, then 2 % steps from 0.55 to
 # 2 times the target, the grid the model's tones take too
@@ -56,18 +39,8 @@ destroy all
 
 set logs [bench::run_together $names]
 
-# Parameters
-set units [dict create]
-foreach name $names log $logs {
-    if {[regexp {^unit_(\d)_(\d+)$} $name -> range code]} {
-        if {[catch {model::unit $log} unit]} { error "$name: $unit" }
-        dict set units $range,$code $unit
-    } elseif {$name eq "passives"} {
-        set values [model::passive_values $passives $log]
-    }
-}
 set params [file join $dir reelf_$corner.params]
-bench::write_file $params [model::params "REELF model parameters, corner $corner, from benches/model.tcl" $values $units]
+set units [model::collect $root $names $logs "REELF model parameters, corner $corner, from benches/model.tcl" $params]
 
 # Transistor responses, and the same grid for the model's tones
 foreach {range target} $targets {
@@ -83,7 +56,7 @@ foreach {range target} $targets {
 set here [pwd]
 cd $dir
 exec iverilog -g2012 -o model.vvp [file join $root model reelf_model.sv] \
-    [file join $root benches model_response.sv] 2>@1
+    [file join $root benches model_response.sv] -I [file join $root benches] 2>@1
 set channels {}
 foreach {range target} $targets {
     lappend channels [open |[list /usr/bin/time -f "cpu_seconds %U %S" vvp -n model.vvp +freqs=freqs_$range.txt \

@@ -292,12 +292,13 @@ module reelf_model #(
         drive();
     end
 
-    // An unknown code or range has no cutoff, so the outputs become NaN
+    // An unknown code or range has no cutoff, so the outputs become NaN. Each vector is tested
+    // on its own, since Icarus reports a concatenation of known bits as unknown.
     always begin
         real x_next [N];
         real u_next;
         #(STEP_NS);
-        if ($isunknown({code, rng})) begin
+        if (($isunknown(code) || $isunknown(rng))) begin
             if (!warned) $error("reelf_model: code %b rng %b is unknown at %0t", code, rng, $realtime);
             warned = 1;
             valid = 0;

@@ -150,3 +150,66 @@ proc model::tones {text} {
     if {$count < 2} { error "the tone record holds fewer than two tones" }
     return [list $freqs $gains]
 }
+
+# Decks of the parameter runs in the run folder: a unit at codes 0, 16 and 31 of both ranges,
+# each at its range's cutoff, and the filter's capacitors and series resistors alone
+proc model::decks {root} {
+    variable codes
+    set template [bench::read_file [file join $root benches model_unit.sp]]
+    set names {}
+    foreach {range target} {0 1e6 1 500e3} {
+        foreach code $codes {
+            set name unit_${range}_$code
+            set body [string map [list @ROOT@ $root @CODE@ $code @RANGE@ $range @FREQ@ $target] $template]
+            bench::deck $name "REELF model unit, range $range, code $code" $body
+            lappend names $name
+        }
+    }
+    set passives [passives [bench::read_file [file join $root filter reelf.spice]]]
+    lassign [passives_deck $passives] elements measures
+    set body [string map [list @ELEMENTS@ $elements @MEASURES@ $measures] \
+        [bench::read_file [file join $root benches model_passives.sp]]]
+    bench::deck passives "REELF model passives" $body
+    lappend names passives
+    return $names
+}
+
+# The parameter file from those runs' logs (other runs among them are passed over)
+proc model::collect {root names logs title path} {
+    set passives [passives [bench::read_file [file join $root filter reelf.spice]]]
+    set units [dict create]
+    set values ""
+    foreach name $names log $logs {
+        if {[regexp {^unit_(\d)_(\d+)$} $name -> range code]} {
+            if {[catch {unit $log} unit]} { error "$name: $unit" }
+            dict set units $range,$code $unit
+        } elseif {$name eq "passives"} {
+            set values [passive_values $passives $log]
+        }
+    }
+    if {$values eq ""} { error "no passives run among [join $names {, }]" }
+    bench::write_file $path [params $title $values $units]
+    return $units
+}
+
+# Largest relative difference between two parameter files' numbers, line by line
+proc model::drift {text reference} {
+    set ours [regexp -all -inline -line {^[a-z][^#]*$} $text]
+    set theirs [regexp -all -inline -line {^[a-z][^#]*$} $reference]
+    if {[llength $ours] != [llength $theirs]} {
+        error "[llength $ours] parameter lines against [llength $theirs]"
+    }
+    set worst 0.0
+    foreach a $ours b $theirs {
+        if {[llength $a] != [llength $b] || [lindex $a 0] ne [lindex $b 0]} {
+            error "parameter line '$a' against '$b'"
+        }
+        foreach x [lrange $a 1 end] y [lrange $b 1 end] {
+            number parameter $x
+            number parameter $y
+            if {$x == $y} continue
+            set worst [expr {max($worst, abs($x - $y) / max(abs($x), abs($y)))}]
+        }
+    }
+    return [expr {100.0 * $worst}]
+}
