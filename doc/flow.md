@@ -79,7 +79,7 @@ The setup figures are set by the reset bound (rst_n to the SET_B pin of code[4])
 from clk is an output at 13.6 ns of slack at ss_n40c. Hold is tightest in a register's own loop
 through its load multiplexer (code[3]) at ff_n40c, which the flow met without a hold buffer.
 
-The run took 102 s of wall time and 104 s of CPU time, on one thread (`NUM_CORES=1`, and OpenSTA
+The run took 96 s of wall time and 98 s of CPU time, on one thread (`NUM_CORES=1`, and OpenSTA
 with `-threads 1`), so it can run beside the other benches.
 
 The bench does not run `make lvs`, which fails as installed, nor the platform's KLayout DRC
