@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIGNOFF_RUNS := $(SIGNOFF_CONFIGS:signoff/%.toml=signoff-%)
 
-.PHONY: all netlist layout layout-png extracted response test tcltest signoff crossings clean
+.PHONY: all netlist register layout layout-png extracted response test tcltest signoff crossings clean
 .PHONY: $(SIGNOFF_RUNS)
 
 all: netlist response
@@ -19,6 +19,18 @@ $(NETDIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@mkdir -p $(NETDIR) $${HOME:-/tmp}/.xschem
 	$(XSCHEM) $(XSCHEM_FLAGS) -o $(NETDIR) -N $*.spice $<
 	@test -s $@ && grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is missing or empty" >&2; rm -f $@; exit 1; }
+
+# Trim register in the kit's standard cells, as transistors for the start-up bench
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+register: $(NETDIR)/reelf_trim.spice
+
+$(NETDIR)/reelf_trim.json: rtl/reelf_trim.sv rtl/synth.tcl
+	@mkdir -p $(NETDIR)
+	yosys -q -l $(NETDIR)/reelf_trim.yosys.log -c rtl/synth.tcl
+
+$(NETDIR)/reelf_trim.spice: $(NETDIR)/reelf_trim.json tcl/cellnet.tcl $(KIT_CELLS)
+	tclsh tcl/cellnet.tcl $< reelf_trim $(KIT_CELLS) $@
 
 # bdota drawn by the kit's device procedures in Magic
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -62,7 +74,7 @@ tcltest:
 
 # Every configuration in signoff/, whole and side by side, each one's output kept together;
 # the last line of each is the verdict
-signoff: netlist extracted
+signoff: netlist extracted register
 	$(MAKE) -k -j$(words $(SIGNOFF_CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
 
 $(SIGNOFF_RUNS): signoff-%:

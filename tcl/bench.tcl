@@ -48,6 +48,28 @@ proc bench::fixture {{filter ""}} {
     return $text
 }
 
+# Fixture text with benches/pins.spice inlined less its code and range sources, so that a
+# register can drive those pins
+proc bench::fixture_free_pins {{filter ""}} {
+    variable root
+    set path [file join $root benches pins.spice]
+    set kept {}
+    set dropped 0
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^v(code[0-4]|rng)\s} $line]} {
+            incr dropped
+            continue
+        }
+        if {[regexp {^\* code pins} $line]} continue
+        lappend kept $line
+    }
+    if {$dropped != 6} { error "benches/pins.spice drives $dropped code and range pins, not 6" }
+    set text [fixture $filter]
+    set include ".include $path\n"
+    if {[string first $include $text] < 0} { error "the fixture no longer includes benches/pins.spice" }
+    return [string map [list $include [join $kept \n]\n] $text]
+}
+
 # Deck NAME.sp in the run folder: title, corner header, cells, then the body
 proc bench::deck {name title body} {
     set dir [dir]

@@ -1,0 +1,8 @@
+* Two made-up cells with the kit's rail pins, one subcircuit line continued
+.subckt kit_inv A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends
+.subckt kit_dff CLK D RESET_B VGND VNB VPB
++ VPWR Q
+.ends

@@ -119,11 +119,12 @@ The drawn transconductor, from `make layout-png`:
     make            # netlists of every cell from the xschem sources, then the typical response
     make layout     # bdota drawn in Magic (build/layout/bdota.gds)
     make extracted  # its extraction with the fingers merged, as the filter simulates it
+    make register   # the trim register in the kit's standard cells as transistors (build/netlist/reelf_trim.spice)
     make test       # the Tcl tests, then signoff run on each configuration in signoff/
     make crossings  # block benches and the trim at the crossings of the ranges, outside CI
 
 `make test` is the test command of CI (`.ci/run`, which also installs the Debian packages it
-needs). It needs ngspice, xschem, Magic, KLayout, netgen, the SKY130 PDK in `$PDK_ROOT` and the
+needs). It needs ngspice, xschem, Magic, KLayout, netgen, Yosys, the SKY130 PDK in `$PDK_ROOT` and the
 `signoff` command, which is the project's sign-off tool: it builds nothing, runs the benches
 listed in `signoff/reelf.toml` at every corner, checks the drawn bdota in DRC and LVS
 (`signoff/bdota.toml`), and judges each figure against the specification. Only a last line of
@@ -142,9 +143,10 @@ its thirteen runs in that run, with eight runs sharing the cores.
 |---|---|
 | `xschem/` | leaf cells bdota, tunestr and bias with their subcells, one block a schematic, netlisted by `make netlist` |
 | `layout/` | `bdota.tcl`, which draws bdota in Magic from the kit's device procedures (`make layout` writes `build/layout/bdota.gds`), and `png.py`, which renders it (`make layout-png`) |
+| `rtl/` | `reelf_trim.sv`, the trim register that drives the code and rng pins, and `synth.tcl`, which synthesises it with Yosys to sky130_fd_sc_hd cells (`make register`) |
 | `filter/` | `reelf.spice`, the ladder of ten units, and `ladder.tcl`, which prints the prototype and sizes the capacitors |
 | `benches/` | the filter benches, the block benches (`unit_op.sp`, `tunestr_dc.sp`, `bias_op.sp`, `bias_loops.sp`) and the post-run scripts |
-| `tcl/` | measurements (cutoff, ripple, attenuation, THD, noise, dynamic range), `trim::pick`, loop gain, plots |
+| `tcl/` | measurements (cutoff, ripple, attenuation, THD, noise, dynamic range), `trim::pick`, loop gain, plots, and `cellnet.tcl`, which writes the synthesised register as instances of the kit's transistor-level cells |
 | `tests/` | tcltest cases; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the filter, and the drawn bdota on its own), the locked limits and the pending list |
 | `doc/` | design review table, design notes, plots |
