@@ -69,6 +69,11 @@ crossings: netlist extracted
 crossing-%:
 	tclsh tcl/crossings.tcl run $*
 
+# The model's default parameters: the model bench's typical file, committed as model/reelf_tt.params
+model-params: netlist extracted
+	signoff sim signoff/reelf.toml model --corner tt --samples 0 --out build/signoff/model-params
+	cp build/signoff/model-params/spec/model/tt/reelf_tt.params model/reelf_tt.params
+
 tcltest:
 	tclsh tests/all.tcl
 

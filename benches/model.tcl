@@ -40,7 +40,7 @@ destroy all
 set logs [bench::run_together $names]
 
 set params [file join $dir reelf_$corner.params]
-set units [model::collect $root $names $logs "REELF model parameters, corner $corner, from benches/model.tcl" $params]
+set units [model::collect $root $names $logs "REELF model parameters, corner $corner, written by benches/model.tcl (make model-params copies the tt file to model/)" $params]
 
 # Transistor responses, and the same grid for the model's tones
 foreach {range target} $targets {
