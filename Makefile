@@ -74,6 +74,23 @@ model-params: netlist extracted
 	signoff sim signoff/reelf.toml model --corner tt --samples 0 --out build/signoff/model-params
 	cp build/signoff/model-params/spec/model/tt/reelf_tt.params model/reelf_tt.params
 
+# Long records on the model, outside CI: the trim curve at the three corners, then at the
+# crossings, each into doc/model_records.md with its failures
+RECORD_CORNERS = $(shell tclsh tcl/records.tcl corners)
+RECORD_CROSSINGS = $(shell tclsh tcl/records.tcl crossings)
+model-records: netlist extracted
+	$(MAKE) -j3 $(RECORD_CORNERS:%=record-%)
+	tclsh tcl/records.tcl report
+
+model-crossings: netlist extracted
+	tclsh tcl/crossings.tcl prepare
+	$(MAKE) -j2 $(RECORD_CROSSINGS:%=record-%)
+	tclsh tcl/records.tcl report
+
+record-%:
+	tclsh tcl/records.tcl params $*
+	tclsh tcl/records.tcl curve $*
+
 tcltest:
 	tclsh tests/all.tcl
 

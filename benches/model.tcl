@@ -10,11 +10,12 @@ set labels {0 1m 1 500k}
 # Parameter runs of the unit, tunestr and bias at this corner
 set names [model::decks $root]
 
-# The transistor filter at the default code: a point at 10 kHz, then 2 % steps from 0.55 to
-# 2 times the target, the grid the model's tones take too
+# The transistor filter at the default code: a point at 10 kHz, then 3 % steps from 0.3 to 3
+# times the target, the grid the model's tones take too. The span holds the cutoff of every
+# code at every corner, and of a range whose current is off by its own ratio.
 foreach {range target} $targets {
-    set low [expr {0.55 * $target}]
-    set high [expr {2.0 * $target}]
+    set low [expr {0.3 * $target}]
+    set high [expr {3.0 * $target}]
     set body [bench::fixture]
     append body "
 vsp sp mid dc 0 ac 0.5
@@ -28,7 +29,7 @@ ac lin 1 1e4 1e4
 let gain = db(v(outp, outn) / v(inp, inn))
 echo \"ref_gain = \$&gain\"
 destroy all
-ac dec 116 $low $high
+ac dec 78 $low $high
 let gain = db(v(outp, outn) / v(inp, inn))
 wrdata spice_band_$range.txt gain
 destroy all

@@ -450,3 +450,122 @@ The W rows are its findings. A second look at the neutralization capacitor (F8) 
        that the 6 x 6 um MIM cancels is the unit's whole input-to-output feedthrough, about three
        times the device's own. The 6 x 6 um MIMs stay.
      - ``integrator`` bench at every corner; ``coupling`` printed row ``neutralization_ratio``.
+
+Model, trim register and flow
+-----------------------------
+
+The third stage adds the real-number model, the trim register with its flow, and the register in
+transistors on the filter's pins. Its plan, given with the specification to one reviewer who had
+no part in it before any of it was written:
+
+* The model's state is the differential voltage of nodes 1, L and 3. Each node's capacitance is
+  its MIM plus the output capacitance of its writers and the input and well capacitance of its
+  readers, and its conductance the writers' output and the readers' input conductance. Unit
+  figures come from one bdota with tunestr and bias at codes 0, 16 and 31 of each range at the
+  corner of the run, g interpolated in log between them; the MIMs from a run of the filter's own
+  instances at that corner.
+* The model bench compares the model's -3 dB frequency at code 16 with the transistor filter's
+  AC response on both ranges, at every corner.
+* The trim register holds code and range with an asynchronous reset to code 16 on the 1 MHz
+  range. The logic bench loads every code on both ranges through it into the model and checks
+  that the model's gain just above the cutoff rises with every code step.
+* The stock OpenROAD flow runs the register at a 20 ns clock with a 5 % derate.
+* The register's synthesised netlist, in the kit's standard cells as transistors, drives the
+  start-up bench's code and range pins, loads code 24 after reset, and the bench checks the pins
+  and the settled VSD against a static run of tunestr and bias at that code.
+
+The reviewer worked these through with Yosys, Icarus, single-device operating points and a
+state-space model of the planned equations. L2 and L3 are the earlier review's findings on the
+model and the register, M1 to M8 this one's. Figures are from single-bench runs of
+``signoff sim`` on the merged extraction unless a row names the clean-clone run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and its result
+   * - L2
+     - Parameters from one unit at a fixed VSD miss the MIM's corner (plus or minus 11.5 %), so
+       the model would be 10.9 % off at ss_cold and ff_hot.
+     - blocks
+     - The model bench takes the unit through tunestr and bias at codes 0, 16 and 31 of each
+       range, and the filter's MIMs and series resistors from their own run, at every corner.
+     - ``model`` locked row ``model_f3db``: -0.30, -0.17 and -0.97 % at tt, ss_cold and ff_hot
+       (the worse range of each).
+   * - L3
+     - The code pins were ideal sources, so a reversed bit order passed every bench.
+     - blocks
+     - The register's synthesised netlist, as the kit's transistor-level cells, drives the code
+       and range pins of the start-up bench.
+     - ``startup`` rows ``startup_pins`` and ``startup_vsd_follow``: 0 pin errors and VSD within
+       0.001 % of the reference at every corner. On copies outside the project, a reversed bit
+       order gave 20 pin errors, a VSD 53.4 % off and no settling, and code[0] swapped with
+       code[1] gave 8 pin errors.
+   * - M1
+     - Yosys's write_spice writes four nodes per instance in a guessed order, or with the kit's
+       power-pin blackbox the Verilog pin order against the .subckt's (Q on CLK) with the
+       supplies on _NC nets, which ngspice accepts.
+     - blocks
+     - A writer (tcl/cellnet.tcl) takes each cell's pin order from the kit's .subckt line and
+       connects by pin name, VPWR and VPB to vdd, VGND and VNB to vss, and fails on an unknown
+       cell, a pin count that differs, an open pin, a constant or a rail the netlist drives.
+     - ``tests/cellnet.test`` (12 cases); ``startup`` pin reads after reset.
+   * - M2
+     - A body-driven half inverts (-22.7 uS at one operating point). A signed g in the
+       parameters puts the model's poles in the right half-plane while its DC gain stays +1.
+     - blocks
+     - g is a magnitude, and the ladder's wiring sets its sign. The parameter extraction fails
+       on a unit whose Norton current does not invert, and the model refuses a g that is not
+       positive.
+     - tcltests ``unit-2`` and ``model-4``.
+   * - M3
+     - Leaving out the units' residual lag moves the -3 dB frequency by about 1.7 % and the
+       cutoff at -1 dB by about 3 %, one trim code.
+     - margin
+     - The model keeps each unit's excess delay, from the phase of its Norton current at the
+       range's cutoff (8.4 to 9.9 ns), as a transcapacitance g tau, and each MIM's series
+       resistor as a state of its own, integrated by the trapezoidal rule. A row at 1.5 % on the
+       cutoff was not made a gate, since the model's cutoff differs from the transistors' by
+       up to 2.8 % (ff_hot, 500 kHz).
+     - ``model`` locked row ``model_f3db`` (within 1 % at every corner) and printed row
+       ``model_cutoff_agreement``; tcltest ``model-3``.
+   * - M4
+     - Reading -3 dB on a grid of ten points a decade is off by up to 3.8 %, depending on where
+       the grid falls.
+     - margin
+     - The model runs its tones at exactly the frequencies of the transistors' AC run, 2 % apart
+       from 0.55 to 2 times the target, so the interpolation errors cancel.
+     - ``model`` bench, which fails when the two grids differ.
+   * - M5
+     - Codes 16 and 24 leave code[2:0] at 000 and rng may never change, so a swap of code[0]
+       and code[1], code[2:0] tied low or an open rng pass.
+     - margin
+     - Two more loads after code 24, codes 5 and 6, with rng toggled on one, read at the pins.
+     - ``startup`` row ``startup_pins``; the code[0] and code[1] swap gave 8 pin errors on a copy.
+   * - M6
+     - An unknown code runs the model silently at code 0, and a register declared with rst_n low
+       from time zero sees no reset edge.
+     - minor
+     - The model drives NaN on both outputs and reports an error while code or rng is unknown.
+       The logic bench starts rst_n high and asserts it at 1 ns. Icarus 13 was found to report a
+       concatenation of known bits as unknown, so each vector is tested on its own.
+     - ``logic`` reset checks (row ``logic_bench``); planted fault ``reset_code_zero``, caught.
+   * - M7
+     - No single Liberty file is slowest: dfrtp_1 is slower at ss_n40C_1v60 and mux2_1 at
+       ss_100C_1v60. The kit has no 1.98 V file.
+     - minor
+     - The flow takes four corners (ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95) and
+       each row the worse of its pair; 1.60 and 1.95 V are the kit's nearest to 1.62 and 1.98 V.
+     - ``flow`` rows: setup 9.88 and 9.96 ns, hold 0.93 and 0.26 ns at slow and fast,
+       0 violations.
+   * - M8
+     - The logic bench would run the model on a committed parameter file that nothing keeps
+       current.
+     - minor
+     - The logic bench makes its own unit runs at typical and compares them with the committed
+       model/reelf_tt.params (``make model-params`` writes it).
+     - ``logic`` row ``model_params_current`` (at most 0.1 %): 0 %. tcltest ``drift-2``.

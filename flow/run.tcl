@@ -43,12 +43,14 @@ set corners {
     fast ff_100c sky130_fd_sc_hd__ff_100C_1v95.lib
 }
 
-# Flow to the routed design
+# Flow to the routed design. A make above this one (make test runs the configurations side by
+# side) would hand the stock flow its job server, and the flow's rules race under it.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} { unset -nocomplain ::env($name) }
 file delete -force $work
 file mkdir $work
 set started [clock seconds]
 if {[catch {exec make -C $run -f $::env(FLOW_HOME)/Makefile DESIGN_CONFIG=$root/flow/config.mk \
-        WORK_HOME=$work NUM_CORES=1 finish >& $run/flow.log}]} {
+        WORK_HOME=$work NUM_CORES=1 -j1 finish >& $run/flow.log}]} {
     puts stderr [join [lrange [split [read_text $run/flow.log] \n] end-30 end] \n]
     fail "the flow stopped, see $run/flow.log"
 }

@@ -143,6 +143,12 @@ proc bench::check {name status message} {
 proc bench::columns {name} {
     set path [file join [dir] $name]
     if {![file exists $path]} { error "the run wrote no $name" }
+    return [columns_of $path]
+}
+
+proc bench::columns_of {path} {
+    set name [file tail $path]
+    if {![file exists $path]} { error "there is no $path" }
     set rows [split [string trim [read_file $path]] \n]
     if {[llength $rows] < 2} { error "$name holds fewer than two rows" }
     set width [llength [lindex $rows 0]]

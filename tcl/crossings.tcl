@@ -160,16 +160,18 @@ proc report {} {
     bench::write_file [file join $::root doc crossings.md] $out
 }
 
-cd $root
-switch -- [lindex $argv 0] {
-    prepare { prepare }
-    run {
-        set name [lindex $argv 1]
-        if {![dict exists $crossings $name]} { error "no crossing '$name'" }
-        run_crossing $name
+# The model records (tcl/records.tcl) take the crossings' headers from here
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    cd $root
+    switch -- [lindex $argv 0] {
+        prepare { prepare }
+        run {
+            set name [lindex $argv 1]
+            if {![dict exists $crossings $name]} { error "no crossing '$name'" }
+            run_crossing $name
+        }
+        report { report }
+        names { puts [dict keys $crossings] }
+        default { error "usage: tclsh tcl/crossings.tcl prepare | run NAME | report | names" }
     }
-    report { report }
-    names { puts [dict keys $crossings] }
-    default { error "usage: tclsh tcl/crossings.tcl prepare | run NAME | report | names" }
 }
-

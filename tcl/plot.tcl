@@ -89,3 +89,107 @@ proc plot::magnitude {png title curves {fmin 10e3} {fmax 10e6} {gmin -60.0} {gma
     exec magick mvg:$mvgfile $png
     file delete $mvgfile
 }
+
+# curves: list of {label colour xs ys ?dash?}; x on a log or linear axis, y scaled to the data
+proc plot::lines {png title curves xaxis xlabel ylabel} {
+    variable width
+    variable height
+    variable left
+    variable right
+    variable top
+    variable bottom
+    set xs {}
+    set ys {}
+    foreach curve $curves {
+        lappend xs {*}[lindex $curve 2]
+        lappend ys {*}[lindex $curve 3]
+    }
+    if {[llength $xs] < 2} { error "nothing to plot" }
+    set xmin [tcl::mathfunc::min {*}$xs]
+    set xmax [tcl::mathfunc::max {*}$xs]
+    set ymin [tcl::mathfunc::min {*}$ys]
+    set ymax [tcl::mathfunc::max {*}$ys]
+    set ystep [nice_step [expr {$ymax - $ymin}]]
+    set ymin [expr {floor($ymin / $ystep) * $ystep}]
+    set ymax [expr {ceil($ymax / $ystep) * $ystep}]
+    if {$ymax == $ymin} { set ymax [expr {$ymin + $ystep}] }
+    set inner [expr {$width - $left - $right}]
+    if {$xaxis eq "log"} {
+        set xpos [list apply {{x xmin xmax inner left} {expr {$left + $inner * log10($x / $xmin) / log10($xmax / $xmin)}}}]
+    } else {
+        set xpos [list apply {{x xmin xmax inner left} {expr {$left + $inner * ($x - $xmin) / double($xmax - $xmin)}}}]
+    }
+
+    set mvg "viewbox 0 0 $width $height\nfill white\nrectangle 0 0 $width $height\n"
+    append mvg "font DejaVu-Sans\nfont-size 13\nstroke #d0d0d0\nstroke-width 1\nfill none\n"
+    set ticks {}
+    if {$xaxis eq "log"} {
+        for {set decade [expr {10 ** floor(log10($xmin))}]} {$decade <= $xmax} {set decade [expr {$decade * 10}]} {
+            for {set k 1} {$k < 10} {incr k} {
+                set x [expr {$decade * $k}]
+                if {$x < $xmin || $x > $xmax} continue
+                append mvg [format "line %.1f %d %.1f %d\n" [{*}$xpos $x $xmin $xmax $inner $left] $top [{*}$xpos $x $xmin $xmax $inner $left] [expr {$height - $bottom}]]
+                if {$k == 1} { lappend ticks $x [si $x] }
+            }
+        }
+    } else {
+        set xstep [nice_step [expr {$xmax - $xmin}]]
+        for {set x [expr {ceil($xmin / $xstep) * $xstep}]} {$x <= $xmax} {set x [expr {$x + $xstep}]} {
+            append mvg [format "line %.1f %d %.1f %d\n" [{*}$xpos $x $xmin $xmax $inner $left] $top [{*}$xpos $x $xmin $xmax $inner $left] [expr {$height - $bottom}]]
+            lappend ticks $x [format %g $x]
+        }
+    }
+    for {set y $ymin} {$y <= $ymax + 1e-9 * $ystep} {set y [expr {$y + $ystep}]} {
+        set yy [y $y $ymin $ymax]
+        append mvg [format "line %d %.1f %d %.1f\n" $left $yy [expr {$width - $right}] $yy]
+    }
+    append mvg "stroke black\nrectangle $left $top [expr {$width - $right}] [expr {$height - $bottom}]\n"
+    append mvg "stroke none\nfill black\n"
+    foreach {x text} $ticks {
+        append mvg [format "text %.1f %d '%s'\n" [expr {[{*}$xpos $x $xmin $xmax $inner $left] - 10}] [expr {$height - $bottom + 18}] $text]
+    }
+    for {set y $ymin} {$y <= $ymax + 1e-9 * $ystep} {set y [expr {$y + $ystep}]} {
+        append mvg [format "text %d %.1f '%g'\n" [expr {$left - 45}] [expr {[y $y $ymin $ymax] + 5}] [expr {round($y / $ystep) * $ystep}]]
+    }
+    append mvg [format "text %d %d '%s'\n" [expr {$width / 2 - 40}] [expr {$height - 12}] $xlabel]
+    append mvg "text 8 [expr {$top - 14}] '[string map {' {}} $ylabel]'\n"
+    append mvg "font-size 15\ntext [expr {$left + 120}] 24 '[string map {' {}} $title]'\nfont-size 13\n"
+
+    set row 0
+    foreach curve $curves {
+        lassign $curve label colour cx cy dash
+        set points {}
+        foreach x $cx yv $cy {
+            lappend points [format "%.1f,%.1f" [{*}$xpos $x $xmin $xmax $inner $left] [y $yv $ymin $ymax]]
+        }
+        set pattern [expr {$dash eq "dash" ? "stroke-dasharray 8 5\n" : "stroke-dasharray 1 0\n"}]
+        append mvg "stroke $colour\nstroke-width 2\nfill none\n${pattern}polyline [join $points { }]\n"
+        set ly [expr {$top + 16 + 18 * $row}]
+        set lx [expr {$left + 16}]
+        append mvg "line $lx $ly [expr {$lx + 30}] $ly\nstroke none\nfill black\ntext [expr {$lx + 38}] [expr {$ly + 5}] '[string map {' {}} $label]'\n"
+        incr row
+    }
+    set mvgfile [file rootname $png].mvg
+    set channel [open $mvgfile w]
+    puts -nonewline $channel $mvg
+    close $channel
+    exec magick mvg:$mvgfile $png
+    file delete $mvgfile
+}
+
+# 1, 2 or 5 times a power of ten, for about five divisions of span
+proc plot::nice_step {span} {
+    if {$span <= 0} { return 1.0 }
+    set raw [expr {$span / 5.0}]
+    set power [expr {10 ** floor(log10($raw))}]
+    foreach factor {1 2 5 10} {
+        if {$factor * $power >= $raw} { return [expr {$factor * $power}] }
+    }
+}
+
+proc plot::si {x} {
+    foreach {scale suffix} {1e9 G 1e6 M 1e3 k} {
+        if {$x >= $scale} { return "[format %g [expr {$x / $scale}]]$suffix" }
+    }
+    return [format %g $x]
+}

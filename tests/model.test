@@ -133,6 +133,31 @@ test params-2 {a missing unit run fails} -body {
     model::params "case" $values [dict remove $units 1,31]
 } -returnCodes error -result {no unit run for range 1, code 31}
 
+# Parameter drift against the committed file
+
+test drift-1 {a file against itself has no drift} -body {
+    set text [bench::read_file [file join $root model reelf_tt.params]]
+    model::drift $text $text
+} -result 0.0
+
+test drift-2 {one value 2 % off shows as 2 %} -body {
+    set text [bench::read_file [file join $root model reelf_tt.params]]
+    set line [lindex [regexp -inline -line {^unit 0 16 .*$} $text] 0]
+    set changed [lreplace $line 3 3 [format %.9e [expr {1.02 * [lindex $line 3]}]]]
+    set drift [model::drift [string map [list $line $changed] $text] $text]
+    near $drift [expr {100.0 * 0.02 / 1.02}] 1e-6
+} -result 1
+
+test drift-3 {a missing line fails} -body {
+    set text [bench::read_file [file join $root model reelf_tt.params]]
+    model::drift [regsub -line {^unit 1 31 .*$} $text ""] $text
+} -returnCodes error -result {13 parameter lines against 14}
+
+test drift-4 {a garbled value fails} -body {
+    set text [bench::read_file [file join $root model reelf_tt.params]]
+    model::drift [regsub -line {^c2 .*$} $text "c2 x"] $text
+} -returnCodes error -match glob -result {parameter is not a number*}
+
 # Tone records
 
 test tones-1 {a tone record reads as frequencies and gains} -body {

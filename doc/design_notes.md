@@ -487,6 +487,28 @@ Open on the layout:
   the well lag that the series resistors cancel. The integrator and trim benches were not rerun
   after it.
 
+## Model and logic
+
+- **Model 7.6 % slow against the transistors.** The first model run at tt gave a -3 dB frequency
+  of 0.969 MHz against the transistors' 1.049 MHz on the 1 MHz range. Giving the units 7 to 8
+  times less input capacitance moved it by only 2 %, so the capacitances were not the cause. The
+  units' excess delay enters the node equations as a transcapacitance g tau, and the two entries
+  of node L's column had the wrong sign (a unit reading node L adds -2 g tau to node 1's row and
+  +2 g tau to node 3's, not the reverse). With them fixed the model is within 0.11 % at tt, and a
+  tcltest now checks that the lag alone raises the -3 dB frequency and the series resistors'
+  lead alone lowers it.
+- **The lag and lead do not cancel exactly.** With the ladder design's own parasitics, lag and
+  series resistors (filter/ladder.tcl), and no node conductance, the model's -3 dB frequency is
+  1.1 % above the prototype's; with neither lag nor resistor it is within 0.07 %. The first-order
+  cancellation leaves the difference between a delay on every unit and a lead on every node. The
+  transistor filter shows the same, so the model keeps both.
+- **Icarus reads a concatenation of known bits as unknown.** `$isunknown({code, rng})` returned 1
+  for code 3 and rng 0 in Icarus 13, so the model ran nothing and the logic bench reported 252
+  load failures. Each vector is now tested on its own.
+- **A tone's frequency list.** Reading -3 dB off two responses on different grids moves the figure
+  by up to 3.8 % at ten points a decade. The model runs its tones at exactly the frequencies that
+  the transistors' AC run wrote, 2 % apart, so the interpolation errors cancel.
+
 ## Open
 
 - **Unit offset.** The offset bench gives 12.9 mV (1 MHz range) and 15.9 mV (500 kHz range) at one

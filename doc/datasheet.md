@@ -1,0 +1,90 @@
+# REELF datasheet
+
+REELF is a fully differential third-order elliptic gm-C low-pass filter for the baseband of a
+low-power radio receiver, on SKY130. It has a 1 MHz and a 500 kHz range, a 5-bit cutoff trim held
+in its own register, 0 dB of passband gain, and runs from 1.62 to 1.98 V over -40 to 85 C. Every
+transconductor is a body-driven triode OTA: the signal drives the n-wells of pfet_01v8 devices
+held in triode, so the transconductance is set by their source-drain voltage, which a resistor
+string and a bench current fix. One channel is described here; a receiver places an I and a Q copy.
+
+```
+              +------------------------------ reelf ----------------------------------+
+ inp,inn ---->| gin (2 units) -> node 1 -[ gyrator: node L, 2+2 readers ]- node 3 -----+--> outp,outn
+              | gs, C1 on node 1         C2 from node 1 to node 3      gl, C3 on node 3 |
+              |                                                                         |
+ code[4:0] -->| tunestr: geometric res_high_po string, 5-level tap tree -> vreg; vcm     |
+ rng -------->|                                                                         |
+ iref ------->| bias: mirrors, core-current replica, level-shift servo, vddl regulator   |
+              +-------------------------------------------------------------------------+
+ clk, rst_n, load, code_in[4:0], rng_in --> reelf_trim --> code[4:0], rng
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| inp, inn | analog in | differential input, common mode at mid-supply; characterised through 1 kohm per side |
+| outp, outn | analog out | differential output, common mode held at mid-supply; characterised into 1 pF per side |
+| code4 .. code0 | digital in | cutoff trim code; 16 is the default |
+| rng | digital in | low for the 1 MHz range, high for the 500 kHz range |
+| iref | analog in | 10 uA bench current pushed into the pin |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+The trim register (`rtl/reelf_trim.sv`) drives code4..code0 and rng.
+
+| Register pin | Direction | Description |
+|---|---|---|
+| clk | in | register clock, up to 50 MHz (20 ns, the flow's constraint) |
+| rst_n | in | asynchronous reset, active low: code 16 on the 1 MHz range |
+| load | in | a rising clock edge with load high takes code_in and rng_in |
+| code_in[4:0], rng_in | in | code and range to load |
+| code[4:0], rng | out | to the filter's code and range pins |
+
+## Operation
+
+The cutoff follows VSD, the source-drain voltage of the input devices, which the tuning string
+sets from a bench current and a resistor tap, so it does not follow the supply. Each code step
+moves the cutoff by 3.7 %, and the 32 codes span 3.08:1 around the target at code 16. Process,
+temperature and the resistor and capacitor corners move the cutoff at code 16 by up to about
+20 % (see below), so each part is trimmed once: sweep the cutoff over a few codes, pick the code
+nearest the target with `trim::pick` (`tcl/trim.tcl`), and load it into the register. The cutoff
+is read where the 1.0 dB ripple band ends, 1.0 dB below the gain at 10 kHz.
+
+## Electrical characteristics
+
+Min and max are over the three corners: tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, resistors
+and capacitors high) and ff_hot (fast, 1.98 V, 85 C, resistors and capacitors low); the corner of
+each is in parentheses. Typ is tt. The mismatch column is ten fixed seeds at tt. Every filter
+figure is simulated with the drawn transconductor's extraction in every unit slot and the
+schematic of the tuning string and bias ("extracted"); the model rows compare the real-number
+model with that. A row that is not met says so; its reason is listed under Open items.
+
+<!-- table: written by tcl/datasheet.tcl -->
+<!-- end of table -->
+
+## Curves
+
+![Trimmed response of both ranges at the three corners](datasheet_response.png)
+
+![The model's cutoff against code at the three corners](datasheet_trim.png)
+
+![Output noise density at tt](datasheet_noise.png)
+
+![The drawn transconductor (bdota)](bdota_layout.png)
+
+## Real-number model
+
+`model/reelf_model.sv` is a real-number SystemVerilog model of the filter for chip simulation in
+Icarus (`iverilog -g2012`). Its ports are real inp, inn, outp and outn with code[4:0] and rng.
+It reads a parameter file of one corner (`+reelf_params=FILE`, default `reelf_tt.params` in the
+working folder); `model/reelf_tt.params` is the typical one, and the model bench writes one for
+each corner from the unit, tunestr and bias simulated there. An unknown code or range drives
+both outputs to NaN. Its fixed step is 5 ns by default (parameter STEP_NS).
+
+## Open items
+
+The figures that are not met are listed in `signoff/pending` with their reasons and best
+figures. At the time of the run named in the table they are:
+
+<!-- open: written by hand from signoff/pending -->
+<!-- end of open -->
