@@ -91,6 +91,12 @@ record-%:
 	tclsh tcl/records.tcl params $*
 	tclsh tcl/records.tcl curve $*
 
+# The datasheet's table and plots from a finished sign-off run and the model records
+DATASHEET_RUN ?= build/signoff/reelf
+DATASHEET_RUN_NAME ?= make signoff in this tree
+datasheet:
+	tclsh tcl/datasheet.tcl $(DATASHEET_RUN) "$(DATASHEET_RUN_NAME)"
+
 tcltest:
 	tclsh tests/all.tcl
 

@@ -20,7 +20,9 @@ proc params {name} {
         set sim [file join $dir sim]
         set status [catch {exec signoff sim signoff/reelf.toml model --corner $name --samples 0 --out $sim 2>@1} out]
         set run [file join $sim spec model $name]
-        bench::write_file [file join $dir model.out] $out\n
+        bench::write_file [file join $dir signoff.out] $out\n
+        if {![file exists [file join $run command.log]]} { error "$name: the model bench left no output" }
+        file copy [file join $run command.log] [file join $dir model.out]
         if {![file exists [file join $run reelf_$name.params]]} { error "$name: the model bench wrote no parameters" }
         file copy [file join $run reelf_$name.params] [file join $dir reelf.params]
     } else {
@@ -89,9 +91,10 @@ proc curve {name} {
     foreach {range target} $::targets {
         for {set code 0} {$code < 32} {incr code} {
             lassign [model::tones [bench::read_file [file join $dir tones_${range}_$code.txt]]] freqs gains
+            # a passband that droops through -1.0 dB before its band edge has no cutoff here
             set fc [measure::cutoff $freqs $gains]
-            if {$fc <= [lindex $freqs 1]} { error "$name: range $range code $code: the cutoff lies below the grid" }
-            lappend lines [format "%d %d %.6e %.6e" $range $code $fc [measure::f3db $freqs $gains]]
+            set fc [expr {$fc <= [lindex $freqs 1] ? "droop" : [format %.6e $fc]}]
+            lappend lines [format "%d %d %s %.6e" $range $code $fc [measure::f3db $freqs $gains]]
         }
     }
     bench::write_file [file join $dir curve.txt] "# range code cutoff_hz f3db_hz (model)\n[join $lines \n]\n"
@@ -136,13 +139,30 @@ proc report {} {
             set codes [dict keys [dict get $curve $range]]
             set fcs [dict values [dict get $curve $range]]
             set ends {}
-            foreach code {0 16 31} { lappend ends [format %+.1f [expr {100.0 * ([dict get $curve $range $code] / $target - 1.0)}]] }
+            foreach code {0 16 31} {
+                set fc [dict get $curve $range $code]
+                lappend ends [expr {$fc eq "droop" ? "droop" : [format %+.1f [expr {100.0 * ($fc / $target - 1.0)}]]}]
+            }
             lappend row [join $ends " / "]
-            if {[catch {trim::pick $codes $fcs $target -strict} pick]} {
+            set drooping {}
+            set window {}
+            set window_fcs {}
+            foreach code $codes fc $fcs {
+                if {$fc eq "droop"} {
+                    lappend drooping $code
+                } else {
+                    lappend window $code
+                    lappend window_fcs $fc
+                }
+            }
+            if {[catch {trim::pick $window $window_fcs $target -strict} pick]} {
                 lappend row "fails: $pick"
             } else {
                 set fc [dict get $curve $range $pick]
                 lappend row [format "code %d, %+.2f %%" $pick [expr {100.0 * ($fc / $target - 1.0)}]]
+            }
+            if {[llength $drooping]} {
+                lset row end "[lindex $row end] (codes [lindex $window 0] to [lindex $window end]; the passband droops through -1.0 dB at codes [join $drooping {, }])"
             }
         }
         append out "| [join $row { | }] |\n"
