@@ -511,13 +511,83 @@ Open on the layout:
 
 ## Open
 
-- **Unit offset.** The offset bench gives 12.9 mV (1 MHz range) and 15.9 mV (500 kHz range) at one
-  sigma over ten seeds, against 5 mV. The MB pair alone is 7.8 mV and the regamp input pairs
-  about 5.5 mV. A larger MB needs a well pole that the series resistors can cancel at every
-  corner. The mismatch run also moves the DC forward bias of the worst well to 150 mV at ff_hot
-  (op bench, ten seeds), 81 mV above the nominal 69 mV, so with the tone's 0.232 V the budget is
-  0.313 V against 0.3 V. The filter's output offset in the same kind of run is 2.2 to 48.4 mV
-  (trim bench, ten seeds, tt, code 16, worse range).
+- **Unit offset.** The offset bench gives 14.8 mV (1 MHz range) and 18.2 mV (500 kHz range) at
+  one sigma over its ten seeds on the present schematic, against 5 mV (12.9 and 15.9 mV were
+  recorded after the first steps). The mismatch run also moves the DC forward bias of the worst
+  well to 150 mV at ff_hot (op bench, ten seeds), 81 mV above the nominal 69 mV, so with the
+  tone's 0.232 V the budget is 0.313 V against 0.3 V. The filter's output offset in the same kind
+  of run is 2.2 to 48.4 mV (trim bench, ten seeds, tt, code 16, worse range).
+
+  We split the offset by drawing one group of devices at a time on the bench's own ten seeds, in
+  runs on a copy of the netlist. The kit's models use `mult` only to divide the mismatch term by
+  its square root, so a large `mult` on the other devices turns their mismatch off, and `mult=4`
+  on a group gives its Pelgrom figure at four times the area without moving any operating point. The regulate amplifiers set the offset, and
+  their fold sources and mirror weigh as much as their input pair (2.8 mV at the unit's input for
+  each mV at a regamp input, gds/gmb of MB). The table gives the figure
+  of each group now, the area factor of a split that reaches 5 mV on both ranges (4.5 and 4.7 mV
+  as the root sum of squares, W and L each scaled by the square root) and what that factor costs.
+  Costs are from the schematic's operating point at tt with every device below at four times its
+  area, scaled on to the factor.
+
+  | Group (per half) | Device now | 1 MHz (mV) | 500 kHz (mV) | Factor | Cost at that factor |
+  |---|---|---|---|---|---|
+  | MB | pfet W=25 L=0.5 | 6.1 | 5.9 | 6 | well 22 fF to about 140 fF (93 fF at 4x), which with RLS is 4.3 ns more lag (1.6 degrees at 1 MHz), and gate load on vgmb 76 fF to 0.43 pF |
+  | Regamp input pair | nfet W=10 L=1 | 7.0 | 9.5 | 25 | gate on xp 44 fF to 1.1 pF (181 fF at 4x), inside the regulate loop |
+  | Regamp fold sources | pfet W=6 L=2 | 8.8 | 12.0 | 36 | drain on f1 and f2 2 fF to about 0.1 pF (10 fF at 4x), in the regulate loop |
+  | Regamp mirror | nfet W=2 L=2 | 8.7 | 11.6 | 36 | gate on c1 2 x 23 fF to 2 x 0.8 pF (2 x 92 fF at 4x) |
+  | Core sinks | nfet W=128 L=4 | 2.4 | 2.2 | 4 | 2048 um2 each, and gate on ibn 2.7 to 10.5 pF per device |
+  | Level-shift sinks | nfet W=16 L=4 | 1.6 | 3.0 | 9 | gate on vgln 0.36 to 3.2 pF per device (1.44 pF at 4x) |
+  | Level-shift sources | pfet W=240 L=3 | 2.2 | 1.1 | 1 | none (a larger drain loads the well as MB does) |
+  | RLS | res_high_po_0p69 L=77 | 3.1 | 3.1 | 9 | three times wider and longer, with its substrate capacitance on the well |
+  | Cascodes, regamp tail, CMFB amplifier | | 0.5 | 0.7 | 1 | |
+
+  With one factor for every unit device, `mult=8` gives 5.3 and 6.6 mV and `mult=16` gives 3.8
+  and 4.7 mV, so about 9 and 13 times the area would be needed on the two ranges.
+
+  A third attempt put the MB pair (with its replica in the bias cell), the regamp input pair, fold
+  sources (with their vbp reference) and mirror, the core sinks and the level-shift sinks (with
+  their references) at four times their area, W and L each doubled: MB W=50 L=1, pair W=20 L=2,
+  fold sources W=12 L=4, mirror W=4 L=4, core sinks W=256 L=8, level-shift sinks W=32 L=8. The
+  level-shift sources and RLS, which load the well, were left alone. The series resistors were not
+  refit, because on the schematic the phase error came out centred and a refit for the drawn cell
+  needs the cell redrawn. Figures are from the schematic:
+
+  | Bench, corner | Figure | Before | Attempt |
+  |---|---|---|---|
+  | offset, tt, ten seeds | unit_offset_1m, unit_offset_500k | 14.8, 18.2 mV | 6.9, 7.4 mV |
+  | integrator, tt | largest and least phase error, DC gain | -0.73, -1.36, 62.8 dB | +0.04, -0.17, 67.5 dB |
+  | integrator, ss_cold | largest and least phase error, DC gain | -1.07, -2.09, 60.2 dB | -0.35, -0.74, 65.3 dB |
+  | integrator, ff_hot | largest and least phase error, DC gain | -0.41, -0.75, 54.9 dB | +0.65, +0.14, 53.0 dB |
+  | trim, tt | atten_1m, atten_500k | 31.88, 31.85 dB | 32.93, 33.10 dB |
+  | trim, tt | ripple_1m, ripple_500k | 1.07, 1.03 dB | 1.05, 1.00 dB |
+  | noise, tt | dr_1m, dr_500k | 50.1, 49.1 dB | 53.8, 54.4 dB |
+  | op, worst of tt, ss_cold, ff_hot | mb_margin | 19.2 mV | -28.2 mV |
+  | op, worst of the three | regamp_high | 12.5 mV | -18.7 mV |
+  | stab, worst of the three | pm_regulate | 57.4 degrees | 3.6 degrees |
+  | stab, worst of the three | pm_vddl, pm_servo_input, pm_servo_well | 57.8, 47.5, 91.3 degrees | 37.6, 30.6, 24.9 degrees |
+  | stab, worst of the three | pm_cmfb | 62.0 degrees | 49.7 degrees |
+
+  The integrator bench prints lag as positive. integrator_lead is missed before and after (-2.09
+  and -0.74 degree at ss_cold), and integrator_lag is missed after (+0.65 degree at ff_hot). The
+  offset fell further than Pelgrom alone gives (8.5 and 9.7 mV with `mult=4` on the same devices).
+  MB's margin is set against the replica's L=1 gate diode (MD), and at L=1 MB no longer has the
+  lower threshold of the shorter device, so its overdrive fell by 25 to 47 mV over the corners.
+  That took gds/gmb from 2.8 to 1.7 at tt, and with it the regamps' share of offset and noise.
+  It is the same loss that takes MB out of triode (mb_margin -28.2 mV at ff_hot). Each group alone at four
+  times its area, on the schematic at ss_cold and ff_hot, shows where the rows went:
+
+  | Group at 4x | Offset, tt (mV) | Rows broken |
+  |---|---|---|
+  | MB and its replica | 10.2, 12.9 | mb_margin -28.2 mV, regamp_high -19.7 mV (ff_hot) |
+  | Regamp pair, fold sources, mirror, vbp reference | 10.6, 11.7 | pm_regulate 9.8 degrees (ss_cold) |
+  | Core and level-shift sinks and references | 14.2, 17.4 | pm_vddl 44.4, pm_servo_input 35.9, pm_servo_well 30.0 degrees (ff_hot) |
+
+  The attempt was taken back: it meets neither row, and it breaks the regulate loop, the three bias
+  loops and regamp_high. With MB's margin kept it would sit near 8.5 and 9.7 mV. Since the
+  regamps need 25 to 36 times their area on nodes inside the regulate loop, area alone cannot
+  reach 5 mV with this unit. The regamps' offset reaches the input times gds/gmb of MB, which
+  falls with MB's margin, so the offset trades against mb_margin just as the noise does.
+
 - **Every operating point needs gmin stepping.** Each of the cm bench's 64 points costs about
   3.6 s. The separate CMFB integrators were not the cause: with vgi joined per node the stab and
   op runs still step gmin at every point. The unit bench (bdota alone on ideal bias lines) needs it
