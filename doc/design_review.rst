@@ -313,9 +313,13 @@ merged extraction unless marked schematic.
    * - C9
      - Unit offset 22 and 29 mV at one sigma against 5 mV (F4).
      - margin
-     - Larger level-shift and core sinks; 12.9 and 15.9 mV (schematic). The MB pair alone gives
-       7.8 mV, and an MB of four times the area added 1.4 degrees of lag. Open. The filter's
-       output offset is printed (``trim`` row ``out_offset_mismatch``).
+     - Larger level-shift and core sinks; 12.9 and 15.9 mV (schematic). An MB of four times the
+       area added 1.4 degrees of lag. Open. A later split of the offset bench's own seeds by
+       device group put the regulate amplifiers' input pair, fold sources and mirror at about 7,
+       9 and 9 mV and the MB pair at 6 mV (1 MHz range, schematic); four times the area of every
+       one of them gave 6.9 and 7.4 mV but took the regulate loop to 3.6 degrees and MB out of
+       triode, and was taken back (design notes). The filter's output offset is printed
+       (``trim`` row ``out_offset_mismatch``).
      - ``offset`` rows ``unit_offset_1m`` and ``unit_offset_500k``.
    * - C10
      - Integrator DC gain 48.2 dB at ff_hot; the replica drain loop 40.9 degrees at ff_hot.

@@ -45,17 +45,26 @@ proc number {value} {
 }
 
 proc verdict {rows} {
+    # printed rows (stretch rows with no bound) are notes, not items, in the report
     set result "met"
+    set printed 0
     foreach row $rows {
-        if {![dict exists $::status $row]} { error "the report has no row $row" }
+        if {![dict exists $::status $row]} {
+            if {![dict exists $::values $row]} { error "the report has no row $row" }
+            incr printed
+            continue
+        }
         set state [dict get $::status $row]
         if {$state ne "pass"} { set result "unmet ($state)" }
     }
+    if {$printed == [llength $rows]} { return "printed" }
     return $result
 }
 
 # Parameter, limit, corner row, mismatch row, bench
 set table {
+    {"Passband gain at 10 kHz, code 16, 1 MHz range" "0 dB nominal" passband_gain_1m "" model}
+    {"Passband gain at 10 kHz, code 16, 500 kHz range" "0 dB nominal" passband_gain_500k "" model}
     {"Stopband tone rejection, 4 MHz against 100 kHz" "at least 30 dB" function "" func}
     {"Cutoff error after trim, 1 MHz range" "within 3 %" cutoff_1m "" trim}
     {"Cutoff error after trim, 500 kHz range" "within 3 %" cutoff_500k "" trim}
@@ -122,7 +131,7 @@ foreach entry $table {
     } else {
         lappend cells ""
     }
-    set view [expr {$bench eq "model" ? "model against extracted" : "extracted"}]
+    set view [expr {$row eq "model_f3db" ? "model against extracted" : "extracted"}]
     lappend cells $unit "$bench, $view" [verdict $checked]
     lappend lines "| [join $cells { | }] |"
 }
