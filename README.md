@@ -106,6 +106,28 @@ What moved from the first cut and why:
   each node's integral capacitor goes to vdd, so the supply ramp starts vgi near its working point
   and the output common mode settles well inside the start-up limit at ss_cold.
 
+## Model, trim register and flow
+
+`model/reelf_model.sv` is a real-number SystemVerilog model of the filter for chip simulation in
+Icarus. It holds the three nodes of the ladder with their units, MIM capacitors and series
+resistors, and each unit's transconductance, output and input conductance, input, well and output
+capacitance, output common mode and excess delay come from a parameter file of one corner. The
+model bench makes that file from one unit with tunestr and bias at codes 0, 16 and 31 of both
+ranges and from the filter's own capacitors at the corner of the run, then compares the model's
+-3 dB frequency at code 16 with the transistor filter's. `make model-params` writes the typical
+file the model reads by default (`model/reelf_tt.params`).
+
+`rtl/reelf_trim.sv` holds the code and the range; reset gives code 16 on the 1 MHz range. The
+logic bench drives it around the model through every code on both ranges and checks that each
+step raises the model's cutoff. `flow/run.tcl` takes it through the PDK's stock OpenROAD flow
+(sky130hd, four Liberty corners, 5 % derate, `doc/flow.md`). Its synthesised netlist, as the
+kit's standard cells in transistors, drives the code and range pins of the start-up bench.
+
+Long records run on the model outside CI: `make model-records` (the cutoff at every code of both
+ranges at the three corners) and `make model-crossings` (the same at the eight crossings), into
+`doc/model_records.md`. `doc/datasheet.md` states every figure with the bench, corner and view
+that made it.
+
 ![Typical response of both ranges at code 16](doc/response.png)
 
 The plot is the response at code 16, before trim, from `make response` (tt, schematic, first cut).
@@ -122,9 +144,14 @@ The drawn transconductor, from `make layout-png`:
     make register   # the trim register in the kit's standard cells as transistors (build/netlist/reelf_trim.spice)
     make test       # the Tcl tests, then signoff run on each configuration in signoff/
     make crossings  # block benches and the trim at the crossings of the ranges, outside CI
+    make model-params     # the model's typical parameter file, from the model bench at tt
+    make model-records    # the model's trim curve at the three corners, outside CI
+    make model-crossings  # the model bench and trim curve at the crossings, outside CI
+    make datasheet        # the datasheet's table and plots from build/signoff/reelf and the records
 
 `make test` is the test command of CI (`.ci/run`, which also installs the Debian packages it
-needs). It needs ngspice, xschem, Magic, KLayout, netgen, Yosys, the SKY130 PDK in `$PDK_ROOT` and the
+needs). It needs ngspice, xschem, Magic, KLayout, netgen, Yosys, OpenROAD with OpenSTA and its flow
+scripts in `$FLOW_HOME`, Icarus Verilog, the SKY130 PDK in `$PDK_ROOT` and the
 `signoff` command, which is the project's sign-off tool: it builds nothing, runs the benches
 listed in `signoff/reelf.toml` at every corner, checks the drawn bdota in DRC and LVS
 (`signoff/bdota.toml`), and judges each figure against the specification. Only a last line of
@@ -144,9 +171,11 @@ its thirteen runs in that run, with eight runs sharing the cores.
 | `xschem/` | leaf cells bdota, tunestr and bias with their subcells, one block a schematic, netlisted by `make netlist` |
 | `layout/` | `bdota.tcl`, which draws bdota in Magic from the kit's device procedures (`make layout` writes `build/layout/bdota.gds`), and `png.py`, which renders it (`make layout-png`) |
 | `rtl/` | `reelf_trim.sv`, the trim register that drives the code and rng pins, and `synth.tcl`, which synthesises it with Yosys to sky130_fd_sc_hd cells (`make register`) |
+| `model/` | `reelf_model.sv`, the real-number model, and `reelf_tt.params`, its typical parameters (written by `make model-params`) |
+| `flow/` | the trim register's configuration of the stock OpenROAD flow and `run.tcl`, the flow bench |
 | `filter/` | `reelf.spice`, the ladder of ten units, and `ladder.tcl`, which prints the prototype and sizes the capacitors |
-| `benches/` | the filter benches, the block benches (`unit_op.sp`, `tunestr_dc.sp`, `bias_op.sp`, `bias_loops.sp`) and the post-run scripts |
-| `tcl/` | measurements (cutoff, ripple, attenuation, THD, noise, dynamic range), `trim::pick`, loop gain, plots, and `cellnet.tcl`, which writes the synthesised register as instances of the kit's transistor-level cells |
+| `benches/` | the filter benches, the block benches (`unit_op.sp`, `tunestr_dc.sp`, `bias_op.sp`, `bias_loops.sp`), the model's unit and passives decks and testbenches (`model_*`, `logic_tb.sv`) and the post-run scripts |
+| `tcl/` | measurements (cutoff, -3 dB, ripple, attenuation, THD, noise, dynamic range), `trim::pick`, loop gain, plots, the model's parameter extraction (`model.tcl`), the model records and the datasheet's generator, and `cellnet.tcl`, which writes the synthesised register as instances of the kit's transistor-level cells |
 | `tests/` | tcltest cases; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the filter, and the drawn bdota on its own), the locked limits and the pending list |
 | `doc/` | design review table, design notes, plots |
