@@ -8,6 +8,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach file {bench measure model plot} { source [file join $root tcl $file.tcl] }
 package require json
+package require csv
 
 lassign $argv run run_name
 if {$run eq "" || $run_name eq ""} { error "usage: tclsh tcl/datasheet.tcl RUN_FOLDER \"RUN NAME\"" }
@@ -20,7 +21,7 @@ foreach path [list [file join $spec values.csv] [file join $run report.json]] {
 set values [dict create]
 set units [dict create]
 foreach line [lrange [split [string trim [bench::read_file [file join $spec values.csv]]] \n] 1 end] {
-    set fields [split $line ,]
+    set fields [csv::split $line]
     if {[llength $fields] != 5} { error "values.csv: garbled line '$line'" }
     lassign $fields row where value unit
     dict set values $row $where $value
@@ -152,7 +153,7 @@ set colours {tt #1f4e9c ss_cold #2e8b57 ff_hot #c0392b}
 set curves {}
 foreach {range label} {0 1m 1 500k} {
     foreach corner {tt ss_cold ff_hot} {
-        set code [format %d [value trim_code_$label $corner]]
+        set code [expr {round([value trim_code_$label $corner])}]
         set path [file join $spec trim $corner ac_${range}_$code.txt]
         lassign [bench::columns_of $path] freqs gains
         set ref [measure::gain_at $freqs $gains 10e3]
@@ -186,7 +187,9 @@ foreach corner {tt ss_cold ff_hot} {
         set codes {}
         set cutoffs {}
         foreach line [split [bench::read_file $path] \n] {
+            # codes whose passband droops through -1.0 dB have no cutoff to plot
             if {[llength $line] != 4 || [string match #* $line] || [lindex $line 0] != $range} continue
+            if {[lindex $line 2] eq "droop"} continue
             lappend codes [lindex $line 1]
             lappend cutoffs [expr {100.0 * [lindex $line 2] / $target}]
         }

@@ -162,7 +162,7 @@ proc plot::lines {png title curves xaxis xlabel ylabel} {
         foreach x $cx yv $cy {
             lappend points [format "%.1f,%.1f" [{*}$xpos $x $xmin $xmax $inner $left] [y $yv $ymin $ymax]]
         }
-        set pattern [expr {$dash eq "dash" ? "stroke-dasharray 8 5\n" : "stroke-dasharray 1 0\n"}]
+        set pattern [expr {$dash eq "dash" ? "stroke-dasharray 8,5\n" : "stroke-dasharray none\n"}]
         append mvg "stroke $colour\nstroke-width 2\nfill none\n${pattern}polyline [join $points { }]\n"
         set ly [expr {$top + 16 + 18 * $row}]
         set lx [expr {$left + 16}]

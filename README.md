@@ -43,7 +43,8 @@ res_high_po in series whose phase lead cancels the lag of the units' well pole.
 bdota is drawn (`layout/bdota.tcl`) and every unit slot of the filter simulates Magic's extraction
 of it, with its fingers merged back to one device per schematic device (`make extracted`). The
 extracted columns below come from one run of `.ci/run` on a clean clone with an empty HOME
-(commit "Stab bench runs its four cases side by side"), and the first cut's schematic figures at tt
+(commit "Parameter currency row judged at typical, where the committed file belongs"), and the
+first cut's schematic figures at tt
 from the README of that cut stand beside them. Corners: tt is 1.8 V, 27 C; ss_cold is slow,
 1.62 V, -40 C with resistors and capacitors high; ff_hot is fast, 1.98 V, 85 C with them low.
 Mismatch rows are ten fixed seeds at tt. The verdict is SIGNOFF OPEN: every row that is not met
@@ -68,7 +69,10 @@ unit's well row on the extraction) ends in SIGNOFF PASS.
 | Power at 1.8 V (at most 4.8 mW) | 3.56 | 3.31 | | | power | yes |
 | CMFB loop phase margin, worst node, code and range (at least 45 degrees) | 41.2 | 63.3 | 67.3 | 58.5 | stab | yes |
 | Regulate loop phase margin (at least 45 degrees) | 49.3 | 60.9 | 60.0 | 62.1 | stab | yes |
-| Start-up after a 1 us supply ramp (at most 50 us) | 27.5 | 14.9 | 35.2 | 14.6 | startup | yes |
+| Start-up after a 1 us supply ramp, trim register in transistors on the code pins (at most 50 us) | 27.5 | 13.7 | 32.0 | 13.85 | startup | yes |
+| Model -3 dB frequency against the transistors, code 16, worse range (within 5 %) | | -0.33 | -0.17 | -0.96 | model | yes |
+| Logic bench failures, reset test included (0) | | 0 | | | logic | yes |
+| Flow violations; setup and hold slack at slow and fast, 5 % derate (0; at least 0 ns) | | 0; 9.88, 0.93, 9.96, 0.26 ns | | | flow | yes |
 
 Mismatch (ten seeds at tt, extracted): attenuation at least 31.2 dB and ripple at most 1.20 dB on
 both ranges after trim, output common mode within 7.3 mV (4.0 mV at one sigma against the
@@ -76,7 +80,10 @@ project's 6.7 mV), unit offset 13.9 and 18.9 mV at one sigma against 5 mV (open)
 differential output offset at the trimmed code of 2.7 to 62.8 mV over the ten seeds, which the
 next stage sees. The planted CMFB sense fault crosses the sense inputs in the schematic and in
 `layout/bdota.tcl`, its build remakes the layout and the extraction, and the run catches it on
-cmfb_range; the planted layout fault of `signoff/bdota.toml` is caught by LVS.
+cmfb_range. The planted range-select fault feeds tunestr's half-current sink from rng instead of
+rng_b, and the model's cutoff at code 16 leaves the estimated untrimmed spread (row
+model_untrimmed_1m). The planted logic fault resets the register to code 0, and the logic bench
+catches it. The planted layout fault of `signoff/bdota.toml` is caught by LVS.
 
 The open project rows are the MB margin on the 500 kHz range (17.6 mV at ff_hot against 50 mV,
 held there for noise), MB leaving triode in two of ten seeds (-5.5 mV), the unit offset, and the
@@ -158,11 +165,13 @@ listed in `signoff/reelf.toml` at every corner, checks the drawn bdota in DRC an
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending
 list.
 
-A whole run of `.ci/run` on a clean clone took 25.1 minutes on 8 cores (1507 s, the run behind the
-table above), against the 30 minutes CI aims at. The two configurations run side by side, ngspice
-uses its KLU solver, and the stab bench runs its four cases at once. The cm bench's 64 operating
-points, each of which needs gmin stepping, are the largest share: 207 to 512 s of wall time for each of
-its thirteen runs in that run, with eight runs sharing the cores.
+A whole run of `.ci/run` on a clean clone took 13.5 minutes on 8 cores (810 s, the run behind the
+table above, with nothing else on the machine), against the 30 minutes CI aims at. The two
+configurations run side by side, ngspice uses its KLU solver, and the stab, model and start-up
+benches run their decks at once. The cm bench's 64 operating points, each of which needs gmin
+stepping, are the largest share: up to 281 s of wall time for one of its thirteen runs. Each
+ngspice run of the whole filter takes about 0.5 GB, so a run of CI beside other simulation work
+on a 24 GB machine was stopped by the kernel's out-of-memory killer.
 
 ## Layout of the repository
 

@@ -40,6 +40,17 @@ The trim register (`rtl/reelf_trim.sv`) drives code4..code0 and rng.
 | code_in[4:0], rng_in | in | code and range to load |
 | code[4:0], rng | out | to the filter's code and range pins |
 
+The register is 30 cells of sky130_fd_sc_hd after the PDK's stock OpenROAD flow, routed with no
+violation. With a 5 % derate its setup slack at the 20 ns clock is 9.88 ns at the slow corners
+(ss_n40C_1v60 and ss_100C_1v60) and 9.96 ns at the fast ones (ff_n40C_1v95 and ff_100C_1v95), and
+its hold slack 0.93 and 0.26 ns (flow bench, the run named in the table below). The kit has no
+Liberty at 1.62 or 1.98 V; 1.60 and 1.95 V are the nearest. Its self-checking bench around the
+model passes 321 checks with no failure, including every output known and at its default right
+after reset (logic bench, typical model parameters). In the start-up bench its netlist, as the
+kit's transistor-level cells, drives the filter: after reset the pins read code 16 on the 1 MHz
+range, and after a load VSD settles within 0.001 % of a static run of tunestr and bias at the
+loaded code, at every corner.
+
 ## Operation
 
 The cutoff follows VSD, the source-drain voltage of the input devices, which the tuning string
@@ -59,7 +70,35 @@ figure is simulated with the drawn transconductor's extraction in every unit slo
 schematic of the tuning string and bias ("extracted"); the model rows compare the real-number
 model with that. A row that is not met says so; its reason is listed under Open items.
 
-<!-- table: written by tcl/datasheet.tcl -->
+<!-- table: written by tcl/datasheet.tcl from the clean-clone run of .ci/run on commit "Parameter currency row judged at typical, where the committed file belongs" -->
+
+| Parameter | Limit | Min | Typ | Max | Mismatch, ten seeds | Unit | Bench, view | Status |
+|---|---|---|---|---|---|---|---|---|
+| Passband gain at 10 kHz, code 16, 1 MHz range | 0 dB nominal | -0.41 (ff_hot) | -0.25 | -0.16 (ss_cold) |  | dB | model, extracted | printed |
+| Passband gain at 10 kHz, code 16, 500 kHz range | 0 dB nominal | -0.81 (ff_hot) | -0.46 | -0.27 (ss_cold) |  | dB | model, extracted | printed |
+| Stopband tone rejection, 4 MHz against 100 kHz | at least 30 dB | 32.9 (ss_cold) | 33.3 | 33.8 (ff_hot) |  | dB | func, extracted | met |
+| Cutoff error after trim, 1 MHz range | within 3 % | 0.95 (ff_hot) | 1.40 | 1.82 (ss_cold) |  | % | trim, extracted | met |
+| Cutoff error after trim, 500 kHz range | within 3 % | -2.07 (ss_cold) | 1.34 | 1.55 (ff_hot) |  | % | trim, extracted | met |
+| Cutoff error at code 16, 1 MHz range | printed | -14.5 (ff_hot) | -2.58 | 14.2 (ss_cold) |  | % | trim, extracted | printed |
+| Cutoff error at code 16, 500 kHz range | printed | -19.1 (ff_hot) | -3.06 | 21.2 (ss_cold) |  | % | trim, extracted | printed |
+| Attenuation from twice the target, 1 MHz range | at least 30 dB | 32.6 (ss_cold) | 33.1 | 33.2 (ff_hot) | 32.4 to 33.7 | dB | trim, extracted | met |
+| Attenuation from twice the target, 500 kHz range | at least 30 dB | 30.5 (ff_hot) | 32.0 | 33.4 (ss_cold) | 31.2 to 33.8 | dB | trim, extracted | met |
+| Passband ripple, 1 MHz range | at most 1.5 dB | 1.00 (ss_cold) | 1.12 | 1.17 (ff_hot) | 1.03 to 1.20 | dB | trim, extracted | met |
+| Passband ripple, 500 kHz range | at most 1.5 dB | 1.00 (tt) | 1.00 | 1.00 (tt) | 1.00 to 1.12 | dB | trim, extracted | met |
+| THD, 0.5 Vpp differential at 200 kHz, 1 MHz range | at most -40 dB | -57.2 (ss_cold) | -51.1 | -49.1 (ff_hot) |  | dB | thd, extracted | met |
+| Output common mode from mid-supply, every code and range | within 20 mV | 0.24 (ss_cold) | 0.31 | 0.39 (ff_hot) | 0.11 to 7.28 | mV | cm, extracted | met |
+| Output noise, 10 kHz to 1 MHz, trimmed | printed | 476 (ss_cold) | 578 | 706 (ff_hot) |  | uV | noise, extracted | printed |
+| Output noise, 10 kHz to 500 kHz, trimmed | printed | 556 (ss_cold) | 622 | 732 (ff_hot) |  | uV | noise, extracted | printed |
+| Dynamic range, 1 MHz range | at least 48 dB |  | 49.7 (tt) |  |  | dB | noise, extracted | met |
+| Dynamic range, 500 kHz range | at least 48 dB |  | 49.1 (tt) |  |  | dB | noise, extracted | met |
+| Supply power at 1.8 V | at most 4.8 mW |  | 3.31 (tt) |  |  | mW | power, extracted | met |
+| CMFB loop phase margin, worst node, code and range | at least 45 degrees | 58.5 (ff_hot) | 63.3 | 67.3 (ss_cold) |  | deg | stab, extracted | met |
+| Regulate loop phase margin | at least 45 degrees | 60.0 (ss_cold) | 60.9 | 62.1 (ff_hot) |  | deg | stab, extracted | met |
+| Start-up after a 1 us supply ramp, register in the loop | at most 50 us | 13.7 (tt) | 13.7 | 32.0 (ss_cold) |  | us | startup, extracted | met |
+| Unit offset, 1 MHz range, one sigma | at most 5 mV |  |  |  | 13.9 at one sigma | mV | offset, extracted | unmet (fail) |
+| Unit offset, 500 kHz range, one sigma | at most 5 mV |  |  |  | 18.9 at one sigma | mV | offset, extracted | unmet (fail) |
+| Model -3 dB frequency against the transistors, code 16 | within 5 % | -0.96 (ff_hot) | -0.33 | -0.17 (ss_cold) |  | % | model, model against extracted | met |
+
 <!-- end of table -->
 
 ## Curves
@@ -81,6 +120,14 @@ working folder); `model/reelf_tt.params` is the typical one, and the model bench
 each corner from the unit, tunestr and bias simulated there. An unknown code or range drives
 both outputs to NaN. Its fixed step is 5 ns by default (parameter STEP_NS).
 
+Against the transistors (model bench, code 16, the run named in the table), the model's -3 dB
+frequency is within -0.33 % at tt, -0.17 % at ss_cold and -0.96 % at ff_hot on the worse range,
+and its cutoff at -1.0 dB within 0.87, 0.45 and 2.89 %. At the eight crossings of the ranges the
+-3 dB error stays within 1.12 %, and the model trims within 2 % at each (`doc/model_records.md`).
+At ff_hot and at the hot crossings the 500 kHz range's passband droops through -1.0 dB at the
+lowest codes (0 to 9), so those codes have no cutoff by this definition; the trim never picks them
+there.
+
 ## Open items
 
 The figures that are not met are listed in `signoff/pending` with their reasons and best
@@ -95,4 +142,4 @@ figures. At the time of the run named in the table they are:
 | Crossings of the ranges | trim within 3 %, the project's headroom bounds | trim within 2.1 % at all eight; well headroom 22.6 mV against 30 mV at two crossings | `doc/crossings.md` |
 
 The filter's differential output offset, which the next stage sees, is 2.7 to 62.8 mV over the
-ten seeds at the trimmed code (trim bench, extracted).
+ten seeds at code 16 on the worse range (trim bench, extracted, the run named in the table).

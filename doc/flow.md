@@ -50,7 +50,7 @@ every corner reads the same parasitics.
 
 After the flow, OpenSTA loads the routed netlist and its parasitics with one Liberty file at a
 time, reads the same constraints and reports the worst setup and hold slack. A group's figure is
-the worse of its two corners. Each session must also pass `check_setup`, annotate every driver
+the worse of its two corners. Each OpenSTA run must also pass `check_setup`, annotate every driver
 that has a load, and show no slew, capacitance or fanout violation.
 
 ## Results
