@@ -76,18 +76,11 @@ proc plot::magnitude {png title curves {fmin 10e3} {fmax 10e6} {gmin -60.0} {gma
         }
         if {[llength $points] < 2} { error "curve $label has fewer than two points in the plot" }
         append mvg "stroke $colour\nstroke-width 2\nfill none\npolyline [join $points { }]\n"
-        set ly [expr {$height - $bottom - 20 * ([llength $curves] - $row)}]
-        set lx [expr {$left + 16}]
-        append mvg "line $lx $ly [expr {$lx + 30}] $ly\nstroke none\nfill black\ntext [expr {$lx + 38}] [expr {$ly + 5}] '[string map {' {}} $label]'\n"
+        append mvg [legend $label [expr {$left + 16}] [expr {$height - $bottom - 20 * ([llength $curves] - $row)}]]
         incr row
     }
 
-    set mvgfile [file rootname $png].mvg
-    set channel [open $mvgfile w]
-    puts -nonewline $channel $mvg
-    close $channel
-    exec magick mvg:$mvgfile $png
-    file delete $mvgfile
+    render $mvg $png
 }
 
 # curves: list of {label colour xs ys ?dash?}; x on a log or linear axis, y scaled to the data
@@ -164,17 +157,10 @@ proc plot::lines {png title curves xaxis xlabel ylabel} {
         }
         set pattern [expr {$dash eq "dash" ? "stroke-dasharray 8,5\n" : "stroke-dasharray none\n"}]
         append mvg "stroke $colour\nstroke-width 2\nfill none\n${pattern}polyline [join $points { }]\n"
-        set ly [expr {$top + 16 + 18 * $row}]
-        set lx [expr {$left + 16}]
-        append mvg "line $lx $ly [expr {$lx + 30}] $ly\nstroke none\nfill black\ntext [expr {$lx + 38}] [expr {$ly + 5}] '[string map {' {}} $label]'\n"
+        append mvg [legend $label [expr {$left + 16}] [expr {$top + 16 + 18 * $row}]]
         incr row
     }
-    set mvgfile [file rootname $png].mvg
-    set channel [open $mvgfile w]
-    puts -nonewline $channel $mvg
-    close $channel
-    exec magick mvg:$mvgfile $png
-    file delete $mvgfile
+    render $mvg $png
 }
 
 # 1, 2 or 5 times a power of ten, for about five divisions of span
@@ -192,4 +178,18 @@ proc plot::si {x} {
         if {$x >= $scale} { return "[format %g [expr {$x / $scale}]]$suffix" }
     }
     return [format %g $x]
+}
+
+# A legend entry: a short line in the curve's stroke, then its label
+proc plot::legend {label x y} {
+    return "line $x $y [expr {$x + 30}] $y\nstroke none\nfill black\ntext [expr {$x + 38}] [expr {$y + 5}] '[string map {' {}} $label]'\n"
+}
+
+proc plot::render {mvg png} {
+    set mvgfile [file rootname $png].mvg
+    set channel [open $mvgfile w]
+    puts -nonewline $channel $mvg
+    close $channel
+    exec magick mvg:$mvgfile $png
+    file delete $mvgfile
 }
