@@ -44,8 +44,8 @@ bdota is drawn (`layout/bdota.tcl`) and every unit slot of the filter simulates 
 of it, with its fingers merged back to one device per schematic device (`make extracted`). The
 extracted columns below come from one run of `.ci/run` on a clean clone with an empty HOME
 (commit "Parameter currency row judged at typical, where the committed file belongs"), and the
-first cut's schematic figures at tt
-from the README of that cut stand beside them. Corners: tt is 1.8 V, 27 C; ss_cold is slow,
+first cut's schematic figures at tt from the README of that cut stand beside them. The last three
+rows come from the same run and name their own view. Corners: tt is 1.8 V, 27 C; ss_cold is slow,
 1.62 V, -40 C with resistors and capacitors high; ff_hot is fast, 1.98 V, 85 C with them low.
 Mismatch rows are ten fixed seeds at tt. The verdict is SIGNOFF OPEN: every row that is not met
 stands in `signoff/pending` with its reason. `signoff run signoff/bdota.toml` (DRC, LVS and the
@@ -70,9 +70,9 @@ unit's well row on the extraction) ends in SIGNOFF PASS.
 | CMFB loop phase margin, worst node, code and range (at least 45 degrees) | 41.2 | 63.3 | 67.3 | 58.5 | stab | yes |
 | Regulate loop phase margin (at least 45 degrees) | 49.3 | 60.9 | 60.0 | 62.1 | stab | yes |
 | Start-up after a 1 us supply ramp, trim register in transistors on the code pins (at most 50 us) | 27.5 | 13.7 | 32.0 | 13.85 | startup | yes |
-| Model -3 dB frequency against the transistors, code 16, worse range (within 5 %) | | -0.33 | -0.17 | -0.96 | model | yes |
-| Logic bench failures, reset test included (0) | | 0 | | | logic | yes |
-| Flow violations; setup and hold slack at slow and fast, 5 % derate (0; at least 0 ns) | | 0; 9.88, 0.93, 9.96, 0.26 ns | | | flow | yes |
+| Model -3 dB frequency against the transistors, code 16, worse range (within 5 %); model against extracted | | -0.33 | -0.17 | -0.96 | model | yes |
+| Logic bench failures, reset test included (0); register RTL around the model | | 0 | | | logic | yes |
+| Flow violations; setup and hold slack at slow and fast, 5 % derate (0; at least 0 ns); the register routed by the stock flow, its own Liberty corners | | 0; 9.88, 0.93, 9.96, 0.26 ns | | | flow | yes |
 
 Mismatch (ten seeds at tt, extracted): attenuation at least 31.2 dB and ripple at most 1.20 dB on
 both ranges after trim, output common mode within 7.3 mV (4.0 mV at one sigma against the

@@ -506,8 +506,29 @@ Open on the layout:
   for code 3 and rng 0 in Icarus 13, so the model ran nothing and the logic bench reported 252
   load failures. Each vector is now tested on its own.
 - **A tone's frequency list.** Reading -3 dB off two responses on different grids moves the figure
-  by up to 3.8 % at ten points a decade. The model runs its tones at exactly the frequencies that
-  the transistors' AC run wrote, 2 % apart, so the interpolation errors cancel.
+  by up to 3.8 % at ten points a decade (a worked case of the design review, M4). The model runs
+  its tones at exactly the frequencies that the transistors' AC run wrote, so the interpolation
+  errors cancel.
+- **Model bench without a figure under the range-select fault.** The grid first ran from 0.55 to
+  2 times the target in 2 % steps. With the planted fault the 500 kHz range at ss_cold has its
+  -3 dB point near 2.2 times the target, so the bench stopped with no value at that corner and the
+  sign-off could not count the fault as caught (a crash is no catch). The grid now runs from 0.3
+  to 3 times the target in 3 % steps; the clean figures moved by less than 0.02 %.
+- **Passband droop at the lowest codes.** The first trim-curve record stopped at ff_hot: on the
+  500 kHz range at codes 0 to 7 the gain at 10 kHz is 1.7 dB down and the passband sags through
+  -1.0 dB below it before the band edge, because the node conductances weigh more against the
+  smallest g. Those codes have no cutoff by the specification's definition. The record now marks
+  them and picks over the codes that have one; the trim never reaches them at that corner.
+- **Flow raced under make test.** The flow bench passed alone and failed in the clean-clone run
+  with "No rule to make target 2_1_floorplan.sdc": make test runs the two configurations with -j2,
+  and the stock flow's make inherited that job server through MAKEFLAGS. The flow script now
+  clears the make variables it inherits and runs the flow with -j1.
+- **Parameter check judged at every corner.** The row that compares the logic bench's fresh
+  parameters with the committed typical file had no corner list, so the bench ran at ss_cold and
+  ff_hot as well and read 61.6 % against the typical file. The row is judged at tt.
+- **Clean-clone run killed for memory.** One run of CI made beside the model records (24 Icarus
+  and several ngspice runs) lost eleven ngspice runs to the kernel's out-of-memory killer; each
+  whole-filter ngspice takes about 0.5 GB. CI runs alone.
 
 ## Open
 
