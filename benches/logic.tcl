@@ -16,8 +16,7 @@ set drift [model::drift [bench::read_file $params] [bench::read_file [file join 
 set here [pwd]
 cd $dir
 set status [catch {
-    exec iverilog -g2012 -o logic.vvp -I [file join $root benches] [file join $root rtl reelf_trim.sv] \
-        [file join $root model reelf_model.sv] [file join $root benches logic_tb.sv] 2>@1
+    model::compile $root logic.vvp logic_tb.sv [file join $root rtl reelf_trim.sv]
     exec vvp -n logic.vvp +reelf_params=[file tail $params] >logic.log 2>@1
 } message]
 cd $here

@@ -56,8 +56,7 @@ foreach {range target} $targets {
 # The model in Icarus, both ranges side by side
 set here [pwd]
 cd $dir
-exec iverilog -g2012 -o model.vvp [file join $root model reelf_model.sv] \
-    [file join $root benches model_response.sv] -I [file join $root benches] 2>@1
+model::compile $root model.vvp model_response.sv
 set channels {}
 foreach {range target} $targets {
     lappend channels [open |[list /usr/bin/time -f "cpu_seconds %U %S" vvp -n model.vvp +freqs=freqs_$range.txt \

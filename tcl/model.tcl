@@ -213,3 +213,9 @@ proc model::drift {text reference} {
     }
     return [expr {100.0 * $worst}]
 }
+
+# The model with a testbench from benches/ (and any other sources before it), compiled by Icarus
+proc model::compile {root output testbench args} {
+    set sources [concat $args [list [file join $root model reelf_model.sv] [file join $root benches $testbench]]]
+    exec iverilog -g2012 -o $output -I [file join $root benches] {*}$sources 2>@1
+}

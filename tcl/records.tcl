@@ -52,8 +52,7 @@ proc curve {name} {
     set dir [file join $::base $name]
     set figures [figures [bench::read_file [file join $dir model.out]]]
     set vvp [file join $dir model.vvp]
-    exec iverilog -g2012 -o $vvp [file join $::root model reelf_model.sv] \
-        [file join $::root benches model_response.sv] -I [file join $::root benches] 2>@1
+    model::compile $::root $vvp model_response.sv
     set jobs {}
     foreach {range target} $::targets {
         set label [dict get $::labels $range]

@@ -211,8 +211,7 @@ proc run_model {params freqs} {
     file mkdir $dir
     bench::write_file [file join $dir case.params] $params
     bench::write_file [file join $dir freqs.txt] "[join $freqs \n]\n"
-    exec iverilog -g2012 -o [file join $dir model.vvp] [file join $::root model reelf_model.sv] \
-        [file join $::root benches model_response.sv] -I [file join $::root benches] 2>@1
+    model::compile $::root [file join $dir model.vvp] model_response.sv
     set here [pwd]
     cd $dir
     set status [catch {exec vvp -n model.vvp +freqs=freqs.txt +code=16 +rng=0 +reelf_params=case.params 2>@1} text]
