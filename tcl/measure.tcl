@@ -62,11 +62,40 @@ proc measure::cutoff {freqs gains {ref 10e3} {drop 1.0}} {
             set fa [lindex $freqs [expr {$i - 1}]]
             set fb [lindex $freqs $i]
             set t [expr {($ga - $level) / ($ga - $gb)}]
-            set found [expr {$fa * pow($fb / $fa, $t)}]
+            set found [expr {$fa * pow(double($fb) / $fa, $t)}]
         }
     }
     if {$found eq ""} { error "the gain never falls through $drop dB below its value at $ref Hz" }
+    droop $freqs $gains $found $level
     return $found
+}
+
+# A passband that sags through the level and lies on a shelf below it until a steep band edge
+# would give a cutoff far inside the band, so it fails. A shelf is 2 dB more of fall taking over
+# shelf times the frequency, followed by 10 dB more within edge times it.
+proc measure::droop {freqs gains fc level {shelf 1.5} {edge 1.5}} {
+    set f2 [fall $freqs $gains $fc [expr {$level - 2.0}]]
+    if {$f2 eq "" || $f2 / $fc <= $shelf} return
+    set f12 [fall $freqs $gains $f2 [expr {$level - 12.0}]]
+    if {$f12 eq "" || $f12 / $f2 > $edge} return
+    error [format "the passband droops through %.2f dB at %.4g Hz, %.2f times below its band edge at %.4g Hz" \
+        $level $fc [expr {$f2 / $fc}] $f2]
+}
+
+# First frequency at or above from where the gain falls through level
+proc measure::fall {freqs gains from level} {
+    for {set i 1} {$i < [llength $freqs]} {incr i} {
+        set fb [lindex $freqs $i]
+        if {$fb < $from} continue
+        set gb [lindex $gains $i]
+        if {$gb >= $level} continue
+        set fa [lindex $freqs [expr {$i - 1}]]
+        set ga [lindex $gains [expr {$i - 1}]]
+        if {$ga < $level} { return [expr {max($fa, $from)}] }
+        set t [expr {($ga - $level) / ($ga - $gb)}]
+        return [expr {max($from, $fa * pow(double($fb) / $fa, $t))}]
+    }
+    return ""
 }
 
 # -3 dB frequency, against the gain at ref

@@ -91,8 +91,14 @@ proc curve {name} {
         for {set code 0} {$code < 32} {incr code} {
             lassign [model::tones [bench::read_file [file join $dir tones_${range}_$code.txt]]] freqs gains
             # a passband that droops through -1.0 dB before its band edge has no cutoff here
-            set fc [measure::cutoff $freqs $gains]
-            set fc [expr {$fc <= [lindex $freqs 1] ? "droop" : [format %.6e $fc]}]
+            if {[catch {measure::cutoff $freqs $gains} fc]} {
+                if {![string match "*droops through*" $fc]} { error $fc }
+                set fc droop
+            } elseif {$fc <= [lindex $freqs 1]} {
+                set fc droop
+            } else {
+                set fc [format %.6e $fc]
+            }
             lappend lines [format "%d %d %s %.6e" $range $code $fc [measure::f3db $freqs $gains]]
         }
     }

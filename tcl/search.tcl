@@ -67,9 +67,17 @@ proc search::cutoff {range code} {
 # Coarse codes, a geometric guess, then neighbours until the pick is inside the window
 proc search::trim {range target} {
     sweep $range {0 16 31}
-    set coarse {0 16 31}
+    set coarse {}
     set cutoffs {}
-    foreach code $coarse { lappend cutoffs [cutoff $range $code] }
+    foreach code {0 16 31} {
+        # the lowest codes may droop through the ripple band and have no cutoff
+        if {[catch {cutoff $range $code} fc]} {
+            if {$code != 0 || ![string match "*droops through*" $fc]} { error "range $range code $code: $fc" }
+            continue
+        }
+        lappend coarse $code
+        lappend cutoffs $fc
+    }
     set guess [trim::predict $coarse $cutoffs $target]
     set lo [expr {max(0, $guess - 1)}]
     set hi [expr {min(31, $guess + 1)}]

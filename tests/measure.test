@@ -87,9 +87,36 @@ test cutoff-10 {NaN from a failed analysis fails} -body {
     measure::cutoff {1e4 1e5 1e6} {0.0 NaN -3.0}
 } -returnCodes error -match glob -result {*non-number*}
 
-test cutoff-11 {the recorded response with two stopband lobes has its cutoff at 1 MHz} -body {
+test cutoff-11 {the recorded response with two stopband lobes has its cutoff just above 1 MHz} -body {
     lassign [read_pairs response_twopeaks.txt] f g
-    near [measure::cutoff $f $g] 1e6 1.0
+    near [measure::cutoff $f $g] [expr {1e6 * 1.1 ** (0.1 / 2.1)}] 1.0
+} -result 1
+
+# The recorded response with its passband sagging by 1.2 dB from 400 kHz up: the only fall
+# through -1.0 dB is at 400 kHz, and the steep edge near 1 MHz follows a shelf
+proc drooping {} {
+    lassign [read_pairs response_twopeaks.txt] f g
+    set sagged {}
+    foreach x $f y $g { lappend sagged [expr {$x >= 4e5 ? $y - 1.2 : $y}] }
+    return [list $f $sagged]
+}
+
+test cutoff-12 {a passband that droops through -1.0 dB before the band edge fails} -body {
+    lassign [drooping] f g
+    measure::cutoff $f $g
+} -returnCodes error -match glob -result {*droops through*}
+
+test cutoff-13 {a sag that falls through -1.0 dB near the band edge is no droop} -body {
+    lassign [read_pairs response_twopeaks.txt] f g
+    set sagged {}
+    foreach x $f y $g { lappend sagged [expr {$x >= 4e5 ? $y - 0.5 : $y}] }
+    set fc [measure::cutoff $f $sagged]
+    expr {$fc > 0.7e6 && $fc < 1e6}
+} -result 1
+
+test cutoff-14 {the -3 dB frequency of the drooping response is still read} -body {
+    lassign [drooping] f g
+    expr {[measure::f3db $f $g] > 0.9e6}
 } -result 1
 
 # Ripple
