@@ -1,169 +1,137 @@
-# bdota layout, drawn with the kit's device procedures
+# bdota, drawn as an abutting tile with the kit's device procedures
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bdota.tcl
 
-# Devices of the schematic
-# name model W L fingers drain gate source, W in total and L in um. Fingers keep the
-# schematic's width, since the model parameters depend on it, except where matching splits a device: MB's
-# halves, one for each well of the cross-quad, take two 6.25 um fingers (the schematic has
-# five of 5 um), and each side of the regamp's common-centroid pair two of 5 um (one of 10).
-set core_devices {
-    M1a  pfet_01v8     12.5 0.5  2  xp    vgmb vddl
-    M1b  pfet_01v8     12.5 0.5  2  xp    vgmb vddl
-    M21a pfet_01v8     12.5 0.5  2  xn    vgmb vddl
-    M21b pfet_01v8     12.5 0.5  2  xn    vgmb vddl
-    M2   pfet_01v8_lvt 44   0.55 4  outp  gcp  xp
-    M22  pfet_01v8_lvt 44   0.55 4  outn  gcn  xn
-    M3   nfet_01v8_lvt 64   0.5  16 outp  vcn  csp
-    M23  nfet_01v8_lvt 64   0.5  16 outn  vcn  csn
-    M4   nfet_01v8     128  4    32 csp   ibn  vss
-    M24  nfet_01v8     128  4    32 csn   ibn  vss
-    M5   pfet_01v8     240  3    24 wellp vgls vdd
-    M25  pfet_01v8     240  3    24 welln vgls vdd
-    M6   nfet_01v8_lvt 8    0.5  2  inp   vcn  lsp
-    M26  nfet_01v8_lvt 8    0.5  2  inn   vcn  lsn
-    M7   nfet_01v8     16   4    4  lsp   vgln vss
-    M27  nfet_01v8     16   4    4  lsn   vgln vss
-}
-set regamp_devices {
-    M1  nfet_01v8     10  1   2 f1   inp tail
-    M2  nfet_01v8     10  1   2 f2   inn tail
-    M0  nfet_01v8     2   2   1 tail ib  vss
-    M3  pfet_01v8     6   2   1 f1   vbp vdd
-    M4  pfet_01v8     6   2   1 f2   vbp vdd
-    M5  pfet_01v8     4   0.5 1 c1   vcp f1
-    M6  pfet_01v8     4   0.5 1 out  vcp f2
-    M7  nfet_01v8_lvt 2   0.5 1 c1   vcn m1
-    M8  nfet_01v8_lvt 2   0.5 1 out  vcn m2
-    M9  nfet_01v8     2   2   1 m1   c1  vss
-    M10 nfet_01v8     2   2   1 m2   c1  vss
-}
-set cmfbamp_devices {
-    M1  nfet_01v8_lvt 16  1   2  p   sp  ta
-    M2  nfet_01v8_lvt 16  1   2  q   vcm ta
-    M3  nfet_01v8_lvt 16  1   2  p   sn  tb
-    M4  nfet_01v8_lvt 16  1   2  q   vcm tb
-    M5  nfet_01v8     2   2   1  ta  ib  vss
-    M6  nfet_01v8     2   2   1  tb  ib  vss
-    M7  pfet_01v8_lvt 8   1   8  p   p   vdd
-    M8  pfet_01v8_lvt 8   1   8  q   q   vdd
-    M9  pfet_01v8_lvt 12  1   12 out p   vdd
-    M10 nfet_01v8_lvt 8   0.5 1  vdd vg  out
-    M11 nfet_01v8     50  1   5  out nb  vss
-    M16 nfet_01v8     1   2   1  pb  ib  vss
-    M17 pfet_01v8_lvt 4   1   1  pb  pb  vdd
-    M18 pfet_01v8_lvt 4   1   1  nb  pb  vdd
-    M19 nfet_01v8     10  1   1  nb  nb  vss
-    M12 pfet_01v8_lvt 1   8   1  vg  p   vdd
-    M13 pfet_01v8_lvt 1   8   1  nq  q   vdd
-    M14 nfet_01v8_lvt 1   5   1  nq  nq  out
-    M15 nfet_01v8_lvt 1   5   1  vg  nq  out
+# Sizes as drawn: model, finger width and length in um, fingers. The schematic holds the same.
+# An n-side device takes the size of its p-side twin.
+set sizes {
+    M1         pfet_01v8      6.25  0.5   4
+    M2         pfet_01v8_lvt  11    0.55  4
+    M3         nfet_01v8_lvt  4     0.5   16
+    M4         nfet_01v8      4     4     32
+    M5         pfet_01v8      10    3     24
+    M6         nfet_01v8_lvt  4     0.5   2
+    M7         nfet_01v8      4     4     4
+    R1         res_high_po_0p69 0.69 77   1
+    C42        mim            6     6     1
+    regamp/M1  nfet_01v8      5     1     2
+    regamp/M2  nfet_01v8      5     1     2
+    regamp/M0  nfet_01v8      2     2     1
+    regamp/M3  pfet_01v8      6     2     1
+    regamp/M4  pfet_01v8      6     2     1
+    regamp/M5  pfet_01v8      4     0.5   1
+    regamp/M6  pfet_01v8      4     0.5   1
+    regamp/M7  nfet_01v8_lvt  2     0.5   1
+    regamp/M8  nfet_01v8_lvt  2     0.5   1
+    regamp/M9  nfet_01v8      2     2     1
+    regamp/M10 nfet_01v8      2     2     1
+    regamp/C1  mim            16    16    1
+    cmfbamp/M1  nfet_01v8_lvt 8     1     2
+    cmfbamp/M2  nfet_01v8_lvt 8     1     2
+    cmfbamp/M3  nfet_01v8_lvt 8     1     2
+    cmfbamp/M4  nfet_01v8_lvt 8     1     2
+    cmfbamp/M5  nfet_01v8     2     2     1
+    cmfbamp/M6  nfet_01v8     2     2     1
+    cmfbamp/M7  pfet_01v8_lvt 1     1     8
+    cmfbamp/M8  pfet_01v8_lvt 1     1     8
+    cmfbamp/M9  pfet_01v8_lvt 1     1     12
+    cmfbamp/M10 nfet_01v8_lvt 8     0.5   1
+    cmfbamp/M11 nfet_01v8     10    1     5
+    cmfbamp/M12 pfet_01v8_lvt 1     8     1
+    cmfbamp/M13 pfet_01v8_lvt 1     8     1
+    cmfbamp/M14 nfet_01v8_lvt 1     5     1
+    cmfbamp/M15 nfet_01v8_lvt 1     5     1
+    cmfbamp/M16 nfet_01v8     1     2     1
+    cmfbamp/M17 pfet_01v8_lvt 4     1     1
+    cmfbamp/M18 pfet_01v8_lvt 4     1     1
+    cmfbamp/M19 nfet_01v8     10    1     1
+    cmfbamp/C1  mim           32    16    1
+    cmfbamp/C2  mim           32    16    1
 }
 
-# Resistors (name, model, L, first and second terminal) and MIM capacitors (name, W, L, top, bottom)
-set core_resistors {
-    R1  res_high_po_0p69 77 inp wellp
-    R21 res_high_po_0p69 77 inn welln
+# Connections: drain gate source body, or the two ends of a resistor or capacitor (top plate first)
+set core {
+    M1  {xp vgmb vddl wellp}     M21 {xn vgmb vddl welln}
+    M2  {outp gcp xp vdd}        M22 {outn gcn xn vdd}
+    M3  {outp vcn csp vss}       M23 {outn vcn csn vss}
+    M4  {csp ibn vss vss}        M24 {csn ibn vss vss}
+    M5  {wellp vgls vdd vdd}     M25 {welln vgls vdd vdd}
+    M6  {inp vcn lsp vss}        M26 {inn vcn lsn vss}
+    M7  {lsp vgln vss vss}       M27 {lsn vgln vss vss}
+    R1  {inp wellp}              R21 {inn welln}
+    C42 {inp outn}               C41 {inn outp}
 }
-set core_capacitors {
-    C41 6 6 inn outp
-    C42 6 6 inp outn
+set regamp {
+    M1 {f1 inp tail vss}  M2 {f2 inn tail vss}  M0 {tail ib vss vss}
+    M3 {f1 vbp vdd vdd}   M4 {f2 vbp vdd vdd}   M5 {c1 vcp f1 vdd}    M6 {out vcp f2 vdd}
+    M7 {c1 vcn m1 vss}    M8 {out vcn m2 vss}   M9 {m1 c1 vss vss}    M10 {m2 c1 vss vss}
+    C1 {tail vss}
 }
-set regamp_capacitors {
-    C1 16 16 tail vss
+set cmfbamp {
+    M1 {p sp ta vss}      M2 {q vcm ta vss}     M3 {p sn tb vss}      M4 {q vcm tb vss}
+    M5 {ta ib vss vss}    M6 {tb ib vss vss}    M7 {p p vdd vdd}      M8 {q q vdd vdd}
+    M9 {out p vdd vdd}    M10 {vdd vg out vss}  M11 {out nb vss vss}  M16 {pb ib vss vss}
+    M17 {pb pb vdd vdd}   M18 {nb pb vdd vdd}   M19 {nb nb vss vss}   M12 {vg p vdd vdd}
+    M13 {nq q vdd vdd}    M14 {nq nq out vss}   M15 {vg nq out vss}
+    C1 {vg vss}           C2 {vg vdd}
 }
-set cmfbamp_capacitors {
-    C1 16 32 vg vss
-    C2 16 32 vg vdd
-}
-
-# Subcircuit instances: ports in the schematic's order, and the nets they meet
-set regamp_ports  {inp inn out ib vbp vcp vcn vdd vss}
-set cmfbamp_ports {sp sn vcm out vg ib vcn vdd vss}
 set instances {
-    x1  regamp  {vreg xp gcp ibreg vbp vcp vcn vdd vss}
-    x21 regamp  {vreg xn gcn ibreg vbp vcp vcn vdd vss}
-    x3  cmfbamp {outp outn vcm vgmb vgi ibcm vcn vdd vss}
+    x1  regamp  {inp vreg inn xp out gcp ib ibreg}
+    x21 regamp  {inp vreg inn xn out gcn ib ibreg}
+    x3  cmfbamp {sp outp sn outn out vgmb vg vgi ib ibcm}
 }
-
 set ports {inp inn outp outn vgmb vgi vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss}
+set globals {vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss}
+set supplies {vdd 2.0 vss 2.0 vddl 2.0}
 set labelled {wellp welln xp xn gcp gcn csp csn lsp lsn}
 
-# Floorplan, bottom to top. A row holds groups, each in one well (or the substrate) with one
-# tap strip; a group holds islands of shared diffusion, written as finger sequences. "-" is
-# a dummy finger, tied to the rail. An island breaks where two fingers share no net.
-set rows {
-    sinks_a {
-        {psub vss {- M4 M4 M24 M24 M4 M4 M24 M24 M24 M24 M4 M4 M24 M24 M4 M4 -}}
-    }
-    sinks_b {
-        {psub vss {- M24 M24 M4 M4 M24 M24 M4 M4 M4 M4 M24 M24 M4 M4 M24 M24 -}}
-    }
-    sinks_c {
-        {psub vss {- M24 M24 M4 M4 M24 M24 M4 M4 M4 M4 M24 M24 M4 M4 M24 M24 -}}
-    }
-    sinks_d {
-        {psub vss {- M4 M4 M24 M24 M4 M4 M24 M24 M24 M24 M4 M4 M24 M24 M4 M4 -}}
-    }
-    cascodes {
-        {psub vss {-} {M3 M3} {M23 M23} {M3 M3} {M23 M23} {M3 M3} {M23 M23} {M3 M3} {M23 M23}
-                  {M23 M23} {M3 M3} {M23 M23} {M3 M3} {M23 M23} {M3 M3} {M23 M23} {M3 M3} {-}
-                  {-} {M6} {M26 M26} {M6} {-}}
-        {psub vss {- M27 M27 M7 M7 M7 M7 M27 M27 -}}
-    }
-    regamp_n {
-        {psub vss {x1/M1 x1/M2 x1/M2 x1/M1} {x1/M0} {x1/M9 x1/M10} {x1/M7} {x1/M8}}
-        {psub vss {x21/M1 x21/M2 x21/M2 x21/M1} {x21/M0} {x21/M9 x21/M10} {x21/M7} {x21/M8}}
-    }
-    cmfbamp_n {
-        {psub vss {x3/M1 x3/M2 x3/M4 x3/M3 x3/M3 x3/M4 x3/M2 x3/M1} {x3/M5 x3/M6}
-                   {x3/M11 x3/M11 x3/M11 x3/M11 x3/M11} {x3/M19} {x3/M16} {x3/M10} {x3/M14 x3/M15}}
-    }
-    cmfbamp_p {
-        {nwell vdd {x3/M7 x3/M7 x3/M7 x3/M7 x3/M7 x3/M7 x3/M7 x3/M7}
-                   {x3/M8 x3/M8 x3/M8 x3/M8 x3/M8 x3/M8 x3/M8 x3/M8}
-                   {x3/M9 x3/M9 x3/M9 x3/M9 x3/M9 x3/M9 x3/M9 x3/M9 x3/M9 x3/M9 x3/M9 x3/M9}
-                   {x3/M17 x3/M18} {x3/M12} {x3/M13}}
-    }
-    cascodes_p {
-        {nwell vdd {M2 M2} {M22 M22 M22 M22} {M2 M2} {x1/M3 x1/M4} {x1/M5} {x1/M6}
-                   {x21/M3 x21/M4} {x21/M5} {x21/M6}}
-    }
-    sources_a {
-        {nwell vdd {- M5 M5 M25 M25 M5 M5 M25 M25 M5 M5 M25 M25
-                   M25 M25 M5 M5 M25 M25 M5 M5 M25 M25 M5 M5 -}}
-    }
-    sources_b {
-        {nwell vdd {- M25 M25 M5 M5 M25 M25 M5 M5 M25 M25 M5 M5
-                   M5 M5 M25 M25 M5 M5 M25 M25 M5 M5 M25 M25 -}}
-    }
-    mb_upper {
-        {nwell wellp {M1a M1a}}
-        {nwell welln {M21a M21a}}
-    }
-    mb_lower {
-        {nwell welln {M21b M21b}}
-        {nwell wellp {M1b M1b}}
-    }
-    passives {
-        {psub vss {res - R1 R21 -}}
-        {none {} {mim C41} {mim C42} {mim x3/C1} {mim x3/C2} {mim x1/C1} {mim x21/C1}}
-    }
-}
-set nmos_band {sinks_a sinks_b sinks_c sinks_d cascodes regamp_n cmfbamp_n}
+# The n half is the mirror image of the p half: its devices and nets
+set twins {M1 M21 M2 M22 M3 M23 M4 M24 M5 M25 M6 M26 M7 M27 R1 R21 C42 C41 x1 x21
+    x3/M1 x3/M3 x3/M2 x3/M4 x3/M5 x3/M6 x3/C1 x3/C2 x3/M12 x3/M13 x3/M17 x3/M18
+    wellp welln xp xn gcp gcn csp csn lsp lsn inp inn outp outn x3/ta x3/tb}
 
-# Order of the trunks from the rows outwards, and of the tracks in a channel. The well nodes
-# come first, to keep them short, and quiet lines sit between the two halves of a pair.
-set net_order {
-    wellp vdd welln vgls inp vss inn vddl outp vcn outn vbp xp vcp xn ibn gcp vreg gcn
-    csp vgln csn ibreg lsp ibcm lsn vgmb vcm vgi
-}
-set pair_space 1.0
+# Floorplan, bottom up. Each row lists groups of the p half from the centre line outwards,
+# and the groups that straddle the centre line. A group is {well gates taps islands}: the
+# well (psub, or an n-well with its net), the side of its gate contacts and of its tap strip,
+# and its islands of shared diffusion as finger lists, left to right, "-" for a dummy.
+# Strips go to the side opposite the gates, except the nets listed after "up" or "down".
+proc fingers {device count} {lrepeat $count $device}
+set rows [list \
+    mim {} {} \
+    sinks_a [list [list psub top bottom [list - {*}[fingers M4 16] -]]] {} \
+    sinks_b [list [list psub top bottom [list - {*}[fingers M4 16] -]]] {} \
+    cascodes [list \
+        [list psub top bottom {- x3/M5 -} {- x3/M1 -} {- x3/M2 -} {- x3/M2 -} {- x3/M1 -}] \
+        [list psub top bottom {- M6 M6 -} [list - {*}[fingers M7 4] -] [list - {*}[fingers M3 16] -]]] {} \
+    regamp_n [list \
+        [list psub top bottom {- x1/M1 -} {- x1/M2 -} {- x1/M2 -} {- x1/M1 -} {x1/M0} \
+            {x1/M7} {x1/M8} {x1/M9} {x1/M10}]] \
+        [list [list psub top bottom {x3/M14} {x3/M16} [fingers x3/M11 5] {x3/M10} {x3/M19} {x3/M15}]] \
+    pmos [list \
+        [list {nwell vdd} top bottom {x1/M3} {x1/M4} {x1/M5} {x1/M6} [fingers M2 4] {x3/M12} {x3/M17} \
+            [list - {*}[fingers x3/M9 6] -] {- x3/M7 x3/M8 x3/M8 x3/M7 x3/M7 x3/M8 x3/M8 x3/M7 -}]] {} \
+    quad_low [list \
+        [list {nwell welln} top top {- M21 M21 -} tap inner] \
+        [list {nwell vdd} bottom bottom [list - {*}[fingers M5 12] -] up wellp]] {} \
+    levelshift {{res R1}} {} \
+    quad_high [list \
+        [list {nwell wellp} bottom bottom {- M1 M1 -} tap outer] \
+        [list {nwell vdd} top top [list - {*}[fingers M5 12] -] down wellp]] {} \
+]
+set nmos_band {sinks_a sinks_b cascodes regamp_n}
+set quad {quad_low levelshift quad_high}
 
-# Track and trunk widths: supplies are wider
-set wide_nets {vdd 0.8 vss 0.8 vddl 0.8}
-set track_width 0.4
-set track_space 0.5
-set trunk_space 0.6
+# MIM row from the centre line outwards, p half
+set mims {x3/C1 x1/C1 C42}
+
+# Spacing: between groups, islands and MIMs, the gap on the centre line, tracks and risers
+set group_space 1.4
+set well_space 3.2
+set island_space 0.6
+set centre_gap 3.2
+set track_width 0.3
+set track_space 0.4
+set riser_width 0.4
+set riser_pitch 1.0
 
 # Geometry helpers, in um
 
@@ -172,24 +140,19 @@ proc grid {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
 proc via_at {kind x y} {
-    set half [dict get {via1 0.13 via2 0.14 via3 0.16} $kind]
+    set half [dict get {via1 0.13 via2 0.14 via3 0.16 mcon 0.085} $kind]
     box [grid [expr {$x - $half}]]um [grid [expr {$y - $half}]]um \
         [grid [expr {$x + $half}]]um [grid [expr {$y + $half}]]um
     sky130::${kind}_draw
 }
 
-proc mcon_at {x y} {
-    box [grid [expr {$x - 0.085}]]um [grid [expr {$y - 0.085}]]um \
-        [grid [expr {$x + 0.085}]]um [grid [expr {$y + 0.085}]]um
-    sky130::mcon_draw
-}
-
-# Tap strip along x, li only, so that metal1 crosses it freely
+# Tap strip along x, in li only, so that metal1 crosses it freely
 proc tap_strip {kind x1 x2 y} {
     set contact [dict get {psub psc nwell nsc} $kind]
     set implant [dict get {psub psd nwell nsd} $kind]
@@ -197,7 +160,6 @@ proc tap_strip {kind x1 x2 y} {
     rect li [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
     rect $implant [expr {$x1 - 0.12}] [expr {$y - 0.085}] [expr {$x2 + 0.12}] [expr {$y + 0.085}]
 }
-
 proc tap_column {kind x y1 y2} {
     set contact [dict get {psub psc nwell nsc} $kind]
     set implant [dict get {psub psd nwell nsd} $kind]
@@ -206,492 +168,911 @@ proc tap_column {kind x y1 y2} {
     rect $implant [expr {$x - 0.085}] [expr {$y1 - 0.12}] [expr {$x + 0.085}] [expr {$y2 + 0.12}]
 }
 
-# Device table: every device of the flattened cell, with its nets
+# Device table: every device of the flattened cell, with its size and nets
+
+proc twin {name} {
+    global twin_of
+    if {[info exists twin_of($name)]} { return $twin_of($name) }
+    if {[regexp {^(x1|x21)/(.*)$} $name -> instance rest]} { return "$twin_of($instance)/$rest" }
+    return $name
+}
+foreach {a b} $twins {
+    set twin_of($a) $b
+    set twin_of($b) $a
+}
 
 set device {}
-proc add_devices {prefix table netmap} {
-    global device
-    foreach {name model w l fingers d g s} $table {
-        set nets {}
-        foreach net [list $d $g $s] {
-            lappend nets [expr {[dict exists $netmap $net] ? [dict get $netmap $net] : "$prefix$net"}]
+proc add_device {name key nets} {
+    global device sizes
+    set size [lsearch -inline -index 0 -exact [lmap {k m w l n} $sizes {list $k $m $w $l $n}] $key]
+    if {$size eq ""} { error "no size for $key" }
+    lassign $size - model w l nf
+    dict set device $name [dict create model $model w $w l $l nf $nf nets $nets placed 0]
+}
+set sized [lmap {key model w l nf} $sizes {set key}]
+foreach {name nets} $core {
+    add_device $name [expr {$name in $sized ? $name : [twin $name]}] $nets
+}
+foreach {instance cell map} $instances {
+    foreach {name nets} [set $cell] {
+        set flat {}
+        foreach net $nets {
+            lappend flat [expr {[dict exists $map $net] ? [dict get $map $net] :
+                [lsearch -exact {vdd vss vbp vcp vcn vcm} $net] >= 0 ? $net : "$instance/$net"}]
         }
-        if {$prefix ne ""} {set name $prefix$name}
-        dict set device $name [dict create model $model w [expr {double($w) / $fingers}] l $l \
-            fingers $fingers placed 0 nets $nets]
+        set key [expr {$cell eq "regamp" ? "regamp/$name" : "cmfbamp/$name"}]
+        add_device $instance/$name $key $flat
     }
 }
-proc add_capacitors {prefix table netmap} {
+
+# Islands
+
+proc mark {name} {
     global device
-    foreach {name w l top bottom} $table {
-        set nets {}
-        foreach net [list $top $bottom] {
-            lappend nets [expr {[dict exists $netmap $net] ? [dict get $netmap $net] : "$prefix$net"}]
+    dict set device $name placed [expr {[dict get $device $name placed] + 1}]
+}
+proc is_mos {name} {
+    global device
+    expr {$name ne "-" && [string match *fet* [dict get $device $name model]]}
+}
+proc net_of {name role} {
+    global device
+    lindex [dict get $device $name nets] [dict get {d 0 g 1 s 2 b 3} $role]
+}
+
+# Orientation of each finger: its device and the roles (d or s) of its left and right strips
+proc orient {fingers} {
+    set real [lsearch -all -not -exact $fingers -]
+    if {![llength $real]} { error "island of dummies only: $fingers" }
+    set first [lindex $real 0]
+    set last [lindex $real end]
+    if {$last - $first + 1 != [llength $real]} { error "dummy inside an island: $fingers" }
+    set result {}
+    set right ""
+    foreach index $real {
+        set name [lindex $fingers $index]
+        set d [net_of $name d]
+        set s [net_of $name s]
+        if {$right eq ""} {
+            set roles {s d}
+            set next [lindex $fingers [expr {$index + 1}]]
+            if {$next ni {- ""} && $d ni [list [net_of $next d] [net_of $next s]]} { set roles {d s} }
+        } elseif {$right eq $s} {
+            set roles {s d}
+        } elseif {$right eq $d} {
+            set roles {d s}
+        } else {
+            error "$name shares no strip with its neighbour in $fingers"
         }
-        dict set device $prefix$name [dict create model mim w $w l $l fingers 1 placed 0 nets $nets]
+        lappend result [list $name {*}$roles]
+        set right [net_of $name [lindex $roles 1]]
     }
+    return $result
 }
 
-set identity {}
-foreach net [concat $ports $labelled] {dict set identity $net $net}
-add_devices "" $core_devices $identity
-add_capacitors "" $core_capacitors $identity
-foreach {name kind l one two} $core_resistors {
-    set w [string map {p .} [string range $kind end-3 end]]
-    dict set device $name [dict create model res kind $kind w $w l $l fingers 1 placed 0 \
-        nets [list $one $two]]
-}
-foreach {instance cell nets} $instances {
-    set netmap {}
-    foreach port [set ${cell}_ports] net $nets {dict set netmap $port $net}
-    add_devices "$instance/" [set ${cell}_devices] $netmap
-    if {[info exists ${cell}_capacitors]} {
-        add_capacitors "$instance/" [set ${cell}_capacitors] $netmap
-    }
-}
-
-# Kit geometry of a MOS island drawn at origin x0 y0 with nf fingers
-proc gate_contact_offset {model} {
-    return [expr {[string match p* $model] ? 0.32 : 0.275}]
-}
-proc island_width {l nf} {
-    return [expr {($nf - 1) * ($l + 0.29) + $l + 0.58}]
-}
-
-# Split a finger sequence into islands of shared diffusion.
-# Each island: model w l strips gates, with a net for every strip and gate.
-proc islands_of {sequence rail_of template} {
-    global device
-    set real [lsearch -all -inline -not -exact $sequence -]
-    set first [expr {[llength $real] ? [lindex $real 0] : $template}]
-    set islands {}
+# Strip and gate nets of an oriented island, with its dummies on both ends. A dummy ties all
+# its terminals to the strip it shares, since LVS drops only a device on one net.
+proc island_nets {oriented before after} {
     set strips {}
     set gates {}
-    set model ""
-    set count [llength $sequence]
-    for {set i 0} {$i < $count} {incr i} {
-        set finger [lindex $sequence $i]
-        if {$finger eq "-"} {
-            set m [dict get $device $first model]
-            set rail [dict get $rail_of [string index $m 0]]
-            lassign [list $rail $rail $rail] d g s
-            set w [dict get $device $first w]
-            set l [dict get $device $first l]
-        } else {
-            set m [dict get $device $finger model]
-            lassign [dict get $device $finger nets] d g s
-            set w [dict get $device $finger w]
-            set l [dict get $device $finger l]
-            dict set device $finger placed [expr {[dict get $device $finger placed] + 1}]
-        }
-        set left [lindex $strips end]
-        if {$left ne "" && $left ne $d && $left ne $s} {
-            lappend islands [list $model $iw $il $strips $gates]
-            set strips {}
-            set gates {}
-            set left ""
-        }
-        if {[llength $strips] && ($m ne $model || $w != $iw || $l != $il)} {
-            error "mixed devices in one island at $finger"
-        }
-        if {$left eq ""} {
-            set next [lindex $sequence [expr {$i + 1}]]
-            set after {}
-            if {$next eq "-"} {
-                set after [list [dict get $rail_of [string index $m 0]]]
-            } elseif {$next ne ""} {
-                set after [lrange [dict get $device $next nets] 0 0]
-                lappend after [lindex [dict get $device $next nets] 2]
-            }
-            if {[lsearch -exact $after $s] >= 0 && [lsearch -exact $after $d] < 0} {
-                lappend strips $d $s
-            } else {
-                lappend strips $s $d
-            }
-        } else {
-            lappend strips [expr {$left eq $s ? $d : $s}]
-        }
-        lappend gates $g
-        set model $m
-        set iw $w
-        set il $l
+    lassign [lindex $oriented 0] name left
+    set edge [net_of $name $left]
+    for {set i 0} {$i < $before} {incr i} {
+        lappend strips $edge
+        lappend gates $edge
     }
-    lappend islands [list $model $iw $il $strips $gates]
-    return $islands
+    foreach finger $oriented {
+        lassign $finger name left right
+        lappend strips [net_of $name $left]
+        lappend gates [net_of $name g]
+    }
+    lappend strips [net_of $name $right]
+    for {set i 0} {$i < $after} {incr i} {
+        lappend gates [lindex $strips end]
+        lappend strips [lindex $strips end]
+    }
+    return [list $strips $gates]
 }
 
-# The kit's procedures draw at the origin of the edit cell, so every island is its own cell,
-# drawn once for each geometry and placed with its origin at x0 y0
-proc place {cell x0 y0 draw parameters} {
-    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+# The mirror image of an island: the fingers in reverse order, each the twin device turned round
+proc mirror_island {oriented} {
+    lreverse [lmap finger $oriented {
+        lassign $finger name left right
+        list [twin $name] $right $left
+    }]
+}
+
+proc pitch {l} { expr {$l + 0.29} }
+proc island_width {l nf} { expr {($nf - 1) * ($l + 0.29) + $l + 0.58} }
+proc gate_offset {model} { expr {[string match p* $model] ? 0.32 : 0.275} }
+
+# Groups: islands side by side over one tap strip, laid out in local coordinates. Gates on
+# top align the islands' diffusion bottoms on y = 0, gates below align their tops on y = 0.
+proc parse_group {group} {
+    lassign $group well gates taps
+    set islands {}
+    set turned {}
+    set rest [lrange $group 3 end]
+    for {set i 0} {$i < [llength $rest]} {incr i} {
+        set item [lindex $rest $i]
+        if {$item in {up down}} {
+            dict set turned [lindex $rest [incr i]] $item
+        } elseif {$item eq "tap"} {
+            set taps [list $taps [lindex $rest [incr i]]]
+        } else {
+            lappend islands $item
+        }
+    }
+    return [list $well $gates $taps $islands $turned]
+}
+
+proc rail_of {well} {
+    if {$well eq "psub"} { return vss }
+    return [expr {[lindex $well 1] eq "vdd" ? "vdd" : "vddl"}]
+}
+
+proc layout_group {group} {
+    global device island_space
+    lassign [parse_group $group] well gates taps islands turned
+    set rail [rail_of $well]
+    set x 0.0
+    set bottom 0.0
+    set top 0.0
+    set placed {}
+    foreach fingers $islands {
+        set oriented [orient $fingers]
+        set before [lsearch -not -exact $fingers -]
+        set after [expr {[llength $fingers] - 1 - [lindex [lsearch -all -not -exact $fingers -] end]}]
+        set name [lindex $oriented 0 0]
+        foreach key {model w l} { set $key [dict get $device $name $key] }
+        foreach finger $oriented {
+            set other [lindex $finger 0]
+            if {[dict get $device $other model] ne $model || [dict get $device $other w] != $w
+                    || [dict get $device $other l] != $l} {
+                error "$other differs from $name in one island"
+            }
+        }
+        set nf [llength $fingers]
+        set width [island_width $l $nf]
+        set pad [expr {[gate_offset $model] + 0.185}]
+        # the kit's n-well reaches 0.31 um past a pfet's diffusion
+        set past [expr {[string match p* $model] ? 0.31 : 0.13}]
+        if {$gates eq "top"} {
+            set ydb 0.0
+            set top [expr {max($top, $w + $pad)}]
+            set bottom [expr {min($bottom, -$past)}]
+        } else {
+            set ydb [expr {-$w}]
+            set top [expr {max($top, $past)}]
+            set bottom [expr {min($bottom, -$w - $pad)}]
+        }
+        lappend placed [dict create oriented $oriented before $before after $after model $model \
+            w $w l $l nf $nf x $x ydb $ydb width $width]
+        set x [expr {$x + $width + $island_space}]
+    }
+    set width [expr {$x - $island_space}]
+
+    # the tap strip clears the gate contacts by more than it clears diffusion
+    set tapside [lindex $taps 0]
+    set clear [expr {$tapside eq $gates ? 0.385 : 0.47}]
+    if {$tapside eq "bottom"} {
+        set ytap [expr {$bottom - $clear - 0.085}]
+        set bottom [expr {$ytap - 0.3}]
+    } else {
+        set ytap [expr {$top + $clear + 0.085}]
+        set top [expr {$ytap + 0.3}]
+    }
+    return [dict create well $well gates $gates taps $taps turned $turned rail $rail \
+        islands $placed width $width bottom $bottom top $top ytap $ytap]
+}
+
+# Placing a group: its islands, tap strip and well with the row's base on y = 0, and the
+# terminals that its stubs carry to the channels. The n half takes the mirror image.
+
+proc flat {net} { string map {/ _} $net }
+
+proc place_group {layout x0 mirror} {
+    global device stress
+    dict with layout {}
+    set base [expr {-$bottom}]
+    set wellnet [expr {$well eq "psub" ? "vss" : [lindex $well 1]}]
+    if {$mirror} { set wellnet [twin $wellnet] }
+    set items {}
+    set terminals {}
+    foreach island $islands {
+        set oriented [dict get $island oriented]
+        lassign [list [dict get $island before] [dict get $island after]] left right
+        if {$mirror} {
+            set oriented [mirror_island $oriented]
+            lassign [list $right $left] left right
+        }
+        lassign [island_nets $oriented $left $right] strips gatenets
+        foreach key {model w l nf ydb} { set $key [dict get $island $key] }
+        set iw [dict get $island width]
+        set xl [expr {$x0 + [dict get $island x]}]
+        if {$mirror} { set xl [expr {-$xl - $iw}] }
+        set step [pitch $l]
+        set y1 [expr {$base + $ydb}]
+        set y2 [expr {$y1 + $w}]
+        lappend items [list island $model $w $l $nf [expr {$gates eq "top"}] $xl $y1]
+
+        set strip_dir [expr {$gates eq "top" ? "down" : "up"}]
+        set k 0
+        foreach net $strips {
+            set dir [expr {[dict exists $turned $net] ? [dict get $turned $net] :
+                [dict exists $turned [twin $net]] ? [dict get $turned [twin $net]] : $strip_dir}]
+            lappend terminals [list $net [expr {$xl + 0.145 + $k * $step}] \
+                [expr {$dir eq "down" ? $y1 : $y2}] $dir m1]
+            incr k
+        }
+        set gy [expr {$gates eq "top" ? $y2 + [gate_offset $model] : $y1 - [gate_offset $model]}]
+        set gate_dir [expr {$gates eq "top" ? "up" : "down"}]
+        set k 0
+        foreach net $gatenets {
+            set xg [expr {$xl + 0.145 + ($k + 0.5) * $step}]
+            if {$k < $left || $k >= $nf - $right} {
+                # a dummy's gate ties to its outer strip
+                set xs [expr {$k < $left ? $xg - $step / 2.0 : $xg + $step / 2.0}]
+                lappend items [list tie $xs [expr {$gates eq "top" ? $y2 - 0.2 : $y1 + 0.2}] $xg $gy]
+            } else {
+                lappend terminals [list $net $xg $gy $gate_dir m1]
+            }
+            incr k
+        }
+
+        # every finger: its body against the well, and its place in the island for the stress terms
+        set k $left
+        foreach finger $oriented {
+            lassign $finger name
+            if {[net_of $name b] ne $wellnet} { error "$name sits in the well of $wellnet" }
+            mark $name
+            set sa [expr {0.29 + $k * $step}]
+            lappend stress [list sky130_fd_pr__$model $w $l {*}[lmap role {d g s b} {flat [net_of $name $role]}] \
+                [format %.3f $sa] [format %.3f [expr {$iw - $sa - $l}]]]
+            incr k
+        }
+        for {set k 0} {$k < $nf} {incr k} {
+            if {$k >= $left && $k < $nf - $right} continue
+            set sa [expr {0.29 + $k * $step}]
+            set net [lindex $strips $k]
+            lappend stress [list sky130_fd_pr__$model $w $l [flat $net] [flat [lindex $gatenets $k]] [flat $net] \
+                [flat $wellnet] [format %.3f $sa] [format %.3f [expr {$iw - $sa - $l}]]]
+        }
+    }
+
+    # tap strip across the group, contacted at its ends or at one named end
+    set xa [expr {$x0 - 0.6}]
+    set xb [expr {$x0 + $width + 0.6}]
+    if {$mirror} { lassign [list [expr {-$xb}] [expr {-$xa}]] xa xb }
+    set y [expr {$base + $ytap}]
+    lappend items [list tap [expr {$well eq "psub" ? "psub" : "nwell"}] $xa $xb $y]
+    set ends [list [expr {$xa + 0.25}] [expr {$xb - 0.25}]]
+    set tapend [lindex $taps 1]
+    if {$tapend ne ""} {
+        set ends [lindex $ends [expr {($tapend eq "inner") != $mirror}]]
+    }
+    foreach x $ends {
+        lappend terminals [list $wellnet $x $y [expr {[lindex $taps 0] eq "top" ? "up" : "down"}] tap]
+    }
+    if {$well ne "psub"} {
+        lappend items [list nwell $wellnet [expr {$xa - 0.3}] [expr {$base + $bottom - 0.0}] \
+            [expr {$xb + 0.3}] [expr {$base + $top}]]
+    }
+    return [list $items $terminals]
+}
+
+# Rows: groups placed in x from the centre line outwards and mirrored, every group drawn
+# toward the side of its tap strip
+
+proc spacing {a b} {
+    global group_space well_space
+    foreach layout [list $a $b] {
+        if {$layout ne "" && [dict get $layout well] ne "psub"} { return $well_space }
+    }
+    return $group_space
+}
+
+proc place_row {left centre} {
+    global centre_gap
+    set layouts [lmap group $centre {layout_group $group}]
+    set total [expr {max(0, ([llength $layouts] - 1)) * 1.4}]
+    foreach layout $layouts { set total [expr {$total + [dict get $layout width]}] }
+    set height 0.0
+    foreach layout [concat $layouts [lmap group $left {layout_group $group}]] {
+        set height [expr {max($height, [dict get $layout top] - [dict get $layout bottom])}]
+    }
+    set placements {}
+    set x [expr {-$total / 2.0}]
+    foreach layout $layouts {
+        lappend placements [list $layout $x 0]
+        set x [expr {$x + [dict get $layout width] + 1.4}]
+    }
+    set edge [expr {[llength $layouts] ? -$total / 2.0 : -$centre_gap / 2.0}]
+    set previous [lindex $layouts 0]
+    foreach group $left {
+        set layout [layout_group $group]
+        set edge [expr {$edge - [expr {$previous eq "" ? 0 : [spacing $previous $layout]}]}]
+        set x0 [expr {$edge - [dict get $layout width]}]
+        lappend placements [list $layout $x0 0] [list $layout $x0 1]
+        set edge $x0
+        set previous $layout
+    }
+    set items {}
+    set terminals {}
+    foreach placement $placements {
+        lassign $placement layout x0 mirror
+        # a group whose tap is on top hangs from the row's top
+        set lift [expr {[lindex [dict get $layout taps] 0] eq "top" ?
+            $height - ([dict get $layout top] - [dict get $layout bottom]) : 0.0}]
+        lassign [place_group $layout $x0 $mirror] more found
+        foreach item $more { lappend items [list $lift {*}$item] }
+        foreach terminal $found { lappend terminals [lreplace $terminal 2 2 [expr {[lindex $terminal 2] + $lift}]] }
+    }
+    return [dict create height $height items $items terminals $terminals edge $edge]
+}
+
+# The level-shift row: RLS of each side as one straight strip between two dummy strips, its
+# well end next to the MB quad. Each dummy ends in a substrate tap.
+proc place_res {name right} {
+    global device
+    set length [expr {[dict get $device $name l] + 4.16}]
+    set items {}
+    set terminals {}
+    foreach mirror {0 1} {
+        set resistor [expr {$mirror ? [twin $name] : $name}]
+        lassign [dict get $device $resistor nets] outer inner
+        set x1 [expr {$right - $length}]
+        set sign [expr {$mirror ? -1 : 1}]
+        lappend items [list 0 res $resistor [expr {$sign * ($x1 + $length / 2.0)}] 2.715]
+        mark $resistor
+        foreach {net x y dir} [list $inner [expr {$right + 0.6}] 2.715 down $outer [expr {$x1 - 0.6}] 2.715 up] {
+            lappend items [list 0 bridge [expr {$sign * $x}] [expr {$sign * ($x < $right ? $x1 + 1.0 : $right - 1.0)}] $y]
+            lappend terminals [list $net [expr {$sign * $x}] $y $dir m1]
+        }
+        foreach x [list [expr {$x1 + 1.08}] [expr {$right - 1.08}]] {
+            foreach {ystrip ytap} {1.545 0.3 3.885 5.13} {
+                lappend items [list 0 restap [expr {$sign * $x}] $ystrip $ytap]
+            }
+        }
+    }
+    return [dict create height 5.43 items $items terminals $terminals edge [expr {$right - $length}]]
+}
+
+# The MIM row: p-half capacitors from the centre line outwards, the n half mirrored. Each
+# plate reaches the channel above on metal3; the CMFB integral plates also join on metal4
+# below the row, where vgi leaves the cell.
+proc place_mims {names} {
+    global device
+    set items {}
+    set terminals {}
+    set height 0.0
+    set x -0.9
+    foreach name $names {
+        set w [dict get $device $name w]
+        set l [dict get $device $name l]
+        set half_w [expr {($w + 1.86) / 2.0}]
+        set half_l [expr {($l + 0.4) / 2.0}]
+        set xc [expr {$x - $half_w}]
+        set yc [expr {1.6 + $half_l}]
+        set height [expr {max($height, 2.0 * $half_l + 2.4)}]
+        foreach mirror {0 1} {
+            set capacitor [expr {$mirror ? [twin $name] : $name}]
+            set sign [expr {$mirror ? -1 : 1}]
+            lassign [dict get $device $capacitor nets] top bottom
+            mark $capacitor
+            lappend items [list 0 mim $capacitor [expr {$sign * $xc}] $yc $mirror]
+            set xt [expr {$sign * ($xc - $half_w + 0.8)}]
+            set ytop [expr {$yc + $half_l}]
+            lappend items [list 0 m4 $xt [expr {$ytop - 0.5}] [expr {$ytop + 0.71}] $top]
+            lappend terminals [list $top $xt [expr {$ytop + 0.55}] up m3via]
+            lappend terminals [list $bottom [expr {$sign * ($xc + $half_w - 1.2)}] $ytop up m3]
+            if {$top eq "vgi"} {
+                lappend items [list 0 m4 $xt 0.4 [expr {$yc - $half_l + 0.6}] $top]
+            }
+        }
+        set x [expr {$xc - $half_w - 1.5}]
+    }
+    return [dict create height $height items $items terminals $terminals edge $x]
+}
+
+# Build the rows in x
+
+set built {}
+foreach {name left centre} $rows {
+    switch $name {
+        mim { set row [place_mims $mims] }
+        levelshift { set row [place_res R1 $res_right] }
+        default { set row [place_row $left $centre] }
+    }
+    if {$name eq [lindex $quad 0]} {
+        set mb [layout_group [lindex $left 0]]
+        set ring_x [expr {-$centre_gap / 2.0 - [dict get $mb width] - 0.9 - 0.6}]
+        set res_right [expr {$ring_x - 1.2}]
+    }
+    lappend built $name $row
+}
+set row_names [dict keys $built]
+set last_row [expr {[llength $row_names] - 1}]
+
+# Every device placed exactly as often as it has fingers
+dict for {name info} $device {
+    if {[dict get $info placed] != [dict get $info nf]} {
+        error "$name placed [dict get $info placed] times for [dict get $info nf] fingers"
+    }
+}
+
+# Channels: channel i runs above row i, so a row sends its upward terminals to its own
+# channel and its downward ones to the channel below
+set channel_terms [lrepeat [llength $row_names] {}]
+set index 0
+foreach {name row} $built {
+    foreach terminal [dict get $row terminals] {
+        lassign $terminal net x y dir layer
+        set channel [expr {$dir eq "up" ? $index : $index - 1}]
+        if {$channel < 0} { error "$name sends $net below the cell" }
+        lset channel_terms $channel [concat [lindex $channel_terms $channel] \
+            [list [list $net $x $y $dir $layer $index]]]
+    }
+    incr index
+}
+
+# The tile's half width: the widest row, with room for the guard ring
+set half_width 0.0
+foreach {name row} $built { set half_width [expr {max($half_width, -[dict get $row edge])}] }
+set half_width [expr {ceil($half_width + 1.6)}]
+
+# Risers on metal3 join a net's tracks in different channels, a global line's tracks to its
+# line, and a port to the top edge. A p-half net rises near the middle of its terminals and its
+# twin at the mirror place; a shared net takes a mirrored pair where its terminals are mirrored.
+# Risers keep off the MB quad, whose wells are the signal inputs, except vgmb on the centre line.
+set top_ports {inp inn outp outn vgmb}
+foreach channel_list $channel_terms {
+    foreach terminal $channel_list { lappend all_terms $terminal }
+}
+set net_chans {}
+set index 0
+foreach channel_list $channel_terms {
+    foreach terminal $channel_list { dict lappend net_chans [lindex $terminal 0] $index }
+    incr index
+}
+dict for {net list} $net_chans { dict set net_chans $net [lsort -integer -unique $list] }
+
+# each global line runs in the channel that holds most of its terminals
+set home {}
+foreach net $globals {
+    set count {}
+    foreach terminal $all_terms { if {[lindex $terminal 0] eq $net} { dict incr count [lindex $terminal 5] } }
+    set best ""
+    set index 0
+    foreach channel_list $channel_terms {
+        set n [llength [lsearch -all -index 0 -exact $channel_list $net]]
+        if {$n > 0 && ($best eq "" || $n > [lindex $best 1])} { set best [list $index $n] }
+        incr index
+    }
+    if {$best eq ""} { error "global $net has no terminal" }
+    dict set home $net [lindex $best 0]
+}
+
+set quad_rows [lmap name $quad {lsearch -exact $row_names $name}]
+set quad_lo [expr {[lindex $quad_rows 0] - 1}]
+set quad_hi [lindex $quad_rows end]
+set risers {}
+proc riser_free {net x lo hi} {
+    global risers riser_pitch half_width ring_x quad_lo quad_hi
+    if {abs($x) > $half_width - 1.0} { return 0 }
+    if {$net ni {vgmb wellp welln} && $hi > $quad_lo && $lo < $quad_hi && abs($x) < -$ring_x + 0.8} { return 0 }
+    foreach riser $risers {
+        lassign $riser other ox olo ohi
+        if {$other ne $net && abs($ox - $x) < $riser_pitch && $lo <= $ohi && $olo <= $hi} { return 0 }
+    }
+    return 1
+}
+proc add_riser {net x lo hi {pair 0}} {
+    global risers riser_pitch
+    for {set step 0} {$step < 400} {incr step} {
+        set try [expr {$x + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * $riser_pitch}]
+        if {$try > -$riser_pitch / 2.0 && $pair} continue
+        if {[riser_free $net $try $lo $hi] && (!$pair || [riser_free [twin $net] [expr {-$try}] $lo $hi])} {
+            lappend risers [list $net $try $lo $hi]
+            if {$pair} { lappend risers [list [twin $net] [expr {-$try}] $lo $hi] }
+            return
+        }
+    }
+    error "no room for a riser of $net near $x"
+}
+
+# capacitor plates already stand on metal3 in the lowest channel
+foreach terminal [lindex $channel_terms 0] {
+    lassign $terminal net x y dir layer
+    if {[string match m3* $layer]} { lappend risers [list $net $x 0 0] }
+}
+
+foreach terminal $all_terms { set at([lindex $terminal 0],[format %.2f [lindex $terminal 1]]) 1 }
+proc p_half {net} {
+    global all_terms
+    lmap terminal $all_terms {
+        if {[lindex $terminal 0] ne $net || [lindex $terminal 1] > 0} continue
+        lindex $terminal 1
+    }
+}
+proc median {values} {
+    set sorted [lsort -real $values]
+    lindex $sorted [expr {[llength $sorted] / 2}]
+}
+set done {}
+foreach net [concat vgmb [lsort [dict keys $net_chans]]] {
+    if {$net in $done} continue
+    set chans [dict get $net_chans $net]
+    if {[dict exists $home $net]} { set chans [lsort -integer -unique [concat $chans [dict get $home $net]]] }
+    set lo [lindex $chans 0]
+    set hi [expr {$net in $top_ports ? $last_row + 1 : [lindex $chans end]}]
+    set twin_net [twin $net]
+    lappend done $net $twin_net
+    if {$lo == $hi} continue
+    set xs [p_half $net]
+    if {$twin_net ne $net && ![llength $xs]} {
+        lassign [list $twin_net $net] net twin_net
+        set xs [p_half $net]
+    }
+    if {$net eq "vgmb"} {
+        add_riser $net 0.0 $lo $hi
+    } elseif {$twin_net ne $net} {
+        if {![llength $xs]} { error "$net has no terminal in the p half" }
+        add_riser $net [median $xs] $lo $hi 1
+    } else {
+        # a shared net: mirrored pair if its terminals are mirrored, else one riser
+        set mirrored 1
+        foreach terminal $all_terms {
+            lassign $terminal other x
+            if {$other eq $net && ![info exists at($net,[format %.2f [expr {-$x}]])]} {
+                set mirrored 0
+                break
+            }
+        }
+        if {$mirrored && [llength $xs]} {
+            add_riser $net [median $xs] $lo $hi 1
+        } else {
+            add_riser $net [median [lmap terminal $all_terms {
+                if {[lindex $terminal 0] eq $net} {lindex $terminal 1} else continue}]] $lo $hi
+        }
+    }
+}
+
+# Tracks: each channel stacks its nets in slots of metal2, nets from the row below at the
+# bottom, from the row above at the top. A twin pair takes one slot, mirrored.
+proc track_width {net channel} {
+    global supplies home track_width
+    if {[dict exists $supplies $net] && [dict get $home $net] == $channel} { return [dict get $supplies $net] }
+    return $track_width
+}
+
+set tracks {}
+set channel_height {}
+set index 0
+foreach channel_list $channel_terms {
+    set span {}
+    set zone {}
+    foreach terminal $channel_list {
+        lassign $terminal net x y dir
+        dict lappend span $net $x
+        dict set zone $net [expr {![dict exists $zone $net] || [dict get $zone $net] eq $dir ? $dir : "both"}]
+    }
+    foreach riser $risers {
+        lassign $riser net x lo hi
+        if {$lo <= $index && $index <= $hi && [dict exists $span $net]} { dict lappend span $net $x }
+    }
+    dict for {net channel} $home {
+        if {$channel == $index} {
+            dict lappend span $net [expr {-$half_width}] $half_width
+            if {![dict exists $zone $net]} { dict set zone $net both }
+        }
+    }
+    # units: a twin pair or a shared net, packed lowest zone first, then leftmost
+    set units {}
+    set taken {}
+    dict for {net xs} $span {
+        set other [twin $net]
+        if {$net in $taken} continue
+        lappend taken $net $other
+        set members [expr {$other ne $net && [dict exists $span $other] ? [list $net $other] : [list $net]}]
+        # twins whose tracks would overlap, where they cross the centre line, go apart
+        if {[llength $members] == 2} {
+            lassign [lmap m $members {dict get $span $m}] one two
+            if {[tcl::mathfunc::min {*}$one] < [tcl::mathfunc::max {*}$two] + 1.0 &&
+                    [tcl::mathfunc::min {*}$two] < [tcl::mathfunc::max {*}$one] + 1.0} {
+                set members [list [list $net] [list $other]]
+            } else {
+                set members [list $members]
+            }
+        } else {
+            set members [list $members]
+        }
+        foreach unit $members {
+            set rank 1
+            set zones [lsort -unique [lmap m $unit {dict get $zone $m}]]
+            if {$zones eq "up"} { set rank 0 }
+            if {$zones eq "down"} { set rank 2 }
+            set start [tcl::mathfunc::min {*}[concat {*}[lmap m $unit {dict get $span $m}]]]
+            lappend units [list $rank $start $unit]
+        }
+    }
+    set slots {}
+    foreach unit [lsort -index 1 -real [lsort -index 0 -integer $units]] {
+        lassign $unit rank start members
+        set placed 0
+        for {set s 0} {$s < [llength $slots]} {incr s} {
+            lassign [lindex $slots $s] srank intervals
+            if {$srank != $rank} continue
+            set fits 1
+            foreach m $members {
+                set xs [dict get $span $m]
+                set a [tcl::mathfunc::min {*}$xs]
+                set b [tcl::mathfunc::max {*}$xs]
+                foreach interval $intervals {
+                    lassign $interval - ia ib
+                    if {$a < $ib + 1.0 && $ia < $b + 1.0} { set fits 0 }
+                }
+            }
+            if {$fits} break
+        }
+        if {$s == [llength $slots]} { lappend slots [list $rank {}] }
+        set intervals [lindex $slots $s 1]
+        foreach m $members {
+            set xs [dict get $span $m]
+            lappend intervals [list $m [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+        lset slots $s 1 $intervals
+    }
+    # slots bottom up by zone, then y within the channel
+    set y 0.5
+    foreach slot [lsort -index 0 -integer $slots] {
+        set width 0.0
+        foreach interval [lindex $slot 1] { set width [expr {max($width, [track_width [lindex $interval 0] $index])}] }
+        set y [expr {$y + $width / 2.0}]
+        foreach interval [lindex $slot 1] {
+            lassign $interval net a b
+            dict set tracks $index $net [list $y $a $b [track_width $net $index]]
+        }
+        set y [expr {$y + $width / 2.0 + $track_space}]
+    }
+    lappend channel_height [expr {$y + 0.1}]
+    incr index
+}
+
+# Heights: rows and channels bottom up
+set y 0.0
+set row_y {}
+set chan_y {}
+set index 0
+foreach {name row} $built {
+    lappend row_y $y
+    set y [expr {$y + [dict get $row height]}]
+    lappend chan_y $y
+    set y [expr {$y + [lindex $channel_height $index]}]
+    incr index
+}
+set cell_top [expr {ceil($y)}]
+proc track_y {channel net} {
+    global tracks chan_y
+    expr {[lindex $chan_y $channel] + [lindex [dict get $tracks $channel $net] 0]}
+}
+
+# Drawing
+
+load bdota
+box 0 0 0 0
+
+# The kit's procedures draw at the origin of the edit cell, so each geometry is drawn once in
+# its own cell and placed
+proc place {cell x y orient draw parameters} {
+    if {$cell ni [cellname list allcells]} {
         load $cell
         box 0 0 0 0
         $draw $parameters
         load bdota
     }
-    box ${x0}um ${y0}um ${x0}um ${y0}um
-    getcell $cell child 0 0 parent ${x0}um ${y0}um
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
 }
+proc cell_name {args} { string map {. p} [join [concat bdota $args] _] }
 
-proc cell_name {args} {
-    return [string map {. p} [join [concat bdota $args] _]]
-}
-
-# Terminals gathered while drawing: net, x, y, direction (down or up), layer
-set terminals {}
-proc terminal {net x y direction {layer m1}} {
-    global terminals
-    lappend terminals [list $net $x $y $direction $layer]
-}
-
-proc draw_mos {model w l strips gates xl ydb} {
-    set nf [llength $gates]
-    set width [island_width $l $nf]
-    set offset [expr {([gate_contact_offset $model] + 0.035) / 2.0}]
-    set x0 [grid [expr {$xl + $width / 2.0}]]
-    set y0 [grid [expr {$ydb + $w / 2.0 + $offset}]]
-    set parameters [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
-        [list w $w l $l nf $nf guard 0 topc 1 botc 0]]
-    place [cell_name $model w$w l$l nf$nf] $x0 $y0 sky130::sky130_fd_pr__${model}_draw $parameters
-    set yc [expr {$y0 - $offset}]
-    set ypad [expr {$yc + $w / 2.0 + [gate_contact_offset $model]}]
-    set pitch [expr {$l + 0.29}]
-    set xs [expr {$x0 - $width / 2.0 + 0.145}]
-    foreach net $strips {
-        terminal $net $xs $yc down
-        set xs [expr {$xs + $pitch}]
-    }
-    set xg [expr {$x0 - $width / 2.0 + 0.145 + $pitch / 2.0}]
-    foreach net $gates {
-        terminal $net $xg $ypad up
-        set xg [expr {$xg + $pitch}]
-    }
-    return [list [expr {$xl + $width}] [expr {$ypad + 0.115}]]
-}
-
-proc draw_res {names xl ydb} {
-    global device
-    set real [lsearch -all -inline -not -exact $names -]
-    set kind [dict get $device [lindex $real 0] kind]
-    set w [dict get $device [lindex $real 0] w]
-    set l [dict get $device [lindex $real 0] l]
-    set count [llength $names]
-    set pitch [expr {$w + 0.48}]
-    set width [expr {($count - 1) * $pitch + $w}]
-    set x0 [grid [expr {$xl + $width / 2.0}]]
-    set y0 [grid [expr {$ydb + $l / 2.0 + 2.0}]]
-    set parameters [dict merge [sky130::sky130_fd_pr__${kind}_defaults] \
-        [list l $l nx $count guard 0]]
-    place [cell_name $kind l$l nx$count] $x0 $y0 sky130::sky130_fd_pr__${kind}_draw $parameters
-    set x [expr {$x0 - ($count - 1) * $pitch / 2.0}]
-    foreach name $names {
-        if {$name eq "-"} {
-            lassign {vss vss} top bottom
-        } else {
-            lassign [dict get $device $name nets] top bottom
-            dict set device $name placed 1
-        }
-        terminal $top $x [expr {$y0 + $l / 2.0 + 1.0}] up
-        terminal $bottom $x [expr {$y0 - $l / 2.0 - 1.0}] down
-        set x [expr {$x + $pitch}]
-    }
-    return [list [expr {$xl + $width}] [expr {$y0 + $l / 2.0 + 2.0}]]
-}
-
-proc draw_mim {name xl ydb} {
-    global device
-    set w [dict get $device $name w]
-    set l [dict get $device $name l]
-    lassign [dict get $device $name nets] top bottom
-    dict set device $name placed 1
-    set x0 [grid [expr {$xl + $w / 2.0 + 0.93}]]
-    set y0 [grid [expr {$ydb + $l / 2.0 + 2.2}]]
-    set parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
-    place [cell_name cap_mim_m3_1 w$w l$l] $x0 $y0 sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
-    set ybottom [expr {$y0 - $l / 2.0}]
-    # top plate leaves on metal4 below the bottom plate, then drops to metal3
-    set xt [expr {$x0 - $w / 2.0}]
-    rect m4 [expr {$xt - 0.2}] [expr {$ybottom - 1.7}] [expr {$xt + 0.2}] [expr {$ybottom + 1.0}]
-    via_at via3 $xt [expr {$ybottom - 1.5}]
-    terminal $top $xt [expr {$ybottom - 1.5}] down m3
-    terminal $bottom [expr {$x0 + $w / 2.0 + 0.5}] $ybottom down m3
-    return [list [expr {$xl + $w + 1.86}] [expr {$y0 + $l / 2.0 + 0.2}]]
-}
-
-# Draw
-
-load bdota
-box 0 0 0 0
-set rail_of {n vss p vdd}
-set row_left 0.0
-set ybase 0.0
-set channels {}
-set band_bottom ""
-set band_top 0.0
-set band_right 0.0
-set band_taps {}
-
-proc island_list {group} {
-    global rail_of
-    set result {}
-    set entries [lrange $group 2 end]
-    set index -1
-    foreach entry $entries {
-        incr index
-        set kind [lindex $entry 0]
-        if {$kind eq "res" || $kind eq "mim"} {
-            lappend result [list $kind [lrange $entry 1 end]]
-        } else {
-            # a lone dummy takes its size from the nearest real finger of the group
-            set template ""
-            foreach other [concat [lrange $entries $index end] [lreverse [lrange $entries 0 $index]]] {
-                set real [lsearch -all -inline -not -exact $other -]
-                if {[llength $real]} {set template [lindex $real 0]; break}
+set wells {}
+set index 0
+foreach {name row} $built {
+    set base [lindex $row_y $index]
+    foreach item [dict get $row items] {
+        set item [lassign $item lift kind]
+        set b [expr {$base + $lift}]
+        switch $kind {
+            island {
+                lassign $item model w l nf topc xl y1
+                set offset [expr {([gate_offset $model] + 0.035) / 2.0}]
+                set width [island_width $l $nf]
+                set yc [expr {$b + $y1 + $w / 2.0 + ($topc ? $offset : -$offset)}]
+                set parameters [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
+                    [list w $w l $l nf $nf guard 0 topc $topc botc [expr {!$topc}]]]
+                place [cell_name $model w$w l$l nf$nf [expr {$topc ? "t" : "b"}]] [expr {$xl + $width / 2.0}] $yc 0 \
+                    sky130::sky130_fd_pr__${model}_draw $parameters
             }
-            foreach island [islands_of $entry $rail_of $template] {
-                lappend result [concat mos $island]
+            tap {
+                lassign $item well xa xb y
+                tap_strip $well $xa $xb [expr {$b + $y}]
             }
-        }
-    }
-    return $result
-}
-
-proc bottom_nets {islands body} {
-    global device
-    set nets {}
-    if {$body ne ""} {lappend nets $body}
-    foreach island $islands {
-        switch [lindex $island 0] {
-            mos {set found [lindex $island 4]}
-            res {
-                set found {}
-                foreach name [lindex $island 1] {
-                    lappend found [expr {$name eq "-" ? "vss" : [lindex [dict get $device $name nets] 1]}]
+            nwell {
+                lassign $item net x1 y1 x2 y2
+                rect nwell $x1 [expr {$b + $y1}] $x2 [expr {$b + $y2}]
+                if {$net in {wellp welln}} {
+                    lappend wells [list $net [expr {($x2 - $x1) * ($y2 - $y1)}] [expr {2 * ($x2 - $x1 + $y2 - $y1)}]]
                 }
             }
-            mim {set found [dict get $device [lindex $island 1 0] nets]}
-        }
-        foreach net $found {
-            if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
-        }
-    }
-    return $nets
-}
-
-proc track_width {net} {
-    global wide_nets track_width
-    return [expr {[dict exists $wide_nets $net] ? [dict get $wide_nets $net] : $track_width}]
-}
-
-# Lay out the tracks of one channel from y upwards; returns the channel's top
-proc by_order {nets} {
-    global net_order
-    set ranked {}
-    foreach net $nets {
-        set rank [lsearch -exact $net_order $net]
-        lappend ranked [list [expr {$rank < 0 ? 1000 : $rank}] $net]
-    }
-    return [lmap item [lsort -integer -index 0 $ranked] {lindex $item 1}]
-}
-
-proc paired {net} {
-    return [expr {[lsearch -exact {wellp welln inp inn outp outn xp xn gcp gcn csp csn lsp lsn} $net] >= 0}]
-}
-
-proc place_channel {name nets y} {
-    global channels track_space pair_space
-    set y [expr {$y + 0.3}]
-    set tracks {}
-    set previous ""
-    foreach net [by_order $nets] {
-        if {$previous ne "" && [paired $previous] && [paired $net]} {
-            set y [expr {$y + $pair_space}]
-        }
-        set half [expr {[track_width $net] / 2.0}]
-        set y [expr {$y + $half}]
-        dict set tracks $net [grid $y]
-        set y [expr {$y + $half + $track_space}]
-        set previous $net
-    }
-    dict set channels $name $tracks
-    return [expr {$y - $track_space + 0.3}]
-}
-
-foreach {row groups} $rows {
-    set groups_islands {}
-    set down {}
-    foreach group $groups {
-        set islands [island_list $group]
-        lappend groups_islands $islands
-        foreach net [bottom_nets $islands [lindex $group 1]] {
-            if {[lsearch -exact $down $net] < 0} {lappend down $net}
-        }
-    }
-
-    # bottom channel, tap strip, devices
-    set ytap [expr {[place_channel "$row/bottom" $down $ybase] + 0.5}]
-    set ydb [expr {$ytap + 0.085 + 0.6}]
-    if {[lsearch -exact $nmos_band $row] >= 0} {
-        if {$band_bottom eq ""} {set band_bottom $ybase}
-        lappend band_taps $ytap
-    }
-    set start [llength $terminals]
-    set xg $row_left
-    set ytop $ydb
-    foreach group $groups islands $groups_islands {
-        lassign $group well body
-        set x [expr {$xg + 1.0}]
-        set wtop $ydb
-        foreach island $islands {
-            switch [lindex $island 0] {
-                mos {lassign [draw_mos {*}[lrange $island 1 end] $x $ydb] xend top}
-                res {lassign [draw_res [lindex $island 1] $x $ydb] xend top}
-                mim {lassign [draw_mim [lindex $island 1 0] $x $ydb] xend top}
+            res {
+                lassign $item resistor xc yc
+                set kind [dict get $device $resistor model]
+                set parameters [dict merge [sky130::sky130_fd_pr__${kind}_defaults] \
+                    [list l [dict get $device $resistor l] nx 3 guard 0]]
+                place [cell_name $kind l[dict get $device $resistor l] nx3] $xc [expr {$b + $yc}] 90 \
+                    sky130::sky130_fd_pr__${kind}_draw $parameters
             }
-            set ytop [expr {max($ytop, $top)}]
-            set wtop [expr {max($wtop, $top)}]
-            set x [expr {$xend + ([lindex $island 0] eq "mim" ? 2.0 : 0.6)}]
-        }
-        set xe [expr {$x - 0.1}]
-        if {$well ne "none"} {
-            tap_strip $well $xg $xe $ytap
-            mcon_at [expr {$xg + 0.35}] $ytap
-            terminal $body [expr {$xg + 0.35}] $ytap down
-            # a tall group gets a second strip above the gates, since every diffusion must
-            # lie within 15 um of a tap (LU.3)
-            if {$wtop - $ydb > 12.0 && [lindex $islands 0 0] eq "mos"} {
-                set wtop [expr {$wtop + 0.6}]
-                tap_strip $well $xg $xe $wtop
-                mcon_at [expr {$xg + 0.35}] $wtop
-                rect m1 [expr {$xg + 0.22}] $ytap [expr {$xg + 0.48}] $wtop
-                set wtop [expr {$wtop + 0.2}]
-                set ytop [expr {max($ytop, $wtop + 0.2)}]
+            tie {
+                lassign $item xs ys xg yg
+                rect m1 [expr {$xs - 0.115}] [expr {$b + $ys}] [expr {$xs + 0.115}] [expr {$b + $yg}]
+                rect m1 [expr {$xs - 0.115}] [expr {$b + $yg - 0.115}] $xg [expr {$b + $yg + 0.115}]
+            }
+            bridge {
+                lassign $item x1 x2 y
+                rect m1 $x1 [expr {$b + $y - 0.13}] $x2 [expr {$b + $y + 0.13}]
+            }
+            restap {
+                lassign $item x ystrip ytap
+                tap_strip psub [expr {$x - 0.6}] [expr {$x + 0.6}] [expr {$b + $ytap}]
+                rect li [expr {$x - 0.3}] [expr {$b + min($ystrip, $ytap)}] [expr {$x + 0.3}] [expr {$b + max($ystrip, $ytap)}]
+            }
+            mim {
+                lassign $item capacitor xc yc mirror
+                set w [dict get $device $capacitor w]
+                set l [dict get $device $capacitor l]
+                set parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+                place [cell_name cap_mim_m3_1 w$w l$l] $xc [expr {$b + $yc}] [expr {$mirror ? "h" : 0}] \
+                    sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
+            }
+            m4 {
+                lassign $item x y1 y2
+                rect m4 [expr {$x - 0.25}] [expr {$b + $y1}] [expr {$x + 0.25}] [expr {$b + $y2}]
             }
         }
-        if {$well eq "nwell"} {
-            rect nwell [expr {$xg - 0.5}] [expr {$ytap - 0.5}] [expr {$xe + 0.5}] [expr {$wtop + 0.4}]
+    }
+    incr index
+}
+
+# Stubs from each terminal to its track, checked against each other in every channel
+set index 0
+foreach channel_list $channel_terms {
+    set stubs {}
+    foreach terminal $channel_list {
+        lassign $terminal net x y dir layer row
+        set y [expr {[lindex $row_y $row] + $y}]
+        set yt [track_y $index $net]
+        switch $layer {
+            m1 - tap {
+                if {$layer eq "tap"} { via_at mcon $x $y }
+                set inside [expr {$layer eq "tap" ? 0 : $dir eq "up" ? -0.1 : 0.1}]
+                rect m1 [expr {$x - 0.13}] [expr {$y + $inside}] [expr {$x + 0.13}] [expr {$yt + ($dir eq "up" ? 0.13 : -0.13)}]
+                via_at via1 $x $yt
+                foreach stub $stubs {
+                    lassign $stub other ox oy1 oy2
+                    if {$other ne $net && abs($ox - $x) < 0.45 && min($y, $yt) < $oy2 && $oy1 < max($y, $yt)} {
+                        error "stubs of $net and $other meet at x = $x in channel $index: [lsearch -all -inline -index 0 $channel_list $net] [lsearch -all -inline -index 0 $channel_list $other] [dict get $tracks $index $net] [dict get $tracks $index $other]"
+                    }
+                }
+                lappend stubs [list $net $x [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
+            }
+            m3 - m3via {
+                if {$layer eq "m3via"} { via_at via3 $x $y }
+                rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$yt + 0.14}]
+                via_at via2 $x $yt
+            }
         }
-        set xg [expr {$xe + ($well eq "nwell" ? 2.5 : 1.2)}]
     }
-    set row_right [expr {$xg}]
-    if {[lsearch -exact $nmos_band $row] >= 0} {set band_right [expr {max($band_right, $row_right)}]}
+    incr index
+}
 
-    # top channel for gates and upper resistor ends
-    set upnets {}
-    foreach item [lrange $terminals $start end] {
-        lassign $item net x y direction
-        if {$direction eq "up" && [lsearch -exact $upnets $net] < 0} {lappend upnets $net}
-    }
-    set ytrack [expr {$ytop + 0.3}]
-    set ynext [place_channel "$row/top" $upnets $ytrack]
-
-    # stubs from each terminal to its track
-    foreach item [lrange $terminals $start end] {
-        lassign $item net x y direction layer
-        set channel [expr {$direction eq "down" ? "$row/bottom" : "$row/top"}]
-        set yt [dict get $channels $channel $net]
-        set width [expr {$layer eq "m3" ? 0.4 : 0.26}]
-        set half [expr {$width / 2.0}]
-        if {$direction eq "down"} {
-            rect $layer [expr {$x - $half}] [expr {$yt - 0.13}] [expr {$x + $half}] $y
+# Tracks on metal2; a global line runs from edge to edge
+dict for {channel nets} $tracks {
+    dict for {net track} $nets {
+        lassign $track y a b width
+        set y [expr {[lindex $chan_y $channel] + $y}]
+        if {[dict exists $home $net] && [dict get $home $net] == $channel} {
+            rect m2 [expr {-$half_width}] [expr {$y - $width / 2.0}] $half_width [expr {$y + $width / 2.0}]
         } else {
-            rect $layer [expr {$x - $half}] $y [expr {$x + $half}] [expr {$yt + 0.13}]
+            rect m2 [expr {$a - 0.2}] [expr {$y - $width / 2.0}] [expr {$b + 0.2}] [expr {$y + $width / 2.0}]
         }
-        via_at [expr {$layer eq "m3" ? "via2" : "via1"}] $x $yt
-        dict lappend spans $channel/$net [grid $x]
-    }
-    if {[lsearch -exact $nmos_band $row] >= 0} {set band_top $ynext}
-    set ybase [expr {$ynext + 0.4}]
-    if {$row eq [lindex $nmos_band end]} {set ybase [expr {$ybase + 1.5}]}
-}
-
-# Every device must be placed exactly as often as it has fingers
-dict for {name info} $device {
-    if {[dict get $info placed] != [dict get $info fingers]} {
-        error "$name placed [dict get $info placed] times for [dict get $info fingers] fingers"
     }
 }
 
-# Trunks on metal3 left of the rows, for nets that meet more than one channel
-set net_channels {}
-dict for {channel tracks} $channels {
-    dict for {net y} $tracks {dict lappend net_channels $net $channel}
-}
-set xtrunk [expr {$row_left - 2.0}]
-set trunk_x {}
-foreach net [by_order [dict keys $net_channels]] {
-    set list [dict get $net_channels $net]
-    if {[llength $list] < 2 && [lsearch -exact $ports $net] < 0} continue
-    set width [expr {[dict exists $wide_nets $net] ? 2 * [dict get $wide_nets $net] : 0.4}]
-    set xtrunk [expr {$xtrunk - $width / 2.0}]
-    dict set trunk_x $net [list [grid $xtrunk] $width]
-    set xtrunk [expr {$xtrunk - $width / 2.0 - $trunk_space}]
-}
-
-# Tracks on metal2, from the trunk to the last stub
-dict for {channel tracks} $channels {
-    dict for {net y} $tracks {
-        set xs [dict get $spans $channel/$net]
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-        if {[dict exists $trunk_x $net]} {
-            lassign [dict get $trunk_x $net] xt width
-            set x1 [expr {$xt - 0.2}]
-            via_at via2 $xt $y
-        }
-        set half [expr {[track_width $net] / 2.0}]
-        rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-    }
-}
-dict for {net place} $trunk_x {
-    lassign $place xt width
+# Risers, with a via onto every track of their net that they cross
+foreach riser $risers {
+    lassign $riser net x lo hi
+    if {$lo == $hi && $lo == 0 && ![dict exists $net_chans $net]} continue
     set ys {}
-    foreach channel [dict get $net_channels $net] {lappend ys [dict get $channels $channel $net]}
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-    rect m3 [expr {$xt - $width / 2.0}] $y1 [expr {$xt + $width / 2.0}] $y2
-}
-
-# Substrate guard ring around the NMOS band, joined in li to each row's tap strip
-set ring_left [expr {$row_left - 0.8}]
-set ring_right [expr {$band_right}]
-set ring_bottom [expr {$band_bottom - 0.6}]
-set ring_top [expr {$band_top + 0.6}]
-tap_strip psub $ring_left $ring_right $ring_bottom
-tap_strip psub $ring_left $ring_right $ring_top
-tap_column psub $ring_left $ring_bottom $ring_top
-tap_column psub $ring_right $ring_bottom $ring_top
-foreach ytap $band_taps {
-    rect li $ring_left [expr {$ytap - 0.085}] [expr {$row_left + 0.5}] [expr {$ytap + 0.085}]
-}
-
-# Port and net labels on their trunk, else on their first track
-proc label_net {net} {
-    global trunk_x channels net_channels spans ports
-    if {[dict exists $trunk_x $net]} {
-        lassign [dict get $trunk_x $net] xt width
-        set channel [lindex [dict get $net_channels $net] 0]
-        set y [dict get $channels $channel $net]
-        box [grid [expr {$xt - 0.1}]]um [grid [expr {$y + 0.2}]]um [grid [expr {$xt + 0.1}]]um [grid [expr {$y + 0.3}]]um
-        label $net c metal3
-    } elseif {[lsearch -exact $ports $net] < 0} {
-        # an inner net on one channel only is labelled on its track
-        set channel [lindex [dict get $net_channels $net] 0]
-        set y [dict get $channels $channel $net]
-        set x [tcl::mathfunc::min {*}[dict get $spans $channel/$net]]
-        box [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
-        label $net c metal2
-    } else {
-        error "no trunk for $net"
+    for {set channel $lo} {$channel <= min($hi, $last_row)} {incr channel} {
+        if {[dict exists $tracks $channel $net]} { lappend ys [track_y $channel $net] }
+    }
+    if {$lo == $hi} continue
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [expr {$hi > $last_row ? $cell_top : [tcl::mathfunc::max {*}$ys]}]
+    rect m3 [expr {$x - $riser_width / 2.0}] [expr {$y1 - 0.2}] [expr {$x + $riser_width / 2.0}] [expr {$y2 + ($hi > $last_row ? 0 : 0.2)}]
+    foreach y $ys { via_at via2 $x $y }
+    if {$hi > $last_row} {
+        box [grid [expr {$x - 0.1}]]um [grid [expr {$cell_top - 0.3}]]um [grid [expr {$x + 0.1}]]um ${cell_top}um
+        label $net n metal3
     }
 }
-foreach net $ports {label_net $net}
+
+# The CMFB integral plates join on metal4 below the MIM row, where vgi leaves the cell
+set vgi_x [lmap terminal [lindex $channel_terms 0] {
+    if {[lindex $terminal 0] eq "vgi" && [lindex $terminal 4] eq "m3via"} {lindex $terminal 1} else continue
+}]
+rect m4 [expr {[tcl::mathfunc::min {*}$vgi_x] - 0.25}] 0.4 [expr {[tcl::mathfunc::max {*}$vgi_x] + 0.25}] 0.9
+rect m4 -0.25 0 0.25 0.9
+box -0.1um 0um 0.1um 0.2um
+label vgi s metal4
+
+# Guard ring of substrate taps around the NMOS band, joined to every row's tap strip
+set band [lmap name $nmos_band {lsearch -exact $row_names $name}]
+set ring_bottom [expr {[lindex $row_y [lindex $band 0]] + 0.3}]
+set ring_top [expr {[lindex $chan_y [lindex $band end]] + 0.2}]
+set ring_side [expr {$half_width - 0.6}]
+foreach index $band { tap_strip psub [expr {-$ring_side}] $ring_side [expr {[lindex $row_y $index] + 0.3}] }
+tap_strip psub [expr {-$ring_side}] $ring_side $ring_top
+tap_column psub [expr {-$ring_side}] $ring_bottom $ring_top
+tap_column psub $ring_side $ring_bottom $ring_top
+
+# Ring of substrate taps around the MB quad
+set low [lindex $quad_rows 0]
+set high [lindex $quad_rows end]
+set mb_low [layout_group [lindex $rows [expr {[lsearch -exact $rows [lindex $quad 0]] + 1}] 0]]
+set mb_high [layout_group [lindex $rows [expr {[lsearch -exact $rows [lindex $quad end]] + 1}] 0]]
+set quad_bottom [expr {[lindex $chan_y $low] - ([dict get $mb_low top] - [dict get $mb_low bottom]) - 0.6}]
+set quad_top [expr {[lindex $row_y $high] + [dict get $mb_high top] - [dict get $mb_high bottom] + 0.6}]
+tap_strip psub $ring_x [expr {-$ring_x}] $quad_bottom
+tap_strip psub $ring_x [expr {-$ring_x}] $quad_top
+tap_column psub $ring_x $quad_bottom $quad_top
+tap_column psub [expr {-$ring_x}] $quad_bottom $quad_top
+
+# Labels: global lines at the left edge, inner nets on a track
+foreach net $globals {
+    set y [track_y [dict get $home $net] $net]
+    box [grid [expr {-$half_width}]]um [grid [expr {$y - 0.1}]]um [grid [expr {-$half_width + 0.2}]]um [grid [expr {$y + 0.1}]]um
+    label $net w metal2
+}
 foreach net $labelled {
-    if {[dict exists $net_channels $net]} {label_net $net}
+    dict for {channel nets} $tracks {
+        if {![dict exists $nets $net]} continue
+        lassign [dict get $nets $net] y a b
+        set y [expr {[lindex $chan_y $channel] + $y}]
+        box [grid [expr {$a - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$a + 0.1}]]um [grid [expr {$y + 0.1}]]um
+        label $net c metal2
+        break
+    }
 }
 
+# Geometry for the benches and the finger merge: the MB wells, every finger's diffusion
+# ends for the stress terms, and the twin nets
 file mkdir build/layout
+set channel [open build/layout/bdota.geometry w]
+puts $channel "# bdota as drawn by layout/bdota.tcl: wells (net, um2, um), fingers (model w l d g s b sa sb), twins"
+foreach well $wells { puts $channel "well [lindex $well 0] [format %.4f [lindex $well 1]] [format %.4f [lindex $well 2]]" }
+foreach finger $stress { puts $channel "finger $finger" }
+dict for {name info} $device {
+    foreach net [dict get $info nets] {
+        if {[twin $net] ne $net && ![info exists written($net)] && ![info exists written([twin $net])]} {
+            puts $channel "twin [flat $net] [flat [twin $net]]"
+            set written($net) 1
+        }
+    }
+}
+close $channel
 
 gds write build/layout/bdota.gds
-puts "bdota: [llength $terminals] terminals, [dict size $trunk_x] trunks"
+puts "bdota: [format %.1f [expr {2 * $half_width}]] x [format %.1f $cell_top] um, [llength $risers] risers"
 quit -noprompt
