@@ -125,12 +125,12 @@ set mims {x3/C1 x1/C1 C42}
 
 # Spacing: between groups, islands and MIMs, the gap on the centre line, tracks and risers
 set group_space 1.4
-set well_space 3.2
+set well_space 3.4
 set island_space 0.6
-set centre_gap 3.2
-set track_width 0.3
-set track_space 0.4
-set riser_width 0.4
+set centre_gap 3.4
+set track_width 0.4
+set track_space 0.3
+set riser_width 0.42
 set riser_pitch 1.0
 
 # Geometry helpers, in um
@@ -441,12 +441,12 @@ proc place_group {layout x0 mirror} {
     }
 
     # tap strip across the group, contacted at its ends or at one named end
-    set xa [expr {$x0 - 0.6}]
-    set xb [expr {$x0 + $width + 0.6}]
+    set xa [expr {$x0 - 0.75}]
+    set xb [expr {$x0 + $width + 0.75}]
     if {$mirror} { lassign [list [expr {-$xb}] [expr {-$xa}]] xa xb }
     set y [expr {$base + $ytap}]
     lappend items [list tap [expr {$well eq "psub" ? "psub" : "nwell"}] $xa $xb $y]
-    set ends [list [expr {$xa + 0.25}] [expr {$xb - 0.25}]]
+    set ends [list [expr {$xa + 0.3}] [expr {$xb - 0.3}]]
     set tapend [lindex $taps 1]
     if {$tapend ne ""} {
         set ends [lindex $ends [expr {($tapend eq "inner") != $mirror}]]
@@ -554,17 +554,18 @@ proc place_mims {names} {
         set half_l [expr {($l + 0.4) / 2.0}]
         set xc [expr {$x - $half_w}]
         set yc [expr {1.6 + $half_l}]
-        set height [expr {max($height, 2.0 * $half_l + 2.4)}]
+        set height [expr {max($height, 2.0 * $half_l + 3.6)}]
         foreach mirror {0 1} {
             set capacitor [expr {$mirror ? [twin $name] : $name}]
             set sign [expr {$mirror ? -1 : 1}]
             lassign [dict get $device $capacitor nets] top bottom
             mark $capacitor
             lappend items [list 0 mim $capacitor [expr {$sign * $xc}] $yc $mirror]
+            # unrelated metal3 keeps 1.2 um from a bottom plate and 1.34 um from the capacitor
             set xt [expr {$sign * ($xc - $half_w + 0.8)}]
             set ytop [expr {$yc + $half_l}]
-            lappend items [list 0 m4 $xt [expr {$ytop - 0.5}] [expr {$ytop + 0.71}] $top]
-            lappend terminals [list $top $xt [expr {$ytop + 0.55}] up m3via]
+            lappend items [list 0 m4 $xt [expr {$ytop - 0.5}] [expr {$ytop + 1.76}] $top]
+            lappend terminals [list $top $xt [expr {$ytop + 1.6}] up m3via]
             lappend terminals [list $bottom [expr {$sign * ($xc + $half_w - 1.2)}] $ytop up m3]
             if {$top eq "vgi"} {
                 lappend items [list 0 m4 $xt 0.4 [expr {$yc - $half_l + 0.6}] $top]
@@ -586,7 +587,7 @@ foreach {name left centre} $rows {
     }
     if {$name eq [lindex $quad 0]} {
         set mb [layout_group [lindex $left 0]]
-        set ring_x [expr {-$centre_gap / 2.0 - [dict get $mb width] - 0.9 - 0.6}]
+        set ring_x [expr {-$centre_gap / 2.0 - [dict get $mb width] - 1.05 - 0.6}]
         set res_right [expr {$ring_x - 1.2}]
     }
     lappend built $name $row
@@ -778,8 +779,8 @@ foreach channel_list $channel_terms {
         # twins whose tracks would overlap, where they cross the centre line, go apart
         if {[llength $members] == 2} {
             lassign [lmap m $members {dict get $span $m}] one two
-            if {[tcl::mathfunc::min {*}$one] < [tcl::mathfunc::max {*}$two] + 1.0 &&
-                    [tcl::mathfunc::min {*}$two] < [tcl::mathfunc::max {*}$one] + 1.0} {
+            if {[tcl::mathfunc::min {*}$one] < [tcl::mathfunc::max {*}$two] + 1.2 &&
+                    [tcl::mathfunc::min {*}$two] < [tcl::mathfunc::max {*}$one] + 1.2} {
                 set members [list [list $net] [list $other]]
             } else {
                 set members [list $members]
@@ -810,7 +811,7 @@ foreach channel_list $channel_terms {
                 set b [tcl::mathfunc::max {*}$xs]
                 foreach interval $intervals {
                     lassign $interval - ia ib
-                    if {$a < $ib + 1.0 && $ia < $b + 1.0} { set fits 0 }
+                    if {$a < $ib + 1.2 && $ia < $b + 1.2} { set fits 0 }
                 }
             }
             if {$fits} break
@@ -871,8 +872,10 @@ proc place {cell x y orient draw parameters} {
         $draw $parameters
         load bdota
     }
+    set x [format %.4f [expr {round($x / 0.0025) * 0.0025}]]
+    set y [format %.4f [expr {round($y / 0.0025) * 0.0025}]]
     box ${x}um ${y}um ${x}um ${y}um
-    getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
+    getcell $cell $orient child 0 0 parent ${x}um ${y}um
 }
 proc cell_name {args} { string map {. p} [join [concat bdota $args] _] }
 
@@ -915,8 +918,8 @@ foreach {name row} $built {
             }
             tie {
                 lassign $item xs ys xg yg
-                rect m1 [expr {$xs - 0.115}] [expr {$b + $ys}] [expr {$xs + 0.115}] [expr {$b + $yg}]
-                rect m1 [expr {$xs - 0.115}] [expr {$b + $yg - 0.115}] $xg [expr {$b + $yg + 0.115}]
+                rect m1 [expr {$xs - 0.13}] [expr {$b + $ys}] [expr {$xs + 0.13}] [expr {$b + $yg}]
+                rect m1 $xs [expr {$b + $yg - 0.12}] [expr {$xg + ($xg > $xs ? 0.2 : -0.2)}] [expr {$b + $yg + 0.12}]
             }
             bridge {
                 lassign $item x1 x2 y
@@ -984,7 +987,7 @@ dict for {channel nets} $tracks {
         if {[dict exists $home $net] && [dict get $home $net] == $channel} {
             rect m2 [expr {-$half_width}] [expr {$y - $width / 2.0}] $half_width [expr {$y + $width / 2.0}]
         } else {
-            rect m2 [expr {$a - 0.2}] [expr {$y - $width / 2.0}] [expr {$b + 0.2}] [expr {$y + $width / 2.0}]
+            rect m2 [expr {$a - 0.4}] [expr {$y - $width / 2.0}] [expr {$b + 0.4}] [expr {$y + $width / 2.0}]
         }
     }
 }
@@ -1020,7 +1023,7 @@ label vgi s metal4
 # Guard ring of substrate taps around the NMOS band, joined to every row's tap strip
 set band [lmap name $nmos_band {lsearch -exact $row_names $name}]
 set ring_bottom [expr {[lindex $row_y [lindex $band 0]] + 0.3}]
-set ring_top [expr {[lindex $chan_y [lindex $band end]] + 0.2}]
+set ring_top [expr {[lindex $chan_y [lindex $band end]] + 0.45}]
 set ring_side [expr {$half_width - 0.6}]
 foreach index $band { tap_strip psub [expr {-$ring_side}] $ring_side [expr {[lindex $row_y $index] + 0.3}] }
 tap_strip psub [expr {-$ring_side}] $ring_side $ring_top
