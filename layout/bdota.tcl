@@ -111,11 +111,11 @@ set rows [list \
             [list - {*}[fingers x3/M9 6] -] {- x3/M7 x3/M8 x3/M8 x3/M7 x3/M7 x3/M8 x3/M8 x3/M7 -}]] {} \
     quad_low [list \
         [list {nwell welln} top top {- M21 M21 -} tap inner] \
-        [list {nwell vdd} bottom bottom [list - {*}[fingers M5 12] -] up wellp]] {} \
+        [list {nwell vdd} bottom bottom [list - {*}[fingers M5 12] -] bus wellp up down vdd]] {} \
     levelshift {{res R1}} {} \
     quad_high [list \
         [list {nwell wellp} bottom bottom {- M1 M1 -} tap outer] \
-        [list {nwell vdd} top top [list - {*}[fingers M5 12] -] down wellp]] {} \
+        [list {nwell vdd} top top [list - {*}[fingers M5 12] -] bus wellp down up vdd]] {} \
 ]
 set nmos_band {sinks_a sinks_b cascodes regamp_n}
 set quad {quad_low levelshift quad_high}
@@ -292,6 +292,7 @@ proc parse_group {group} {
     lassign $group well gates taps
     set islands {}
     set turned {}
+    set bus {}
     set rest [lrange $group 3 end]
     for {set i 0} {$i < [llength $rest]} {incr i} {
         set item [lindex $rest $i]
@@ -299,11 +300,13 @@ proc parse_group {group} {
             dict set turned [lindex $rest [incr i]] $item
         } elseif {$item eq "tap"} {
             set taps [list $taps [lindex $rest [incr i]]]
+        } elseif {$item eq "bus"} {
+            set bus [lrange $rest [expr {$i + 1}] [incr i 2]]
         } else {
             lappend islands $item
         }
     }
-    return [list $well $gates $taps $islands $turned]
+    return [list $well $gates $taps $islands $turned $bus]
 }
 
 proc rail_of {well} {
@@ -313,7 +316,7 @@ proc rail_of {well} {
 
 proc layout_group {group} {
     global device island_space
-    lassign [parse_group $group] well gates taps islands turned
+    lassign [parse_group $group] well gates taps islands turned bus
     set rail [rail_of $well]
     set x 0.0
     set bottom 0.0
@@ -362,7 +365,7 @@ proc layout_group {group} {
         set ytap [expr {$top + $clear + 0.085}]
         set top [expr {$ytap + 0.3}]
     }
-    return [dict create well $well gates $gates taps $taps turned $turned rail $rail \
+    return [dict create well $well gates $gates taps $taps turned $turned bus $bus rail $rail \
         islands $placed width $width bottom $bottom top $top ytap $ytap]
 }
 
@@ -379,6 +382,7 @@ proc place_group {layout x0 mirror} {
     if {$mirror} { set wellnet [twin $wellnet] }
     set items {}
     set terminals {}
+    set busx {}
     foreach island $islands {
         set oriented [dict get $island oriented]
         lassign [list [dict get $island before] [dict get $island after]] left right
@@ -394,16 +398,25 @@ proc place_group {layout x0 mirror} {
         set step [pitch $l]
         set y1 [expr {$base + $ydb}]
         set y2 [expr {$y1 + $w}]
-        lappend items [list island $model $w $l $nf [expr {$gates eq "top"}] $xl $y1]
+        set cover [expr {[llength $bus] ? 20 : 100}]
+        lappend items [list island $model $w $l $nf [expr {$gates eq "top"}] $xl $y1 $cover]
 
+        # a bused net is contacted in the middle of its strips and joined over the island on
+        # metal2, so that no strip-long metal runs beside the gates
         set strip_dir [expr {$gates eq "top" ? "down" : "up"}]
+        set ymid [expr {($y1 + $y2) / 2.0}]
         set k 0
         foreach net $strips {
+            set x [expr {$xl + 0.145 + $k * $step}]
+            incr k
+            if {[llength $bus] && $net in [list [lindex $bus 0] [twin [lindex $bus 0]]]} {
+                lappend busx $x
+                continue
+            }
             set dir [expr {[dict exists $turned $net] ? [dict get $turned $net] :
                 [dict exists $turned [twin $net]] ? [dict get $turned [twin $net]] : $strip_dir}]
-            lappend terminals [list $net [expr {$xl + 0.145 + $k * $step}] \
-                [expr {$dir eq "down" ? $y1 : $y2}] $dir m1]
-            incr k
+            set y [expr {$cover < 100 ? $ymid : $dir eq "down" ? $y1 : $y2}]
+            lappend terminals [list $net $x $y $dir m1]
         }
         set gy [expr {$gates eq "top" ? $y2 + [gate_offset $model] : $y1 - [gate_offset $model]}]
         set gate_dir [expr {$gates eq "top" ? "up" : "down"}]
@@ -413,7 +426,7 @@ proc place_group {layout x0 mirror} {
             if {$k < $left || $k >= $nf - $right} {
                 # a dummy's gate ties to its outer strip
                 set xs [expr {$k < $left ? $xg - $step / 2.0 : $xg + $step / 2.0}]
-                lappend items [list tie $xs [expr {$gates eq "top" ? $y2 - 0.2 : $y1 + 0.2}] $xg $gy]
+                lappend items [list tie $xs [expr {$cover < 100 ? $ymid : $gates eq "top" ? $y2 - 0.2 : $y1 + 0.2}] $xg $gy]
             } else {
                 lappend terminals [list $net $xg $gy $gate_dir m1]
             }
@@ -440,14 +453,22 @@ proc place_group {layout x0 mirror} {
         }
     }
 
+    if {[llength $bus]} {
+        set xend [expr {($mirror ? -1 : 1) * ($x0 + $width + 1.0)}]
+        set xs [concat $busx $xend]
+        lappend items [list bus [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ymid {*}$busx]
+        lappend terminals [list [expr {$mirror ? [twin [lindex $bus 0]] : [lindex $bus 0]}] $xend $ymid [lindex $bus 1] bus]
+    }
+
     # tap strip across the group, contacted at its ends or at one named end
-    set xa [expr {$x0 - 0.75}]
-    set xb [expr {$x0 + $width + 0.75}]
+    # a tap contacted at one end stops short at the other, to keep an MB well small
+    set tapend [lindex $taps 1]
+    set xa [expr {$x0 - ($tapend eq "inner" ? 0.05 : 0.75)}]
+    set xb [expr {$x0 + $width + ($tapend eq "outer" ? 0.05 : 0.75)}]
     if {$mirror} { lassign [list [expr {-$xb}] [expr {-$xa}]] xa xb }
     set y [expr {$base + $ytap}]
     lappend items [list tap [expr {$well eq "psub" ? "psub" : "nwell"}] $xa $xb $y]
     set ends [list [expr {$xa + 0.3}] [expr {$xb - 0.3}]]
-    set tapend [lindex $taps 1]
     if {$tapend ne ""} {
         set ends [lindex $ends [expr {($tapend eq "inner") != $mirror}]]
     }
@@ -455,8 +476,8 @@ proc place_group {layout x0 mirror} {
         lappend terminals [list $wellnet $x $y [expr {[lindex $taps 0] eq "top" ? "up" : "down"}] tap]
     }
     if {$well ne "psub"} {
-        lappend items [list nwell $wellnet [expr {$xa - 0.3}] [expr {$base + $bottom - 0.0}] \
-            [expr {$xb + 0.3}] [expr {$base + $top}]]
+        lappend items [list nwell $wellnet [expr {$xa - 0.25}] [expr {$base + $bottom}] \
+            [expr {$xb + 0.25}] [expr {$base + $top}]]
     }
     return [list $items $terminals]
 }
@@ -587,7 +608,7 @@ foreach {name left centre} $rows {
     }
     if {$name eq [lindex $quad 0]} {
         set mb [layout_group [lindex $left 0]]
-        set ring_x [expr {-$centre_gap / 2.0 - [dict get $mb width] - 1.05 - 0.6}]
+        set ring_x [expr {-$centre_gap / 2.0 - [dict get $mb width] - 1.0 - 0.6}]
         set res_right [expr {$ring_x - 1.2}]
     }
     lappend built $name $row
@@ -689,6 +710,11 @@ foreach terminal [lindex $channel_terms 0] {
 }
 
 foreach terminal $all_terms { set at([lindex $terminal 0],[format %.2f [lindex $terminal 1]]) 1 }
+proc is_p {net} {
+    global twins
+    if {[string match x1/* $net]} { return 1 }
+    expr {[lsearch -exact $twins $net] % 2 == 0}
+}
 proc p_half {net} {
     global all_terms
     lmap terminal $all_terms {
@@ -710,11 +736,8 @@ foreach net [concat vgmb [lsort [dict keys $net_chans]]] {
     set twin_net [twin $net]
     lappend done $net $twin_net
     if {$lo == $hi} continue
+    if {$twin_net ne $net && ![is_p $net]} { lassign [list $twin_net $net] net twin_net }
     set xs [p_half $net]
-    if {$twin_net ne $net && ![llength $xs]} {
-        lassign [list $twin_net $net] net twin_net
-        set xs [p_half $net]
-    }
     if {$net eq "vgmb"} {
         add_riser $net 0.0 $lo $hi
     } elseif {$twin_net ne $net} {
@@ -888,13 +911,14 @@ foreach {name row} $built {
         set b [expr {$base + $lift}]
         switch $kind {
             island {
-                lassign $item model w l nf topc xl y1
+                lassign $item model w l nf topc xl y1 cover
                 set offset [expr {([gate_offset $model] + 0.035) / 2.0}]
                 set width [island_width $l $nf]
                 set yc [expr {$b + $y1 + $w / 2.0 + ($topc ? $offset : -$offset)}]
                 set parameters [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
-                    [list w $w l $l nf $nf guard 0 topc $topc botc [expr {!$topc}]]]
-                place [cell_name $model w$w l$l nf$nf [expr {$topc ? "t" : "b"}]] [expr {$xl + $width / 2.0}] $yc 0 \
+                    [list w $w l $l nf $nf guard 0 topc $topc botc [expr {!$topc}] \
+                    diffcov $cover viadrn $cover viasrc $cover]]
+                place [cell_name $model w$w l$l nf$nf [expr {$topc ? "t" : "b"}] c$cover] [expr {$xl + $width / 2.0}] $yc 0 \
                     sky130::sky130_fd_pr__${model}_draw $parameters
             }
             tap {
@@ -915,6 +939,11 @@ foreach {name row} $built {
                     [list l [dict get $device $resistor l] nx 3 guard 0]]
                 place [cell_name $kind l[dict get $device $resistor l] nx3] $xc [expr {$b + $yc}] 90 \
                     sky130::sky130_fd_pr__${kind}_draw $parameters
+            }
+            bus {
+                set xs [lassign $item x1 x2 y]
+                rect m2 [expr {$x1 - 0.3}] [expr {$b + $y - 0.18}] [expr {$x2 + 0.3}] [expr {$b + $y + 0.18}]
+                foreach x $xs { via_at via1 $x [expr {$b + $y}] }
             }
             tie {
                 lassign $item xs ys xg yg
@@ -956,9 +985,10 @@ foreach channel_list $channel_terms {
         set y [expr {[lindex $row_y $row] + $y}]
         set yt [track_y $index $net]
         switch $layer {
-            m1 - tap {
+            m1 - tap - bus {
                 if {$layer eq "tap"} { via_at mcon $x $y }
-                set inside [expr {$layer eq "tap" ? 0 : $dir eq "up" ? -0.1 : 0.1}]
+                if {$layer eq "bus"} { via_at via1 $x $y }
+                set inside [expr {$layer in {tap bus} ? 0 : $dir eq "up" ? -0.1 : 0.1}]
                 rect m1 [expr {$x - 0.13}] [expr {$y + $inside}] [expr {$x + 0.13}] [expr {$yt + ($dir eq "up" ? 0.13 : -0.13)}]
                 via_at via1 $x $yt
                 foreach stub $stubs {
@@ -1076,6 +1106,7 @@ dict for {name info} $device {
 }
 close $channel
 
+if {[info exists env(BDOTA_DEBUG)]} { dict for {c nets} $tracks { dict for {n tr} $nets { puts "TRACK $c $n [lmap v $tr {format %.2f $v}]" } }; foreach r $risers { puts "RISER $r" } }
 gds write build/layout/bdota.gds
 puts "bdota: [format %.1f [expr {2 * $half_width}]] x [format %.1f $cell_top] um, [llength $risers] risers"
 quit -noprompt
