@@ -108,7 +108,7 @@ set rows [list \
         [list [list psub top bottom {x3/M14} {x3/M16} [fingers x3/M11 5] {x3/M10} {x3/M19} {x3/M15}]] \
     pmos [list \
         [list {nwell vdd} top bottom {x1/M3} {x1/M4} {x1/M5} {x1/M6} [fingers M2 4] {x3/M12} {x3/M17} \
-            [list - {*}[fingers x3/M9 6] -] {- x3/M7 x3/M8 x3/M8 x3/M7 x3/M7 x3/M8 x3/M8 x3/M7 -}]] {} \
+            [list - {*}[fingers x3/M9 6] -] {- x3/M7 x3/M7 -} {- x3/M8 x3/M8 -} {- x3/M8 x3/M8 -} {- x3/M7 x3/M7 -}]] {} \
     quad_low [list \
         [list {nwell welln} top top {- M21 M21 -} tap inner] \
         [list {nwell vdd} bottom bottom [list - {*}[fingers M5 12] -] bus wellp up down vdd]] {} \
