@@ -41,14 +41,16 @@ build/layout/bdota.gds: layout/bdota.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/bdota.tcl < /dev/null > build/layout/magic.log 2>&1
 	@grep -q '^bdota: ' build/layout/magic.log || { tail -20 build/layout/magic.log >&2; rm -f $@; exit 1; }
+	@test -s build/layout/bdota.geometry || { echo "the layout wrote no geometry file" >&2; rm -f $@; exit 1; }
 
 # The filter simulates bdota's extraction with its fingers merged, one device for each
-# device of the schematic, since the per-finger netlist takes three times as long
+# device of the schematic, since the per-finger netlist takes three times as long; the merge
+# also puts each MB well's whole junction in, from the layout's geometry file
 extracted: build/extracted/bdota_merged.spice
 
-build/extracted/bdota_merged.spice: build/layout/bdota.gds $(NETDIR)/bdota.spice tcl/fingers.tcl
+build/extracted/bdota_merged.spice: build/layout/bdota.gds $(NETDIR)/bdota.spice tcl/fingers.tcl tcl/drawn.tcl
 	signoff extract signoff/bdota.toml bdota
-	tclsh tcl/fingers.tcl build/extracted/bdota.spice $@
+	tclsh tcl/fingers.tcl build/extracted/bdota.spice build/layout/bdota.geometry $@
 
 layout-png: doc/bdota_layout.png
 

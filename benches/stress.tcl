@@ -3,7 +3,7 @@
 # and with every finger's drawn sa and sb; the differences are the drawn offsets in mV.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl bench.tcl]
-source [file join $root benches drawn.tcl]
+source [file join $root tcl drawn.tcl]
 
 set dir [bench::dir]
 set header [bench::env SIGNOFF_HEADER]

@@ -1,7 +1,7 @@
 # twins: capacitance of each p-half net against its n-half twin, and of their couplings
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl bench.tcl]
-source [file join $root benches drawn.tcl]
+source [file join $root tcl drawn.tcl]
 
 set caps [drawn::capacitors [bench::read_file [bench::env SIGNOFF_NETLIST]]]
 set geometry [drawn::geometry [bench::read_file [file join $root build layout bdota.geometry]]]

@@ -1,7 +1,7 @@
 # well_wiring: capacitance of each MB well node in the extraction beyond its wells' area term
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl bench.tcl]
-source [file join $root benches drawn.tcl]
+source [file join $root tcl drawn.tcl]
 
 set caps [drawn::capacitors [bench::read_file [bench::env SIGNOFF_NETLIST]]]
 set geometry [drawn::geometry [bench::read_file [file join $root build layout bdota.geometry]]]
