@@ -111,11 +111,11 @@ set rows [list \
             [list - {*}[fingers x3/M9 6] -] {- x3/M7 x3/M7 -} {- x3/M8 x3/M8 -} {- x3/M8 x3/M8 -} {- x3/M7 x3/M7 -}]] {} \
     quad_low [list \
         [list {nwell welln} top top {- M21 M21 -} tap inner] \
-        [list {nwell vdd} bottom bottom [list - {*}[fingers M5 12] -] bus wellp up down vdd]] {} \
+        [list {nwell vdd} bottom bottom [list - {*}[fingers M5 12] -] bus wellp up]] {} \
     levelshift {{res R1}} {} \
     quad_high [list \
         [list {nwell wellp} bottom bottom {- M1 M1 -} tap outer] \
-        [list {nwell vdd} top top [list - {*}[fingers M5 12] -] bus wellp down up vdd]] {} \
+        [list {nwell vdd} top top [list - {*}[fingers M5 12] -] bus wellp down]] {} \
 ]
 set nmos_band {sinks_a sinks_b cascodes regamp_n}
 set quad {quad_low levelshift quad_high}
@@ -125,9 +125,9 @@ set mims {x3/C1 x1/C1 C42}
 
 # Spacing: between groups, islands and MIMs, the gap on the centre line, tracks and risers
 set group_space 1.4
-set well_space 3.4
+set well_space 3.5
 set island_space 0.6
-set centre_gap 3.4
+set centre_gap 3.5
 set track_width 0.4
 set track_space 0.3
 set riser_width 0.42
@@ -476,8 +476,8 @@ proc place_group {layout x0 mirror} {
         lappend terminals [list $wellnet $x $y [expr {[lindex $taps 0] eq "top" ? "up" : "down"}] tap]
     }
     if {$well ne "psub"} {
-        lappend items [list nwell $wellnet [expr {$xa - 0.25}] [expr {$base + $bottom}] \
-            [expr {$xb + 0.25}] [expr {$base + $top}]]
+        lappend items [list nwell $wellnet [expr {$xa - 0.32}] [expr {$base + $bottom}] \
+            [expr {$xb + 0.32}] [expr {$base + $top}]]
     }
     return [list $items $terminals]
 }
@@ -608,7 +608,7 @@ foreach {name left centre} $rows {
     }
     if {$name eq [lindex $quad 0]} {
         set mb [layout_group [lindex $left 0]]
-        set ring_x [expr {-$centre_gap / 2.0 - [dict get $mb width] - 1.0 - 0.6}]
+        set ring_x [expr {-$centre_gap / 2.0 - [dict get $mb width] - 1.07 - 0.6}]
         set res_right [expr {$ring_x - 1.2}]
     }
     lappend built $name $row
@@ -1106,7 +1106,7 @@ dict for {name info} $device {
 }
 close $channel
 
-if {[info exists env(BDOTA_DEBUG)]} { dict for {c nets} $tracks { dict for {n tr} $nets { puts "TRACK $c $n [lmap v $tr {format %.2f $v}]" } }; foreach r $risers { puts "RISER $r" } }
+if {[info exists env(BDOTA_DEBUG)]} { puts "HOME $home ROWS $row_names"; dict for {c nets} $tracks { dict for {n tr} $nets { puts "TRACK $c $n [lmap v $tr {format %.2f $v}]" } }; foreach r $risers { puts "RISER $r" } }
 gds write build/layout/bdota.gds
 puts "bdota: [format %.1f [expr {2 * $half_width}]] x [format %.1f $cell_top] um, [llength $risers] risers"
 quit -noprompt
