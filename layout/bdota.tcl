@@ -121,7 +121,7 @@ set nmos_band {sinks_a sinks_b cascodes regamp_n}
 set quad {quad_low levelshift quad_high}
 
 # MIM row from the centre line outwards, p half
-set mims {x3/C1 x1/C1 C42}
+set mims {C42 x3/C1 x1/C1}
 
 # Spacing: between groups, islands and MIMs, the gap on the centre line, tracks and risers
 set group_space 1.4
@@ -398,7 +398,7 @@ proc place_group {layout x0 mirror} {
         set step [pitch $l]
         set y1 [expr {$base + $ydb}]
         set y2 [expr {$y1 + $w}]
-        set cover [expr {[llength $bus] ? 20 : 100}]
+        set cover [expr {[llength $bus] ? 5 : 100}]
         lappend items [list island $model $w $l $nf [expr {$gates eq "top"}] $xl $y1 $cover]
 
         # a bused net is contacted in the middle of its strips and joined over the island on
@@ -454,7 +454,7 @@ proc place_group {layout x0 mirror} {
     }
 
     if {[llength $bus]} {
-        set xend [expr {($mirror ? -1 : 1) * ($x0 + $width + 1.0)}]
+        set xend [expr {($mirror ? -1 : 1) * ($x0 + $width + 1.5)}]
         set xs [concat $busx $xend]
         lappend items [list bus [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ymid {*}$busx]
         lappend terminals [list [expr {$mirror ? [twin [lindex $bus 0]] : [lindex $bus 0]}] $xend $ymid [lindex $bus 1] bus]
@@ -467,10 +467,15 @@ proc place_group {layout x0 mirror} {
     set xb [expr {$x0 + $width + ($tapend eq "outer" ? 0.05 : 0.75)}]
     if {$mirror} { lassign [list [expr {-$xb}] [expr {-$xa}]] xa xb }
     set y [expr {$base + $ytap}]
-    lappend items [list tap [expr {$well eq "psub" ? "psub" : "nwell"}] $xa $xb $y]
     set ends [list [expr {$xa + 0.3}] [expr {$xb - 0.3}]]
-    if {$tapend ne ""} {
-        set ends [lindex $ends [expr {($tapend eq "inner") != $mirror}]]
+    set kind [expr {$well eq "psub" ? "psub" : "nwell"}]
+    if {$tapend eq ""} {
+        lappend items [list tap $kind $xa $xb $y]
+    } else {
+        # one short tap at the contacted end, clear of the gates' stubs
+        set right [expr {($tapend eq "inner") != $mirror}]
+        set ends [lindex $ends $right]
+        lappend items [list tap $kind {*}[expr {$right ? [list [expr {$xb - 1.0}] $xb] : [list $xa [expr {$xa + 1.0}]]}] $y]
     }
     foreach x $ends {
         lappend terminals [list $wellnet $x $y [expr {[lindex $taps 0] eq "top" ? "up" : "down"}] tap]
@@ -709,7 +714,6 @@ foreach terminal [lindex $channel_terms 0] {
     if {[string match m3* $layer]} { lappend risers [list $net $x 0 0] }
 }
 
-foreach terminal $all_terms { set at([lindex $terminal 0],[format %.2f [lindex $terminal 1]]) 1 }
 proc is_p {net} {
     global twins
     if {[string match x1/* $net]} { return 1 }
@@ -726,7 +730,27 @@ proc median {values} {
     set sorted [lsort -real $values]
     lindex $sorted [expr {[llength $sorted] / 2}]
 }
-set done {}
+# a global line rises to its line from each other channel near its terminals there, a pair
+# where it has terminals on both sides
+set done $globals
+foreach net $globals {
+    foreach channel [dict get $net_chans $net] {
+        if {$channel == [dict get $home $net]} continue
+        set lo [expr {min($channel, [dict get $home $net])}]
+        set hi [expr {max($channel, [dict get $home $net])}]
+        set xs [lmap terminal [lindex $channel_terms $channel] {
+            if {[lindex $terminal 0] eq $net} {lindex $terminal 1} else continue
+        }]
+        set left [lmap x $xs {if {$x < -1.0} {set x} else continue}]
+        set right [lmap x $xs {if {$x > 1.0} {set x} else continue}]
+        if {[llength $left] && [llength $right]} {
+            add_riser $net [median $left] $lo $hi 1
+        } else {
+            add_riser $net [median $xs] $lo $hi
+        }
+    }
+}
+
 foreach net [concat vgmb [lsort [dict keys $net_chans]]] {
     if {$net in $done} continue
     set chans [dict get $net_chans $net]
@@ -744,15 +768,13 @@ foreach net [concat vgmb [lsort [dict keys $net_chans]]] {
         if {![llength $xs]} { error "$net has no terminal in the p half" }
         add_riser $net [median $xs] $lo $hi 1
     } else {
-        # a shared net: mirrored pair if its terminals are mirrored, else one riser
-        set mirrored 1
+        # a shared net: a mirrored pair if it has terminals on both sides, else one riser
+        set mirrored [expr {[llength [lmap x $xs {if {$x < -1.0} {set x} else continue}]] > 0}]
         foreach terminal $all_terms {
             lassign $terminal other x
-            if {$other eq $net && ![info exists at($net,[format %.2f [expr {-$x}]])]} {
-                set mirrored 0
-                break
-            }
+            if {$other eq $net && $x > 1.0} { incr mirrored }
         }
+        set mirrored [expr {$mirrored > 1}]
         if {$mirrored && [llength $xs]} {
             add_riser $net [median $xs] $lo $hi 1
         } else {
@@ -770,6 +792,16 @@ proc track_width {net channel} {
     return $track_width
 }
 
+# whether two lists of intervals {a b} come closer than a via's room
+proc overlap {one two} {
+    foreach a $one {
+        foreach b $two {
+            if {[lindex $a 0] < [lindex $b 1] + 1.2 && [lindex $b 0] < [lindex $a 1] + 1.2} { return 1 }
+        }
+    }
+    return 0
+}
+
 set tracks {}
 set channel_height {}
 set index 0
@@ -781,9 +813,13 @@ foreach channel_list $channel_terms {
         dict lappend span $net $x
         dict set zone $net [expr {![dict exists $zone $net] || [dict get $zone $net] eq $dir ? $dir : "both"}]
     }
+    set rising {}
     foreach riser $risers {
         lassign $riser net x lo hi
-        if {$lo <= $index && $index <= $hi && [dict exists $span $net]} { dict lappend span $net $x }
+        if {$lo <= $index && $index <= $hi && [dict exists $span $net]} {
+            dict lappend span $net $x
+            dict lappend rising $net $x
+        }
     }
     dict for {net channel} $home {
         if {$channel == $index} {
@@ -791,6 +827,25 @@ foreach channel_list $channel_terms {
             if {![dict exists $zone $net]} { dict set zone $net both }
         }
     }
+
+    # each net's track segments: one, or one on each side for a global line that rises on both
+    # sides to its line and has nothing near the centre line, so that no such track crosses
+    # the MB quad
+    set segments {}
+    dict for {net xs} $span {
+        set sides [list [lmap x $xs {if {$x < 0} {set x} else continue}] [lmap x $xs {if {$x > 0} {set x} else continue}]]
+        set ups [expr {[dict exists $rising $net] ? [dict get $rising $net] : {}}]
+        set apart [expr {[dict exists $home $net] && [dict get $home $net] != $index
+            && [tcl::mathfunc::min {*}[lmap x $xs {expr {abs($x)}}]] > 1.0
+            && [llength [lmap x $ups {if {$x < 0} {set x} else continue}]]
+            && [llength [lmap x $ups {if {$x > 0} {set x} else continue}]]}]
+        if {$apart} {
+            dict set segments $net [lmap side $sides {list [tcl::mathfunc::min {*}$side] [tcl::mathfunc::max {*}$side]}]
+        } else {
+            dict set segments $net [list [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]]
+        }
+    }
+
     # units: a twin pair or a shared net, packed lowest zone first, then leftmost
     set units {}
     set taken {}
@@ -800,14 +855,8 @@ foreach channel_list $channel_terms {
         lappend taken $net $other
         set members [expr {$other ne $net && [dict exists $span $other] ? [list $net $other] : [list $net]}]
         # twins whose tracks would overlap, where they cross the centre line, go apart
-        if {[llength $members] == 2} {
-            lassign [lmap m $members {dict get $span $m}] one two
-            if {[tcl::mathfunc::min {*}$one] < [tcl::mathfunc::max {*}$two] + 1.2 &&
-                    [tcl::mathfunc::min {*}$two] < [tcl::mathfunc::max {*}$one] + 1.2} {
-                set members [list [list $net] [list $other]]
-            } else {
-                set members [list $members]
-            }
+        if {[llength $members] == 2 && [overlap [dict get $segments $net] [dict get $segments $other]]} {
+            set members [list [list $net] [list $other]]
         } else {
             set members [list $members]
         }
@@ -823,39 +872,31 @@ foreach channel_list $channel_terms {
     set slots {}
     foreach unit [lsort -index 1 -real [lsort -index 0 -integer $units]] {
         lassign $unit rank start members
-        set placed 0
         for {set s 0} {$s < [llength $slots]} {incr s} {
-            lassign [lindex $slots $s] srank intervals
+            lassign [lindex $slots $s] srank used
             if {$srank != $rank} continue
             set fits 1
             foreach m $members {
-                set xs [dict get $span $m]
-                set a [tcl::mathfunc::min {*}$xs]
-                set b [tcl::mathfunc::max {*}$xs]
-                foreach interval $intervals {
-                    lassign $interval - ia ib
-                    if {$a < $ib + 1.2 && $ia < $b + 1.2} { set fits 0 }
-                }
+                if {[overlap [dict get $segments $m] $used]} { set fits 0 }
             }
             if {$fits} break
         }
-        if {$s == [llength $slots]} { lappend slots [list $rank {}] }
-        set intervals [lindex $slots $s 1]
+        if {$s == [llength $slots]} { lappend slots [list $rank {} {}] }
+        lassign [lindex $slots $s] srank used nets
         foreach m $members {
-            set xs [dict get $span $m]
-            lappend intervals [list $m [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+            lappend used {*}[dict get $segments $m]
+            lappend nets $m
         }
-        lset slots $s 1 $intervals
+        lset slots $s [list $rank $used $nets]
     }
     # slots bottom up by zone, then y within the channel
     set y 0.5
     foreach slot [lsort -index 0 -integer $slots] {
         set width 0.0
-        foreach interval [lindex $slot 1] { set width [expr {max($width, [track_width [lindex $interval 0] $index])}] }
+        foreach net [lindex $slot 2] { set width [expr {max($width, [track_width $net $index])}] }
         set y [expr {$y + $width / 2.0}]
-        foreach interval [lindex $slot 1] {
-            lassign $interval net a b
-            dict set tracks $index $net [list $y $a $b [track_width $net $index]]
+        foreach net [lindex $slot 2] {
+            dict set tracks $index $net [list $y [track_width $net $index] [dict get $segments $net]]
         }
         set y [expr {$y + $width / 2.0 + $track_space}]
     }
@@ -1012,12 +1053,15 @@ foreach channel_list $channel_terms {
 # Tracks on metal2; a global line runs from edge to edge
 dict for {channel nets} $tracks {
     dict for {net track} $nets {
-        lassign $track y a b width
+        lassign $track y width segments
         set y [expr {[lindex $chan_y $channel] + $y}]
         if {[dict exists $home $net] && [dict get $home $net] == $channel} {
             rect m2 [expr {-$half_width}] [expr {$y - $width / 2.0}] $half_width [expr {$y + $width / 2.0}]
         } else {
-            rect m2 [expr {$a - 0.4}] [expr {$y - $width / 2.0}] [expr {$b + 0.4}] [expr {$y + $width / 2.0}]
+            foreach segment $segments {
+                lassign $segment a b
+                rect m2 [expr {$a - 0.4}] [expr {$y - $width / 2.0}] [expr {$b + 0.4}] [expr {$y + $width / 2.0}]
+            }
         }
     }
 }
@@ -1081,7 +1125,8 @@ foreach net $globals {
 foreach net $labelled {
     dict for {channel nets} $tracks {
         if {![dict exists $nets $net]} continue
-        lassign [dict get $nets $net] y a b
+        lassign [dict get $nets $net] y width segments
+        set a [lindex $segments 0 0]
         set y [expr {[lindex $chan_y $channel] + $y}]
         box [grid [expr {$a - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$a + 0.1}]]um [grid [expr {$y + 0.1}]]um
         label $net c metal2
@@ -1090,10 +1135,10 @@ foreach net $labelled {
 }
 
 # Geometry for the benches and the finger merge: the MB wells, every finger's diffusion
-# ends for the stress terms, and the twin nets
+# ends for the stress terms, the twin nets and the global lines
 file mkdir build/layout
 set channel [open build/layout/bdota.geometry w]
-puts $channel "# bdota as drawn by layout/bdota.tcl: wells (net, um2, um), fingers (model w l d g s b sa sb), twins"
+puts $channel "# bdota as drawn by layout/bdota.tcl: wells (net, um2, um), fingers (model w l d g s b sa sb), twins, lines"
 foreach well $wells { puts $channel "well [lindex $well 0] [format %.4f [lindex $well 1]] [format %.4f [lindex $well 2]]" }
 foreach finger $stress { puts $channel "finger $finger" }
 dict for {name info} $device {
@@ -1104,9 +1149,10 @@ dict for {name info} $device {
         }
     }
 }
+foreach net $globals { puts $channel "line $net" }
 close $channel
 
-if {[info exists env(BDOTA_DEBUG)]} { puts "HOME $home ROWS $row_names"; dict for {c nets} $tracks { dict for {n tr} $nets { puts "TRACK $c $n [lmap v $tr {format %.2f $v}]" } }; foreach r $risers { puts "RISER $r" } }
+if {[info exists env(BDOTA_DEBUG)]} { puts "HOME $home ROWS $row_names"; dict for {c nets} $tracks { dict for {n tr} $nets { puts "TRACK $c $n $tr" } }; foreach r $risers { puts "RISER $r" } }
 gds write build/layout/bdota.gds
 puts "bdota: [format %.1f [expr {2 * $half_width}]] x [format %.1f $cell_top] um, [llength $risers] risers"
 quit -noprompt

@@ -5,11 +5,12 @@ package provide reelf::drawn 1.0
 namespace eval drawn {}
 
 # The geometry file: wells {net {{area perimeter} ...}}, fingers {{model w l d g s b sa sb} ...},
-# twins {{a b} ...}
+# twins {{a b} ...} and the global lines, which run through the tile
 proc drawn::geometry {text} {
     set wells [dict create]
     set fingers {}
     set twins {}
+    set lines {}
     set n 0
     foreach line [split $text \n] {
         incr n
@@ -35,13 +36,17 @@ proc drawn::geometry {text} {
                 if {[llength $fields] != 3} { error "geometry line $n: cannot read '$line'" }
                 lappend twins [lrange $fields 1 2]
             }
+            line {
+                if {[llength $fields] != 2} { error "geometry line $n: cannot read '$line'" }
+                lappend lines [lindex $fields 1]
+            }
             default { error "geometry line $n: unknown record '[lindex $fields 0]'" }
         }
     }
     if {![dict size $wells] || ![llength $fingers] || ![llength $twins]} {
         error "the geometry file lacks wells, fingers or twins"
     }
-    return [dict create wells $wells fingers $fingers twins $twins]
+    return [dict create wells $wells fingers $fingers twins $twins lines $lines]
 }
 
 # Capacitors of a netlist: {pairs {{a b} farads ...} totals {net farads ...}}, each pair
@@ -84,8 +89,9 @@ proc drawn::well_wiring {caps wells areacap} {
 
 # Twin nets: the worst difference of total capacitance between twins, in % of the larger, and
 # the worst difference between a net's capacitance to another net and its twin's to that
-# net's twin, in % of the larger total. Both as {value where}.
-proc drawn::twins {caps twins} {
+# net's twin, in % of the larger total. Couplings to the quiet nets (the supplies and bias
+# lines, which are AC grounds) count in the totals only. Both as {value where}.
+proc drawn::twins {caps twins {quiet {}}} {
     set totals [dict get $caps totals]
     set pairs [dict get $caps pairs]
     set mirror {}
@@ -109,6 +115,7 @@ proc drawn::twins {caps twins} {
         dict for {key value} $pairs {
             if {$a ni $key} continue
             set other [lindex $key [expr {[lindex $key 0] eq $a}]]
+            if {$other in $quiet} continue
             set image [expr {[dict exists $mirror $other] ? [dict get $mirror $other] : $other}]
             set twin_key [lsort [list $b $image]]
             set twin_value [expr {[dict exists $pairs $twin_key] ? [dict get $pairs $twin_key] : 0.0}]
@@ -118,6 +125,7 @@ proc drawn::twins {caps twins} {
         dict for {key value} $pairs {
             if {$b ni $key} continue
             set other [lindex $key [expr {[lindex $key 0] eq $b}]]
+            if {$other in $quiet} continue
             set image [expr {[dict exists $mirror $other] ? [dict get $mirror $other] : $other}]
             if {[dict exists $pairs [lsort [list $a $image]]]} continue
             set pct [expr {100.0 * $value / $larger}]
