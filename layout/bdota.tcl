@@ -454,7 +454,7 @@ proc place_group {layout x0 mirror} {
     }
 
     if {[llength $bus]} {
-        set xend [expr {($mirror ? -1 : 1) * ($x0 + $width + 1.5)}]
+        set xend [expr {($mirror ? -1 : 1) * ($x0 + $width + 2.0)}]
         set xs [concat $busx $xend]
         lappend items [list bus [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ymid {*}$busx]
         lappend terminals [list [expr {$mirror ? [twin [lindex $bus 0]] : [lindex $bus 0]}] $xend $ymid [lindex $bus 1] bus]
