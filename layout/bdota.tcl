@@ -538,8 +538,9 @@ proc place_row {left centre} {
 }
 
 # The level-shift row: RLS of each side as one straight strip between two dummy strips, its
-# well end next to the MB quad. Each dummy ends in a substrate tap.
-proc place_res {name right} {
+# well end next to the MB quad. The dummies tie to the substrate in li, at the well end to the
+# quad's tap ring and at the input end to a tap of their own, to keep the row low.
+proc place_res {name right ring} {
     global device
     set length [expr {[dict get $device $name l] + 4.16}]
     set items {}
@@ -549,19 +550,19 @@ proc place_res {name right} {
         lassign [dict get $device $resistor nets] outer inner
         set x1 [expr {$right - $length}]
         set sign [expr {$mirror ? -1 : 1}]
-        lappend items [list 0 res $resistor [expr {$sign * ($x1 + $length / 2.0)}] 2.715]
+        lappend items [list 0 res $resistor [expr {$sign * ($x1 + $length / 2.0)}] 1.815]
         mark $resistor
-        foreach {net x y dir} [list $inner [expr {$right + 0.6}] 2.715 down $outer [expr {$x1 - 0.6}] 2.715 up] {
-            lappend items [list 0 bridge [expr {$sign * $x}] [expr {$sign * ($x < $right ? $x1 + 1.0 : $right - 1.0)}] $y]
-            lappend terminals [list $net [expr {$sign * $x}] $y $dir m1]
+        foreach {net x dir} [list $inner [expr {$right + 0.6}] down $outer [expr {$x1 - 0.6}] up] {
+            lappend items [list 0 bridge [expr {$sign * $x}] [expr {$sign * ($x < $right ? $x1 + 1.0 : $right - 1.0)}] 1.815]
+            lappend terminals [list $net [expr {$sign * $x}] 1.815 $dir m1]
         }
-        foreach x [list [expr {$x1 + 1.08}] [expr {$right - 1.08}]] {
-            foreach {ystrip ytap} {1.545 0.3 3.885 5.13} {
-                lappend items [list 0 restap [expr {$sign * $x}] $ystrip $ytap]
-            }
+        foreach y {0.645 2.985} {
+            lappend items [list 0 li [expr {$sign * ($right - 1.08)}] [expr {$sign * $ring}] $y]
+            lappend items [list 0 li [expr {$sign * ($x1 + 1.08)}] [expr {$sign * ($x1 - 1.0)}] $y]
         }
+        lappend items [list 0 column [expr {$sign * ($x1 - 1.0)}] 0.645 2.985]
     }
-    return [dict create height 5.43 items $items terminals $terminals edge [expr {$right - $length}]]
+    return [dict create height 3.63 items $items terminals $terminals edge [expr {$right - $length - 1.2}]]
 }
 
 # The MIM row: p-half capacitors from the centre line outwards, the n half mirrored. Each
@@ -608,7 +609,7 @@ set built {}
 foreach {name left centre} $rows {
     switch $name {
         mim { set row [place_mims $mims] }
-        levelshift { set row [place_res R1 $res_right] }
+        levelshift { set row [place_res R1 $res_right $ring_x] }
         default { set row [place_row $left $centre] }
     }
     if {$name eq [lindex $quad 0]} {
@@ -995,10 +996,13 @@ foreach {name row} $built {
                 lassign $item x1 x2 y
                 rect m1 $x1 [expr {$b + $y - 0.13}] $x2 [expr {$b + $y + 0.13}]
             }
-            restap {
-                lassign $item x ystrip ytap
-                tap_strip psub [expr {$x - 0.6}] [expr {$x + 0.6}] [expr {$b + $ytap}]
-                rect li [expr {$x - 0.3}] [expr {$b + min($ystrip, $ytap)}] [expr {$x + 0.3}] [expr {$b + max($ystrip, $ytap)}]
+            li {
+                lassign $item x1 x2 y
+                rect li $x1 [expr {$b + $y - 0.15}] $x2 [expr {$b + $y + 0.15}]
+            }
+            column {
+                lassign $item x y1 y2
+                tap_column psub $x [expr {$b + $y1}] [expr {$b + $y2}]
             }
             mim {
                 lassign $item capacitor xc yc mirror
