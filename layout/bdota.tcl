@@ -355,10 +355,13 @@ proc layout_group {group} {
     }
     set width [expr {$x - $island_space}]
 
-    # the tap strip clears the gate contacts by more than it clears diffusion
+    # the tap strip clears the gate contacts by more than it clears diffusion; a tap contacted
+    # at one end stands beside the islands instead, which keeps an MB well small
     set tapside [lindex $taps 0]
     set clear [expr {$tapside eq $gates ? 0.385 : 0.47}]
-    if {$tapside eq "bottom"} {
+    if {[lindex $taps 1] ne ""} {
+        set ytap [expr {$gates eq "top" ? 0.0 : -[dict get [lindex $placed 0] w]}]
+    } elseif {$tapside eq "bottom"} {
         set ytap [expr {$bottom - $clear - 0.085}]
         set bottom [expr {$ytap - 0.3}]
     } else {
@@ -461,21 +464,27 @@ proc place_group {layout x0 mirror} {
     }
 
     # tap strip across the group, contacted at its ends or at one named end
-    # a tap contacted at one end stops short at the other, to keep an MB well small
-    set tapend [lindex $taps 1]
-    set xa [expr {$x0 - ($tapend eq "inner" ? 0.05 : 0.75)}]
-    set xb [expr {$x0 + $width + ($tapend eq "outer" ? 0.05 : 0.75)}]
-    if {$mirror} { lassign [list [expr {-$xb}] [expr {-$xa}]] xa xb }
-    set y [expr {$base + $ytap}]
-    set ends [list [expr {$xa + 0.3}] [expr {$xb - 0.3}]]
     set kind [expr {$well eq "psub" ? "psub" : "nwell"}]
+    set tapend [lindex $taps 1]
     if {$tapend eq ""} {
+        set xa [expr {$x0 - 0.75}]
+        set xb [expr {$x0 + $width + 0.75}]
+        if {$mirror} { lassign [list [expr {-$xb}] [expr {-$xa}]] xa xb }
+        set y [expr {$base + $ytap}]
         lappend items [list tap $kind $xa $xb $y]
+        set ends [list [expr {$xa + 0.3}] [expr {$xb - 0.3}]]
+        set span [list $y $y]
     } else {
-        # one short tap at the contacted end, clear of the gates' stubs
-        set right [expr {($tapend eq "inner") != $mirror}]
-        set ends [lindex $ends $right]
-        lappend items [list tap $kind {*}[expr {$right ? [list [expr {$xb - 1.0}] $xb] : [list $xa [expr {$xa + 1.0}]]}] $y]
+        # a tap column beside the islands at the named end, contacted where it meets the tap side
+        set column [expr {$tapend eq "inner" ? $x0 + $width + 0.45 : $x0 - 0.45}]
+        set xa [expr {min($x0 - 0.25, $column - 0.4) + 0.32}]
+        set xb [expr {max($x0 + $width + 0.25, $column + 0.4) - 0.32}]
+        if {$mirror} { lassign [list [expr {-$column}] [expr {-$xb}] [expr {-$xa}]] column xa xb }
+        set low [expr {$base + $ytap}]
+        set high [expr {$low + [dict get [lindex $islands 0] w]}]
+        lappend items [list column $kind $column $low $high]
+        set ends [list $column]
+        set y [expr {[lindex $taps 0] eq "top" ? $high : $low}]
     }
     foreach x $ends {
         lappend terminals [list $wellnet $x $y [expr {[lindex $taps 0] eq "top" ? "up" : "down"}] tap]
@@ -560,7 +569,7 @@ proc place_res {name right ring} {
             lappend items [list 0 li [expr {$sign * ($right - 1.08)}] [expr {$sign * $ring}] $y]
             lappend items [list 0 li [expr {$sign * ($x1 + 1.08)}] [expr {$sign * ($x1 - 1.0)}] $y]
         }
-        lappend items [list 0 column [expr {$sign * ($x1 - 1.0)}] 0.645 2.985]
+        lappend items [list 0 column psub [expr {$sign * ($x1 - 1.0)}] 0.645 2.985]
     }
     return [dict create height 3.63 items $items terminals $terminals edge [expr {$right - $length - 1.2}]]
 }
@@ -1001,8 +1010,8 @@ foreach {name row} $built {
                 rect li $x1 [expr {$b + $y - 0.15}] $x2 [expr {$b + $y + 0.15}]
             }
             column {
-                lassign $item x y1 y2
-                tap_column psub $x [expr {$b + $y1}] [expr {$b + $y2}]
+                lassign $item kind x y1 y2
+                tap_column $kind $x [expr {$b + $y1}] [expr {$b + $y2}]
             }
             mim {
                 lassign $item capacitor xc yc mirror
