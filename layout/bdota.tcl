@@ -110,11 +110,11 @@ set rows [list \
         [list {nwell vdd} top bottom {x1/M3} {x1/M4} {x1/M5} {x1/M6} [fingers M2 4] {x3/M12} {x3/M17} \
             [list - {*}[fingers x3/M9 6] -] {- x3/M7 x3/M7 -} {- x3/M8 x3/M8 -} {- x3/M8 x3/M8 -} {- x3/M7 x3/M7 -}]] {} \
     quad_low [list \
-        [list {nwell welln} top top {- M21 M21 -} tap inner] \
+        [list {nwell welln} top top {M21 M21} tap inner] \
         [list {nwell vdd} bottom bottom [list - {*}[fingers M5 12] -] bus wellp up]] {} \
     levelshift {{res R1}} {} \
     quad_high [list \
-        [list {nwell wellp} bottom bottom {- M1 M1 -} tap outer] \
+        [list {nwell wellp} bottom bottom {M1 M1} tap outer] \
         [list {nwell vdd} top top [list - {*}[fingers M5 12] -] bus wellp down]] {} \
 ]
 set nmos_band {sinks_a sinks_b cascodes regamp_n}
