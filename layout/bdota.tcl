@@ -105,10 +105,10 @@ set rows [list \
     regamp_n [list \
         [list psub top bottom {- x1/M1 -} {- x1/M2 -} {- x1/M2 -} {- x1/M1 -} {x1/M0} \
             {x1/M7} {x1/M8} {x1/M9} {x1/M10}]] \
-        [list [list psub top bottom {x3/M14} {x3/M16} [fingers x3/M11 5] {x3/M10} {x3/M19} {x3/M15}]] \
+        [list [list psub top bottom {x3/M14} {x3/M16} {*}[lrepeat 5 {x3/M11}] {x3/M10} {x3/M19} {x3/M15}]] \
     pmos [list \
         [list {nwell vdd} top bottom {x1/M3} {x1/M4} {x1/M5} {x1/M6} [fingers M2 4] {x3/M12} {x3/M17} \
-            [list - {*}[fingers x3/M9 6] -] {- x3/M7 x3/M7 -} {- x3/M8 x3/M8 -} {- x3/M8 x3/M8 -} {- x3/M7 x3/M7 -}]] {} \
+            {*}[lrepeat 3 {- x3/M9 x3/M9 -}] {- x3/M7 x3/M7 -} {- x3/M8 x3/M8 -} {- x3/M8 x3/M8 -} {- x3/M7 x3/M7 -}]] {} \
     quad_low [list \
         [list {nwell welln} top top {M21 M21} tap inner] \
         [list {nwell vdd} bottom bottom [list - {*}[fingers M5 12] -] bus wellp up]] {} \
@@ -132,6 +132,10 @@ set track_width 0.4
 set track_space 0.3
 set riser_width 0.42
 set riser_pitch 1.0
+
+# Where the outputs cross to their feedthrough capacitors, each runs beside its own side's
+# input, so the crossing is the same seen from either half
+set track_order {outp inp outn}
 
 # Geometry helpers, in um
 
@@ -840,12 +844,13 @@ foreach channel_list $channel_terms {
 
     # each net's track segments: one, or one on each side for a global line that rises on both
     # sides to its line and has nothing near the centre line, so that no such track crosses
-    # the MB quad
+    # the MB quad; vgi, whose plates join on metal4 below the MIM row, splits above that row too
     set segments {}
     dict for {net xs} $span {
         set sides [list [lmap x $xs {if {$x < 0} {set x} else continue}] [lmap x $xs {if {$x > 0} {set x} else continue}]]
         set ups [expr {[dict exists $rising $net] ? [dict get $rising $net] : {}}]
-        set apart [expr {[dict exists $home $net] && [dict get $home $net] != $index
+        set apart [expr {([dict exists $home $net] && [dict get $home $net] != $index
+                || $net eq "vgi" && $index == 0)
             && [tcl::mathfunc::min {*}[lmap x $xs {expr {abs($x)}}]] > 1.0
             && [llength [lmap x $ups {if {$x < 0} {set x} else continue}]]
             && [llength [lmap x $ups {if {$x > 0} {set x} else continue}]]}]
@@ -876,6 +881,8 @@ foreach channel_list $channel_terms {
             if {$zones eq "up"} { set rank 0 }
             if {$zones eq "down"} { set rank 2 }
             set start [tcl::mathfunc::min {*}[concat {*}[lmap m $unit {dict get $span $m}]]]
+            set first [lsearch -exact $track_order [lindex $unit 0]]
+            if {$first >= 0} { set start [expr {-1e6 + $first}] }
             lappend units [list $rank $start $unit]
         }
     }
