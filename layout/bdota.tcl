@@ -704,7 +704,9 @@ proc riser_free {net x lo hi} {
     if {$net ni {vgmb wellp welln} && $hi > $quad_lo && $lo < $quad_hi && abs($x) < -$ring_x + 0.8} { return 0 }
     foreach riser $risers {
         lassign $riser other ox olo ohi
-        if {$other ne $net && abs($ox - $x) < $riser_pitch && $lo <= $ohi && $olo <= $hi} { return 0 }
+        # a net's own risers may coincide, but not stand closer than the pitch
+        set gap [expr {abs($ox - $x)}]
+        if {($other ne $net || $gap > 1e-6) && $gap < $riser_pitch && $lo <= $ohi && $olo <= $hi} { return 0 }
     }
     return 1
 }
