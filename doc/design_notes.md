@@ -360,132 +360,220 @@ those of `signoff/reelf.toml`.
 
 ## Layout
 
-bdota is drawn by `layout/bdota.tcl` (`make layout`), which calls the kit's Magic device
-procedures for every island of shared diffusion and wires it at computed coordinates. Devices sit
-in rows, each between two channels of metal2 tracks: source and drain strips drop to the channel
-below on metal1, gates rise to the one above, and nets that meet more than one channel join on
-metal3 trunks left of the rows. The device list, the subcircuit port maps and the floorplan are
-tables at the top of the script, so a new size or a new port (the CMFB integral node vgi, for
-example, is one entry in `cmfbamp_ports`, one in the x3 net list and one in `ports`) is a small
-edit. The drawn cell is shown in `doc/bdota_layout.png` (`make layout-png`).
+bdota is drawn by `layout/bdota.tcl` (`make layout`) as a tile of 182 x 142 um (25,844 um2,
+`bdota.area_um2` of `signoff run signoff/bdota.toml`) that abuts its neighbours on the left and the
+right. The p half sits left of the centre line and the n half is its mirror image on the right;
+what both halves share (the CMFB amplifier, the MB quad, vgmb) straddles the line. The script
+places the kit's devices through Magic's own sky130 procedures and wires them at computed
+coordinates. Its tables come first: the sizes as drawn, the connections of the core, the regamp
+and the CMFB amplifier, the twin map that names each n-half device and net for its p-half image,
+and the floorplan. Its procedures then draw each island of shared diffusion, put islands into
+groups over one tap strip, place the rows from the centre line outwards and mirror them, and
+join everything through channels of metal2 tracks between the rows, metal1 stubs down from the
+diffusion and up from the gates, metal3 risers between channels, and the global lines. New sizes
+are an edit of the sizes table (and of the floorplan where a finger count changes) and a rerun;
+the script stops if a device is not placed exactly as often as it has fingers, if a finger sits
+in the wrong well, or if two stubs of different nets meet.
 
-| Group | As drawn |
+The rows, bottom up, and what each holds in each half:
+
+| Row | Contents |
 |---|---|
-| MB | four wells in a cross-quad (M1a M21a over M21b M1b), each with its own ntap strip and nothing else |
-| RLS | one res_high_po_0p69 call with four straight 77 um strips side by side, the outer two tied to vss |
-| M4/M24 | four rows of 16 fingers on shared diffusion, AABB then BBAA, the middle two rows with the halves swapped, one dummy finger at each end of a row |
-| M5/M25 | two rows of 24 fingers, laid out like the sinks, the second row swapped |
-| M3/M23, M6/M26 | two-finger or one-finger islands in mirrored order, dummy islands at the ends |
-| M7/M27 | one island in its own tap group, M27 M27 M7 M7 M7 M7 M27 M27 between two dummies |
-| regamp, cmfbamp input pairs | ABBA (regamp) and M1 M2 M4 M3 M3 M4 M2 M1 (cmfbamp) on shared tails |
-| MIM capacitors | top row beside RLS, the regamp tail capacitors last, with only their own tracks below |
+| MIM | C42 (C41) at the centre, the CMFB integral capacitors, the regamp tail capacitor, on their own with nothing under them |
+| sinks | M4 (M24) as two islands of 16 fingers between dummies, two rows |
+| cascodes | the CMFB sense pairs (M1 M2 M2 M1, mirrored M3 M4 M4 M3) and tail, M6, M7, M3 |
+| regamp NMOS | the regamp input pair (M1 M2 M2 M1), tail, cascodes, mirror; the CMFB amplifier's single devices at the centre |
+| PMOS | regamp fold sources and cascodes, MC (M2), the CMFB loads (M7 M8 M8 M7) and mirrors |
+| MB quad, M5 | the quad's lower wells with M5 as 12 fingers between dummies on either side |
+| level shift | RLS of each side, one straight strip between two dummy strips, its well end next to the quad |
+| MB quad, M5 | the quad's upper wells and the other 12 fingers of M5 |
 
-The cell is 150 x 358 um (53,700 um2). Figures of `signoff run signoff/bdota.toml` (extracted, Magic c-only)
-and of `signoff sim signoff/bdota.toml unit_well --schematic` at each corner:
+Matched devices are identical islands. The regamp and CMFB input pairs, the CMFB loads and the
+regamp's fold sources, cascodes and mirror each use islands of one or two fingers, the input
+pairs and loads in ABBA order with a dummy at each diffusion end (a dummy ties its gate and both
+strips to the strip it shares, since LVS drops only a device on one net). The sinks and the
+level-shift sources share diffusion within their own islands, and the two halves' islands are
+mirror images, so the drawn stress moves both sides alike. MB is the cross-quad of four wells
+(TL p, TR n over BL n, BR p), each well a two-finger island and a tap column beside it, with a
+substrate tap ring around the quad. A side's two wells meet in the gap between the quad's rows,
+wellp and welln crossing on separate tracks.
 
-| Figure | Value |
+The NMOS band has a substrate tap ring joined in li to every row's tap strip. The two twin pairs
+whose devices sit in the other half, the MB drains and wells and the feedthrough capacitors'
+outputs, cross the centre line on tracks of their own. The outputs' crossing above the MIM row is
+stacked as outp, then inp and inn, then outn, so that each output runs beside its own side's input.
+
+| Port | Where |
 |---|---|
-| DRC, kit KLayout deck and Magic full rules | no violation |
-| LVS | 63 devices and 19 ports match |
-| Devices, schematic against extraction | 63 (55 MOSFETs) against 278 (268 MOSFETs with 18 shorted dummies, 4 resistors with 2 dummies, 6 MIM) |
-| Wiring capacitance, whole cell | 2135 fF |
-| Net capacitance: wellp, welln, outp, vgi | 83.4, 83.7, 81.8, 165.8 fF |
-| Unit well from vddl - x0, tt / ss_cold / ff_hot, extracted | -7.51 / -9.93 / -5.64 mV |
-| The same, schematic | -7.69 / -8.02 / -7.58 mV |
-| g at code 16, tt / ss_cold / ff_hot, extracted | 83.0 / 96.7 / 75.6 uS |
-| The same, schematic | 80.9 / 93.9 / 73.9 uS |
+| vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp | metal2 lines from edge to edge, 0.4 um |
+| vdd vss vddl | metal2 lines from edge to edge, 2 um |
+| inp inn outp outn vgmb | metal3 at the top edge |
+| vgi | metal4 at the bottom edge, on the centre line, where the CMFB integral capacitors' top plates join |
 
-The unit_well row bounds the well voltage of both halves at -12.5 to -2.6 mV. The upper bound is
-the schematic's highest figure plus 5 mV, and the lower one is kept from the first cut, 4.5 mV
-below the schematic's lowest. By the design review's finding L4, one series contact in RLS or one
-bend raises the well by 8 mV or more, which leaves that window.
+Each unit's supply current is about 220 uA, and a 2 um metal2 strap carries the ten units' 2.2 mA
+within its current rating. Note that a strap has about 11 ohm across one tile (91 squares of
+metal2), and vddl sets each unit's VSD against vreg, so the assembly must feed vddl from both ends
+or strap it on a thicker metal above the row.
 
-Failures met while drawing:
+### The well junction in the filter's simulation
+
+Magic's extraction gives each n-well its area capacitance only (120 aF/um2), while the kit's
+ps2nw junction between the substrate and an MB well has 0.58 fF/um of perimeter as well. The merge
+(`make extracted`, `tcl/fingers.tcl`) therefore takes the area term off each well's capacitor to
+vss and adds the whole junction, with the drawn area and perimeter of each well read from the
+geometry file that the layout script writes (`build/layout/bdota.geometry`).
+
+The sign-off refuses a diode in a project's extraction, and the combined model library that it
+loads has no ps2nw model, so the junction goes in as two capacitors per well, area and perimeter,
+each the ps2nw card's capacitance at the well's DC reverse bias (vdd - 0.32 V, vddl 0.20 V below
+vdd and the well x0 = 0.12 V below vddl) at 27 C and the typical corner. A corner moves them by
+`scale`, an expression of vdd and of sw_nw_pw_cj, the combined library's own n-well junction
+parameter. The ngspice library's corner multipliers are straight lines in sw_nw_pw_cj within
+0.4 % over its five corners, and the merge fits them from the kit's files and stops if the fit is
+worse than 1 %. Temperature enters through tc1 and tc2, fitted to the card's cta, ctp, tpb and
+tphp from -40 to 85 C. Against the kit's own diode (the ngspice library's model with that
+corner's multipliers) the capacitors agree within 0.3 % at tt 27 C 1.8 V, ss -40 C 1.62 V and
+ff 85 C 1.98 V, which `tests/fingers.test` checks in ngspice. Each drawn well of 21.0 um2 and
+20.1 um of edge gives 9.4 fF at tt, so each side carries 18.8 fF of junction.
+
+### Stress of the drawn fingers
+
+Magic writes no sa or sb, so the layout script records every finger's distance from its gate to
+both ends of its diffusion in the geometry file. The stress bench (`benches/stress.tcl`) gives
+each finger of the per-finger extraction its drawn sa and sb, matching fingers by model, size,
+gate, body and the pair of drain and source, and runs the unit on the well bench's fixture with
+and without them. It prints the shift of each half's VSD (the regamp's offset), of the output
+common mode (the CMFB amplifier's) and of the two wells apart.
+
+The same run shows a large common shift that no offset row sees. The level-shift source M5 at
+L=3 sits in islands of 12 fingers, and the kit's pfet stress terms move its threshold enough that
+both wells fall by 92.8 mV at tt (89.1 mV ff_hot, 101.7 mV ss_cold) on the well bench's ideal
+replica. In the filter the level-shift servo holds a replica M5 in the bias cell, so the wells
+stay where the servo puts them only if that replica is drawn with the same islands (or carries
+the same sa and sb in its schematic). The core and level-shift sinks against their references
+carry the same kind of shift.
+
+### Rows of the drawn cell
+
+`signoff run signoff/bdota.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS,
+the planted fault and these rows (extracted, Magic capacitance only):
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| unit_well (mV) | -12.5 to -2.6 | -7.51 | -9.93 | -5.64 |
+| well_wiring, wellp and welln (fF) | at most 20 | 19.58, 19.34 | | |
+| twin_total (%) | at most 5 | 3.50 (outp, outn) | | |
+| twin_coupling (%) | at most 5 | 2.00 (x1_m2 to vgi) | | |
+| stress_offset (mV) | at most 0.5 | 0.09 | 0.36 | 0.28 |
+| area (um2) | at most 30,000 | 25,844 | | |
+
+The well wiring counts all of the node's extracted capacitance less Magic's area term of its
+wells. Of wellp's 19.6 fF, 6.3 fF to vgls and 4.4 fF to vdd come mostly from M5: its drain
+contacts, the metal2 bus that joins them across the islands, and that bus's crossing of the gates
+and source contacts. The twin
+coupling row compares a net's coupling to another net with its twin's coupling to that net's twin,
+for every net that carries a signal; couplings to the global lines, which are AC grounds, count in
+the totals only.
+
+### In the filter
+
+With the merged extraction of this tile in every slot (`make extracted`), against the first
+drawing (extracted, with Magic's area term only):
+
+| Bench, corner | Figure | First drawing | This tile |
+|---|---|---|---|
+| integrator, tt | phase error, least to largest (degree) | -0.11 to +0.04 | -0.77 to -0.43 |
+| integrator, ss_cold | phase error | -0.72 to -0.40 | -1.40 to -0.74 |
+| integrator, ff_hot | phase error | +0.17 to +0.75 | -0.23 to +0.02 |
+| integrator, tt, ss_cold, ff_hot | DC gain (dB) | | 63.0, 60.6, 54.8 |
+| trim, tt | atten_500k (dB) | 31.98 | 31.35 |
+| trim, tt | atten_1m (dB) | | 33.25 |
+| trim, tt | ripple_1m, ripple_500k (dB) | | 1.00, 1.00 |
+| trim, tt | fc_err_1m, fc_err_500k (%), codes | | -0.33, +0.67, codes 17 and 17 |
+| trim, tt | fc_untrimmed_1m, fc_untrimmed_500k (%) | | -4.17, -3.71 |
+| op, tt | mb_margin (mV) | 19.0 | 18.96 |
+| stab, tt | pm_regulate, pm_cmfb (degree) | | 56.0, 60.0 |
+
+The integrator bench prints lag as positive. Each well node now carries about 19 fF of junction
+and 19.6 fF of wiring where the first drawing had 83 fF, so the series resistors' 9.6 ns lead,
+fitted to the old lag, now exceeds it everywhere: integrator_lag is met and integrator_lead is
+missed by 0.9 degree at ss_cold. The resistors are to be refit to the new well, and the spread of
+1.4 degrees over the corners stays wider than the window.
+
+### Failures met while drawing
 
 - **Every device at the origin.** The kit's procedures draw at the origin of the edit cell
-  whatever the box, so the first run stacked all islands at (0, 0) and LVS found vgln and ibn
-  shorted to vss. Each island geometry is now drawn once in its own cell and placed.
-- **nwell.2a, 1.27 um well spacing.** The group well stopped at the top of the diffusion, below
-  the kit's own well around the gate contacts of the taller islands, which left notches between
-  them. The group well now reaches 0.4 um past the highest gate contact.
-- **LU.3, diffusion more than 15 um from an ntap.** M5 drawn as 20 um fingers. Groups taller
-  than 12 um get a second tap strip above the gates.
-- **poly.9, resistor to diffusion.** That second strip also landed 0.52 um above RLS, so it is
-  drawn for transistor groups only.
-- **DC well 18 mV off.** M5 and M25 as four 20 um fingers moved the extracted well to -23.9 mV
-  against the schematic's -6.1 mV (unit_well, tt), since the model parameters depend on the
-  finger width and the bias fixture's copy of M5 has 10 um fingers. Every finger now keeps the
-  schematic's width, except where matching splits a device (MB and the regamp input pair).
-- **MB finger width.** The schematic's five 5 um fingers cannot make two equal halves. As 2.5 um
-  fingers (another model bin) the extracted g read 79.3 uS against 83.0 uS (-4.4 %, tt); as
-  two 6.25 um fingers per half it reads 85.1 uS (+2.6 %), which is kept. This stays open until
-  MB and the bias replica take a finger count that halves, such as nf=4.
-- **Well nodes at 70 fF.** In the first floorplan wellp ran from the top row to the level-shift
-  sources near the bottom, beside welln (16.6 fF between them). The sources now sit under the
-  MB rows, the well trunks are nearest the rows, and a supply track or trunk separates the two
-  halves of each pair: 44.3 fF, 2.8 fF of it to welln. Run by hand on the extracted cell at tt,
-  `benches/unit_op.sp` gives a unit phase error of 2.01 degrees at 1 MHz against 1.22 on the
-  schematic without wire loads (well lag 1.86 against 1.19), which the filter's phase rows will
-  see once the extracted cell is in its slots. The extraction puts 17.6 fF from wellp to vss,
-  most of it the two wells themselves (72 um2 and 51 um of edge a side), and 6.8 fF to vgls,
-  the level-shift source's gates beside its drain strips.
+  whatever the box, so each geometry is drawn once in its own cell and placed, at the 2.5 nm grid
+  of the kit's own shapes (a pfet's diffusion sits 0.1775 um off its origin, and a 5 nm rounding
+  left slivers of metal1 at the dummies' gate ties).
+- **Dummies kept by LVS.** A dummy with its gate on a rail and its strips on the neighbouring net
+  is a device on two nets, which LVS does not drop. A dummy now ties its gate to its outer strip
+  with metal1, and both strips take the net of the strip it shares.
+- **Stubs past long gate contacts.** At L=3 the kit's gate contact spans the gate, so a strip's
+  stub cannot pass the contact row. M5's sources now leave on the side away from its gates.
+- **Notches of 25 nm in metal2.** Via pads of 0.36 um on 0.3 um tracks left notches where a via sat
+  near a track's end or beside another via. Tracks are 0.4 um wide and run 0.4 um past their last
+  via.
+- **MIM spacing.** Unrelated metal3 must stay 1.2 um from a bottom plate and 1.34 um from the
+  capacitor, so a top plate rises 1.6 um on metal4 before it drops to metal3, and the channel above
+  the MIM row starts 1.8 um above the plates.
+- **Well wiring 24.5 fF.** M5's 12 drain strips a side, each with full-length li and metal1 beside
+  two gates, gave 39 fF to vgls and vdd. The drain contacts are now 5 % of the strip and joined by
+  a metal2 bus across the islands (21.0 fF). A bus on metal4 with via stacks gained 0.04 fF and
+  broke metal3's minimum area, and was taken back.
+- **Wells of 43 um2.** Tap strips across the MB islands, contacted at both ends, made the wells
+  large and ran under the gates' stubs. One short tap at the named end, then a tap column beside
+  the island, took the well to 32 um2.
+- **Dummies on the MB wells.** A dummy pfet beside MB, its gate on vddl over the well, is
+  accumulated (the well sits 0.12 V below vddl) and puts 16.3 fF on the well node (ngspice, tt), so
+  four a side would have added 65 fF to a node of about 40 fF, and the integrator read 0.25 to 0.79
+  degree of lag at ff_hot. The dummies also gave the op bench two devices matching MB. The MB halves
+  are identical two-finger islands without dummies, so both sides carry the same stress; the well
+  went to 21 um2 and the wiring to 19.5 fF.
+- **Bias tracks across the quad.** A shared line whose terminals lie on both sides ran one track
+  over the quad's gap beside the well tracks. A global line now rises to its line near its
+  terminals in each channel, a mirrored pair where they lie on both sides, and its tracks outside
+  its own channel stop short of the centre line.
+- **Asymmetric couplings at the centre.** The CMFB amplifier's single devices, the outputs'
+  crossing to the feedthrough capacitors and vgi's track across the MIM channel put 14 % of
+  difference on the regamp mirror node and 7.9 % on the outputs. The feedthrough capacitors moved
+  to the centre of the MIM row, the crossing is stacked around the inputs, vgi's track splits above
+  the MIM row (its plates join below it), and the CMFB mirrors are identical islands.
+- **CMFB common mode shifted 0.6 mV by stress.** The loads as one island of eight fingers and the
+  output mirrors as shared islands gave different stress to matched devices. They are identical
+  islands now (0.36 mV at ss_cold).
+- **Same-net risers 0.3 um apart.** Two risers of one global line, placed for different channels,
+  stood closer than metal3's spacing. A net's risers now coincide or keep the pitch.
 
-- **Inner net without a trunk.** With the larger M7 and M27 moved into the cascode row, lsp and
-  lsn meet only that row's lower channel, so they get no metal3 trunk, and the script stopped at
-  their labels. An inner net on one channel is now labelled on its metal2 track.
-- **Unit well at +288 mV.** After the new sizes, `signoff sim signoff/bdota.toml unit_well
-  --schematic` read +288 mV and g 3.1 uS at tt, because the bench's vgls diode (W=80 L=4) and
-  replica resistor (res_high_po_0p35, 36 um) no longer copied M5 and RLS. The bench now takes the
-  fixture of `benches/unit_op.sp` (0.88 vdd on vddl, x0 of 77 mV, the new diode and replica sizes)
-  and the vgi port, and reads -7.69 mV on the schematic at tt.
-- **vgi beside vgmb.** With vgi next to vgmb in the track order, 21.2 fF joined the CMFB integral
-  node to the amplifier's output. vcm now runs between them: 15.3 fF remains, most of it inside
-  the cmfbamp row, where M10's gate and M15's drain sit beside the output strips.
-- **Well nodes at 81 fF.** M5 and M25 are three times as wide as in the first cut, and their drain
-  strips and tracks span two rows: wellp has 28.2 fF to vdd, 22.3 fF to vgls and 21.2 fF to vss,
-  but still only 3.3 fF to welln. The well lag this adds has not been measured on the extracted
-  unit.
+The first drawing's notes that still hold: a finger width other than the schematic's moves the
+extracted unit (M5 as 20 um fingers moved the well by 18 mV), so every finger keeps the schematic's
+width; and the filter simulates the finger-merged extraction, since the per-finger netlist took
+three times as long (42 s against 17.6 s for one AC sweep at tt, responses within 0.002 dB).
 
-Open on the layout:
+### Neutralization capacitors, on the first drawing
 
-- **Regamp input pair.** Each side is nf=1, W=10 in the schematic; the common centroid needs two
-  5 um fingers each, in another model bin. Not measured on its own; the regamp offset bench runs
-  on the schematic.
-- **Capacitance under the MIMs.** The extraction adds 112 fF from vgi to vss and about 5 fF from
-  each input to the opposite output beside the MIM devices themselves. Magic's rules count
-  metal4 over metal3 at 84 aF/um2 there, which alone gives 86 fF under the 32 x 32 um plate and
-  3 fF under each 6 x 6 um one, about 4 % on top of each capacitor, although the capacitor's own
-  top plate lies between the two. Left as extracted.
-- **Filter slots.** Every bdota slot of the filter simulates the merged extraction of this cell
-  (`make extracted`, 65 devices). It was rebuilt from the cell as now drawn, but no filter bench
-  has been run on it since.
+- **Four times the coupling (open).** The coupling bench puts 18.4 to 19.6 fF of well-to-drain
+  capacitance in the device model's MB over the corners and VSD, against 65 to 87 fF in the
+  6 x 6 um MIM, so the neutralization overshoots by 3.2 to 4.4 times. The first cut's 70 fF had
+  been read from the unit's whole input-to-output feedthrough.
+- **At the model's coupling (taken back).** With 3 x 3 um MIMs the integrator bench read +0.01 to
+  +0.50 degree at tt, -0.62 to -0.07 at ss_cold and +0.32 to +1.27 at ff_hot (extracted, first
+  drawing), against -0.11 to +0.04, -0.72 to -0.40 and +0.17 to +0.75 with the 6 x 6 um MIMs. The
+  lag that the larger capacitor cancels grows as g falls, as a feedthrough's does, so the 6 x 6 um
+  MIMs stay, sized against the unit's whole feedthrough.
 
-- **Per-finger extraction three times slower.** One AC sweep of the filter at tt took 42 s of CPU
-  with Magic's per-finger extraction in every slot (202 devices a unit), 17.6 s with the fingers
-  merged back to one device per schematic device (65 with the dummies) and 14 s on the schematic;
-  the two extractions' responses agree within 0.002 dB. A whole run at three times the schematic's
-  95 CPU-minutes would not fit CI's 30 minutes, so the filter simulates the merged copy
-  (`make extracted`, tcl/fingers.tcl), which keeps every capacitor of Magic's extraction and
-  matches the schematic.
-- **Neutralization capacitor four times the coupling (open).** The coupling bench puts 18.4 to
-  19.6 fF of well-to-drain capacitance in the device model's MB over the corners and VSD, against
-  65 to 87 fF in the 6 x 6 um MIM, so the neutralization overshoots by 3.2 to 4.4 times. The first
-  cut's 70 fF had been read from the unit's whole input-to-output feedthrough. The capacitor was not
-  resized here, since its lead is folded into the series resistors' 9.17 ns.
-- **Neutralization capacitor at the model's coupling (taken back).** With 3 x 3 um MIMs (19.8 fF
-  against 19.1 fF of well-to-drain capacitance at tt, coupling bench) the integrator bench read
-  +0.01 to +0.50 degree at tt, -0.62 to -0.07 at ss_cold and +0.32 to +1.27 at ff_hot (extracted),
-  against -0.11 to +0.04, -0.72 to -0.40 and +0.17 to +0.75 with the 6 x 6 um MIMs. The spread
-  over codes at tt grew from 0.15 to 0.49 degree, so the lag that the larger capacitor cancels
-  grows as g falls, as a feedthrough's does, and is about three times the MB's own well-to-drain
-  capacitance: the well also reaches the outputs through MB's drain node and the cell's wiring.
-  The 6 x 6 um MIMs stay, and they are sized against the unit's whole feedthrough, which the
-  integrator bench's spread over codes measures, not against the device model's coupling alone.
-- **Wells 1.7 fF heavier with the split integral capacitor.** The half of C1 on vdd (x3/C2) pulls
-  the vdd trunk up to the capacitor row, beside the well trunks, so wellp went from 81.4 to
-  83.1 fF and welln to 83.4 fF (Magic c-only), mostly more coupling to vdd. That is 2 % more of
-  the well lag that the series resistors cancel. The integrator and trim benches were not rerun
-  after it.
+### Open on the layout
+
+- **Sizes.** The sizes table holds today's schematic: MB as four halves of its 25 um (two fingers
+  of 6.25 um a well, the schematic has five of 5 um), the regamp pair as two fingers of 5 um (one of
+  10 um in the schematic). The schematic's new sizes, with even finger counts and lengths off the
+  bin edges, go in as a table edit.
+- **Replicas in the bias cell.** The drawn stress moves M5, and with it both wells, by about 93 mV
+  against the schematic's replica; the bias cell's replicas of M5 and of the sinks must be drawn
+  alike when that cell is drawn.
+- **Dummies on the regamp's fold node.** The input pair's one-finger islands put a dummy on each
+  fold node f1 and f2, its gate on that node. The regulate loop keeps 56.0 degrees at tt (stab);
+  the other corners were not run.
 
 ## Model and logic
 
