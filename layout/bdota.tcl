@@ -92,8 +92,10 @@ set twins {M1 M21 M2 M22 M3 M23 M4 M24 M5 M25 M6 M26 M7 M27 R1 R21 C42 C41 x1 x2
 # Floorplan, bottom up. Each row lists groups of the p half from the centre line outwards,
 # and the groups that straddle the centre line. A group is {well gates taps islands}: the
 # well (psub, or an n-well with its net), the side of its gate contacts and of its tap strip,
-# and its islands of shared diffusion as finger lists, left to right, "-" for a dummy.
-# Strips go to the side opposite the gates, except the nets listed after "up" or "down".
+# and its islands of shared diffusion as finger lists, left to right, "-" for a dummy. Strips
+# leave on the side opposite the gates. "tap inner" or "tap outer" puts a single tap column
+# at that end of the group, and "bus NET SIDE" joins NET's strips over the islands and takes
+# it to the channel on SIDE.
 proc fingers {device count} {lrepeat $count $device}
 set rows [list \
     mim {} {} \
@@ -215,10 +217,6 @@ proc mark {name} {
     global device
     dict set device $name placed [expr {[dict get $device $name placed] + 1}]
 }
-proc is_mos {name} {
-    global device
-    expr {$name ne "-" && [string match *fet* [dict get $device $name model]]}
-}
 proc net_of {name role} {
     global device
     lindex [dict get $device $name nets] [dict get {d 0 g 1 s 2 b 3} $role]
@@ -295,14 +293,11 @@ proc gate_offset {model} { expr {[string match p* $model] ? 0.32 : 0.275} }
 proc parse_group {group} {
     lassign $group well gates taps
     set islands {}
-    set turned {}
     set bus {}
     set rest [lrange $group 3 end]
     for {set i 0} {$i < [llength $rest]} {incr i} {
         set item [lindex $rest $i]
-        if {$item in {up down}} {
-            dict set turned [lindex $rest [incr i]] $item
-        } elseif {$item eq "tap"} {
+        if {$item eq "tap"} {
             set taps [list $taps [lindex $rest [incr i]]]
         } elseif {$item eq "bus"} {
             set bus [lrange $rest [expr {$i + 1}] [incr i 2]]
@@ -310,18 +305,12 @@ proc parse_group {group} {
             lappend islands $item
         }
     }
-    return [list $well $gates $taps $islands $turned $bus]
-}
-
-proc rail_of {well} {
-    if {$well eq "psub"} { return vss }
-    return [expr {[lindex $well 1] eq "vdd" ? "vdd" : "vddl"}]
+    return [list $well $gates $taps $islands $bus]
 }
 
 proc layout_group {group} {
     global device island_space
-    lassign [parse_group $group] well gates taps islands turned bus
-    set rail [rail_of $well]
+    lassign [parse_group $group] well gates taps islands bus
     set x 0.0
     set bottom 0.0
     set top 0.0
@@ -372,7 +361,7 @@ proc layout_group {group} {
         set ytap [expr {$top + $clear + 0.085}]
         set top [expr {$ytap + 0.3}]
     }
-    return [dict create well $well gates $gates taps $taps turned $turned bus $bus rail $rail \
+    return [dict create well $well gates $gates taps $taps bus $bus \
         islands $placed width $width bottom $bottom top $top ytap $ytap]
 }
 
@@ -420,10 +409,8 @@ proc place_group {layout x0 mirror} {
                 lappend busx $x
                 continue
             }
-            set dir [expr {[dict exists $turned $net] ? [dict get $turned $net] :
-                [dict exists $turned [twin $net]] ? [dict get $turned [twin $net]] : $strip_dir}]
-            set y [expr {$cover < 100 ? $ymid : $dir eq "down" ? $y1 : $y2}]
-            lappend terminals [list $net $x $y $dir m1]
+            set y [expr {$cover < 100 ? $ymid : $strip_dir eq "down" ? $y1 : $y2}]
+            lappend terminals [list $net $x $y $strip_dir m1]
         }
         set gy [expr {$gates eq "top" ? $y2 + [gate_offset $model] : $y1 - [gate_offset $model]}]
         set gate_dir [expr {$gates eq "top" ? "up" : "down"}]
@@ -1057,7 +1044,7 @@ foreach channel_list $channel_terms {
                 foreach stub $stubs {
                     lassign $stub other ox oy1 oy2
                     if {$other ne $net && abs($ox - $x) < 0.45 && min($y, $yt) < $oy2 && $oy1 < max($y, $yt)} {
-                        error "stubs of $net and $other meet at x = $x in channel $index: [lsearch -all -inline -index 0 $channel_list $net] [lsearch -all -inline -index 0 $channel_list $other] [dict get $tracks $index $net] [dict get $tracks $index $other]"
+                        error "stubs of $net and $other meet at x = $x in channel $index"
                     }
                 }
                 lappend stubs [list $net $x [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
@@ -1174,7 +1161,6 @@ dict for {name info} $device {
 foreach net $globals { puts $channel "line $net" }
 close $channel
 
-if {[info exists env(BDOTA_DEBUG)]} { puts "HOME $home ROWS $row_names"; dict for {c nets} $tracks { dict for {n tr} $nets { puts "TRACK $c $n $tr" } }; foreach r $risers { puts "RISER $r" } }
 gds write build/layout/bdota.gds
 puts "bdota: [format %.1f [expr {2 * $half_width}]] x [format %.1f $cell_top] um, [llength $risers] risers"
 quit -noprompt
