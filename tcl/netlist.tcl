@@ -23,21 +23,27 @@ proc netlist::lines {text} {
 # Lines of one subcircuit, from its .subckt line to its .ends line
 proc netlist::subckt {text name} {
     set lines [lines $text]
-    set start -1
+    set found {}
     for {set i 0} {$i < [llength $lines]} {incr i} {
         set fields [regexp -all -inline {\S+} [lindex $lines $i]]
-        if {[string equal -nocase [lindex $fields 0] .subckt] && [lindex $fields 1] eq $name} {
-            if {$start >= 0} { error "the netlist holds two subcircuits $name" }
-            set start $i
+        if {![string equal -nocase [lindex $fields 0] .subckt] || [lindex $fields 1] ne $name} continue
+        set body ""
+        for {set j $i} {$j < [llength $lines]} {incr j} {
+            if {[regexp -nocase {^\.ends\y} [lindex $lines $j]]} {
+                set body [lrange $lines $i $j]
+                break
+            }
         }
+        if {$body eq ""} { error "subcircuit $name has no .ends" }
+        lappend found $body
     }
-    if {$start < 0} { error "the netlist holds no subcircuit $name" }
-    for {set i $start} {$i < [llength $lines]} {incr i} {
-        if {[regexp -nocase {^\.ends\y} [lindex $lines $i]]} {
-            return [lrange $lines $start $i]
-        }
+    if {![llength $found]} { error "the netlist holds no subcircuit $name" }
+    # Two leaf cells that use one subcell (bias and bdota both hold regamp) each bring
+    # its definition; copies must be identical
+    foreach body [lrange $found 1 end] {
+        if {$body ne [lindex $found 0]} { error "the netlist holds two different subcircuits $name" }
     }
-    error "subcircuit $name has no .ends"
+    return [lindex $found 0]
 }
 
 # A MOSFET of the kit: {name drain gate source body model}, or {} for any other line

@@ -28,6 +28,9 @@ proc unit::subcircuits {text} {
             set ports [lrange $fields 2 end]
             set body {}
         } elseif {$name ne "" && [regexp -nocase {^\.ends} [lindex $fields 0]]} {
+            if {[dict exists $result $name] && [dict get $result $name] ne [list $ports $body]} {
+                error "the netlist holds two different subcircuits $name"
+            }
             dict set result $name [list $ports $body]
             set name ""
         } elseif {$name ne "" && [llength $fields] > 0 && ![string match {[*$]*} [lindex $fields 0]]} {

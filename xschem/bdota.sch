@@ -28,7 +28,7 @@ C {iopin.sym} -300 -950 0 0 {name=p16 lab=vddl}
 C {iopin.sym} -300 -920 0 0 {name=p17 lab=vdd}
 C {iopin.sym} -300 -890 0 0 {name=p18 lab=vss}
 C {iopin.sym} -300 -860 0 0 {name=p19 lab=vgi}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -1400 0 0 {name=M1 L=0.5 W=25 nf=5 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 -1400 0 0 {name=M1 L=0.3 W=15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -37,8 +37,8 @@ C {lab_pin.sym} 220 -1430 0 1 {name=l1 lab=vddl}
 C {lab_pin.sym} 180 -1400 0 0 {name=l2 lab=vgmb}
 C {lab_pin.sym} 220 -1400 0 1 {name=l3 lab=wellp}
 C {lab_pin.sym} 220 -1370 0 1 {name=l4 lab=xp}
-T {MB, triode, own n-well, same device as the bias replica} 270 -1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -1400 0 0 {name=M2 L=0.55 W=44 nf=4 mult=1
+T {MB, triode, own n-well, same device as the bias replica; L=0.3 for overdrive with the gate at 0.1 V, two 3.75 um fingers a well} 270 -1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -1400 0 0 {name=M2 L=0.55 W=52 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -47,8 +47,8 @@ C {lab_pin.sym} 740 -1430 0 1 {name=l5 lab=xp}
 C {lab_pin.sym} 700 -1400 0 0 {name=l6 lab=gcp}
 C {lab_pin.sym} 740 -1400 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 740 -1370 0 1 {name=l8 lab=outp}
-T {MC, lvt, L keeps its gate inside the regamp range at both corners} 790 -1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -1400 0 0 {name=M3 L=0.5 W=64 nf=16 mult=1
+T {MC, lvt, W and L keep its gate inside the regamp range at both corners} 790 -1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -1400 0 0 {name=M3 L=0.6 W=64 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -58,7 +58,7 @@ C {lab_pin.sym} 1220 -1400 0 0 {name=l10 lab=vcn}
 C {lab_pin.sym} 1260 -1400 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1260 -1370 0 1 {name=l12 lab=csp}
 T {core sink cascode, matches the ibn reference} 1310 -1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 -1400 0 0 {name=M4 L=4 W=128 nf=32 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -1400 0 0 {name=M4 L=3.5 W=128 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -67,7 +67,7 @@ C {lab_pin.sym} 1780 -1430 0 1 {name=l13 lab=csp}
 C {lab_pin.sym} 1740 -1400 0 0 {name=l14 lab=ibn}
 C {lab_pin.sym} 1780 -1400 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1780 -1370 0 1 {name=l16 lab=vss}
-T {core sink, L=4 for matching, same device as the ibn reference} 1830 -1420 0 0 0.2 0.2 {}
+T {core sink, L=3.5 for matching, same device as the ibn reference} 1830 -1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2280 -1400 0 0 {name=R1 L=77 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2280 -1430 0 1 {name=l17 lab=wellp}
 C {lab_pin.sym} 2280 -1370 0 1 {name=l18 lab=inp}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 1340 -1230 0 1 {name=l38 lab=vcn}
 C {lab_pin.sym} 1340 -1210 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 1340 -1190 0 1 {name=l40 lab=vss}
 T {regulate amplifier} 1180 -1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -680 0 0 {name=M21 L=0.5 W=25 nf=5 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 -680 0 0 {name=M21 L=0.3 W=15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -123,8 +123,8 @@ C {lab_pin.sym} 220 -710 0 1 {name=l49 lab=vddl}
 C {lab_pin.sym} 180 -680 0 0 {name=l50 lab=vgmb}
 C {lab_pin.sym} 220 -680 0 1 {name=l51 lab=welln}
 C {lab_pin.sym} 220 -650 0 1 {name=l52 lab=xn}
-T {MB, triode, own n-well, same device as the bias replica} 270 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -680 0 0 {name=M22 L=0.55 W=44 nf=4 mult=1
+T {MB, triode, own n-well, same device as the bias replica; L=0.3 for overdrive with the gate at 0.1 V, two 3.75 um fingers a well} 270 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -680 0 0 {name=M22 L=0.55 W=52 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -133,8 +133,8 @@ C {lab_pin.sym} 740 -710 0 1 {name=l53 lab=xn}
 C {lab_pin.sym} 700 -680 0 0 {name=l54 lab=gcn}
 C {lab_pin.sym} 740 -680 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 740 -650 0 1 {name=l56 lab=outn}
-T {MC, lvt, L keeps its gate inside the regamp range at both corners} 790 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -680 0 0 {name=M23 L=0.5 W=64 nf=16 mult=1
+T {MC, lvt, W and L keep its gate inside the regamp range at both corners} 790 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -680 0 0 {name=M23 L=0.6 W=64 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -144,7 +144,7 @@ C {lab_pin.sym} 1220 -680 0 0 {name=l58 lab=vcn}
 C {lab_pin.sym} 1260 -680 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1260 -650 0 1 {name=l60 lab=csn}
 T {core sink cascode, matches the ibn reference} 1310 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 -680 0 0 {name=M24 L=4 W=128 nf=32 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -680 0 0 {name=M24 L=3.5 W=128 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -153,7 +153,7 @@ C {lab_pin.sym} 1780 -710 0 1 {name=l61 lab=csn}
 C {lab_pin.sym} 1740 -680 0 0 {name=l62 lab=ibn}
 C {lab_pin.sym} 1780 -680 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1780 -650 0 1 {name=l64 lab=vss}
-T {core sink, L=4 for matching, same device as the ibn reference} 1830 -700 0 0 0.2 0.2 {}
+T {core sink, L=3.5 for matching, same device as the ibn reference} 1830 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2280 -680 0 0 {name=R21 L=77 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2280 -710 0 1 {name=l65 lab=welln}
 C {lab_pin.sym} 2280 -650 0 1 {name=l66 lab=inn}
@@ -219,3 +219,11 @@ C {lab_pin.sym} 300 230 0 1 {name=l106 lab=vcn}
 C {lab_pin.sym} 300 250 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 300 270 0 1 {name=l108 lab=vss}
 T {drives both MB gates; vgi joins the integral node of every unit on the node} 140 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 40 0 0 {name=C5 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1240 10 0 1 {name=l110 lab=gcp}
+C {lab_pin.sym} 1240 70 0 1 {name=l111 lab=vddl}
+T {MC gate to vddl: the regulate loop's dominant pole, and vddl steps leave VSD alone} 1280 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 40 0 0 {name=C25 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1760 10 0 1 {name=l112 lab=gcn}
+C {lab_pin.sym} 1760 70 0 1 {name=l113 lab=vddl}
+T {the same for the n half} 1800 20 0 0 0.2 0.2 {}

@@ -36,8 +36,8 @@ C {lab_pin.sym} 1000 0 0 0 {name=l10 sig_type=std_logic lab=vreg}
 C {lab_pin.sym} 1000 40 0 0 {name=l11 sig_type=std_logic lab=replica_drain}
 C {lab_pin.sym} 1000 80 0 0 {name=l12 sig_type=std_logic lab=replica_drain}
 C {lab_pin.sym} 1000 120 0 0 {name=l13 sig_type=std_logic lab=replica_well}
-C {lab_pin.sym} 1000 160 0 0 {name=l14 sig_type=std_logic lab=rng}
-C {lab_pin.sym} 1000 200 0 0 {name=l15 sig_type=std_logic lab=ibreg}
+C {lab_pin.sym} 1000 160 0 0 {name=l14 sig_type=std_logic lab=ibreg}
+C {lab_pin.sym} 1000 200 0 0 {name=l15 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1200 0 0 1 {name=l16 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1200 40 0 1 {name=l17 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1200 80 0 1 {name=l18 sig_type=std_logic lab=vddl}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 100 600 0 0 {name=l22 sig_type=std_logic lab=replica_input}
 C {lab_pin.sym} 100 640 0 0 {name=l23 sig_type=std_logic lab=replica_input}
 C {lab_pin.sym} 100 680 0 0 {name=l24 sig_type=std_logic lab=replica_well}
 C {lab_pin.sym} 100 720 0 0 {name=l25 sig_type=std_logic lab=replica_well}
-C {lab_pin.sym} 100 760 0 0 {name=l26 sig_type=std_logic lab=ibreg}
+C {lab_pin.sym} 100 760 0 0 {name=l26 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 300 560 0 1 {name=l27 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 300 600 0 1 {name=l28 sig_type=std_logic lab=vgls}
 C {lab_pin.sym} 300 640 0 1 {name=l29 sig_type=std_logic lab=vgln}
@@ -61,7 +61,11 @@ T {level-shift servo} 310 510 0 0 0.2 0.2 {}
 C {vddl_regulator.sym} 1100 660 0 0 {name=XV}
 C {lab_pin.sym} 1000 620 0 0 {name=l33 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 1000 660 0 0 {name=l34 sig_type=std_logic lab=vddl}
-C {lab_pin.sym} 1000 700 0 0 {name=l35 sig_type=std_logic lab=ibreg}
+C {lab_pin.sym} 1000 700 0 0 {name=l35 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1200 620 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 660 0 1 {name=l37 sig_type=std_logic lab=vss}
 T {vddl regulator} 1210 570 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 180 0 1 {name=l38 sig_type=std_logic lab=rng}
+C {lab_pin.sym} 300 220 0 1 {name=l39 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1200 200 0 1 {name=l40 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1200 240 0 1 {name=l41 sig_type=std_logic lab=vcp}

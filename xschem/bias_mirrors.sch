@@ -13,6 +13,8 @@ C {iopin.sym} -300 300 0 0 {name=p6 lab=vcn}
 C {iopin.sym} -300 340 0 0 {name=p7 lab=istr}
 C {iopin.sym} -300 380 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -300 420 0 0 {name=p9 lab=vss}
+C {iopin.sym} -300 460 0 0 {name=p10 lab=rng}
+C {iopin.sym} -300 500 0 0 {name=p11 lab=ibias}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MRK L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -76,7 +78,7 @@ C {lab_pin.sym} 1220 360 0 0 {name=l26 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1260 360 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 390 0 1 {name=l28 sig_type=std_logic lab=nr4}
 T {MRK4: cascode, same VDS as the iref diode} 1330 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 360 0 0 {name=MPB L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1760 360 0 0 {name=MPB L=5 W=18 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -84,7 +86,7 @@ C {lab_pin.sym} 1780 330 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1740 360 0 0 {name=l30 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1780 360 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 390 0 1 {name=l32 sig_type=std_logic lab=vbp}
-T {MPB: vbp reference, W=4 L=2 at 5 uA} 1850 340 0 0 0.2 0.2 {}
+T {MPB: vbp reference, three of the regamp fold source's four 6 um fingers} 1850 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 620 0 0 {name=MPR L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -193,7 +195,7 @@ C {lab_pin.sym} 1740 1140 0 0 {name=l78 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1780 1140 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 1170 0 1 {name=l80 sig_type=std_logic lab=vcn}
 T {MK5: cascode on vcp} 1850 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1400 0 0 {name=MIB L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 1400 0 0 {name=MIB L=2.5 W=2.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -201,8 +203,8 @@ C {lab_pin.sym} 220 1370 0 1 {name=l81 sig_type=std_logic lab=ibreg}
 C {lab_pin.sym} 180 1400 0 0 {name=l82 sig_type=std_logic lab=ibreg}
 C {lab_pin.sym} 220 1400 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 1430 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {MIB: ibreg reference, W=2 L=2 at 5 uA} 290 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1400 0 0 {name=MIC L=2 W=2 nf=1 mult=1
+T {MIB: ibreg reference, the regamp tail is 1.6 times it; 10 uA on the 500 kHz range} 290 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1400 0 0 {name=MIC L=2.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -210,7 +212,7 @@ C {lab_pin.sym} 740 1370 0 1 {name=l85 sig_type=std_logic lab=ibcm}
 C {lab_pin.sym} 700 1400 0 0 {name=l86 sig_type=std_logic lab=ibcm}
 C {lab_pin.sym} 740 1400 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 1430 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {MIC: ibcm reference, own line} 810 1380 0 0 0.2 0.2 {}
+T {MIC: ibcm reference, own line, L of the CMFB tails} 810 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 1400 0 0 {name=MCN L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -310,3 +312,95 @@ C {lab_pin.sym} 180 2180 0 0 {name=l130 sig_type=std_logic lab=nwk}
 C {lab_pin.sym} 220 2180 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 2210 0 1 {name=l132 sig_type=std_logic lab=vss}
 T {MWD: gate for the weak sink} 290 2160 0 0 0.2 0.2 {}
+T {fixed line for the bias amplifiers and the margin generator} 160 2340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2440 0 0 {name=MS7 L=2 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 2410 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} 180 2440 0 0 {name=l134 lab=pstr}
+C {lab_pin.sym} 220 2440 0 1 {name=l135 lab=vdd}
+C {lab_pin.sym} 220 2470 0 1 {name=l136 lab=cs7}
+T {MS7: 5 uA source for ibias} 290 2420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 2440 0 0 {name=MK7 L=0.5 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 2410 0 1 {name=l137 lab=cs7}
+C {lab_pin.sym} 700 2440 0 0 {name=l138 lab=vcp}
+C {lab_pin.sym} 740 2440 0 1 {name=l139 lab=vdd}
+C {lab_pin.sym} 740 2470 0 1 {name=l140 lab=ibias}
+T {MK7: cascode on vcp} 810 2420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 2440 0 0 {name=MIA L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 2410 0 1 {name=l141 lab=ibias}
+C {lab_pin.sym} 1220 2440 0 0 {name=l142 lab=ibias}
+C {lab_pin.sym} 1260 2440 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 1260 2470 0 1 {name=l144 lab=vss}
+T {MIA: ibias reference, W=2 L=2 at 5 uA as ibreg was} 1330 2420 0 0 0.2 0.2 {}
+T {500 kHz range: the regulate amplifiers' tail and fold currents raised by rng} 160 2600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2700 0 0 {name=MS6 L=2 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 2670 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 180 2700 0 0 {name=l146 lab=pstr}
+C {lab_pin.sym} 220 2700 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 220 2730 0 1 {name=l148 lab=cs6}
+T {MS6: 5 uA more into ibreg} 290 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 2700 0 0 {name=MK6 L=0.5 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 2670 0 1 {name=l149 lab=cs6}
+C {lab_pin.sym} 700 2700 0 0 {name=l150 lab=vcp}
+C {lab_pin.sym} 740 2700 0 1 {name=l151 lab=vdd}
+C {lab_pin.sym} 740 2730 0 1 {name=l152 lab=sw6}
+T {MK6: cascode on vcp} 810 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 2700 0 0 {name=MSW6 L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1260 2670 0 1 {name=l153 lab=ibreg}
+C {lab_pin.sym} 1220 2700 0 0 {name=l154 lab=rng}
+C {lab_pin.sym} 1260 2700 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 1260 2730 0 1 {name=l156 lab=sw6}
+T {MSW6: on with rng high; lvt so it conducts at ibreg, 0.8 V, from a 1.62 V rng} 1330 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2960 0 0 {name=MR5 L=2 W=1.28 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2930 0 1 {name=l157 lab=nr5}
+C {lab_pin.sym} 180 2960 0 0 {name=l158 lab=iref}
+C {lab_pin.sym} 220 2960 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 220 2990 0 1 {name=l160 lab=vss}
+T {MR5: 3.2 uA more out of vbp, so the fold tracks the tail} 290 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 2960 0 0 {name=MRK5 L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 2930 0 1 {name=l161 lab=sw5}
+C {lab_pin.sym} 700 2960 0 0 {name=l162 lab=vcn}
+C {lab_pin.sym} 740 2960 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 740 2990 0 1 {name=l164 lab=nr5}
+T {MRK5: cascode, same VDS as the iref diode} 810 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 2960 0 0 {name=MSW5 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 2930 0 1 {name=l165 lab=vbp}
+C {lab_pin.sym} 1220 2960 0 0 {name=l166 lab=rng}
+C {lab_pin.sym} 1260 2960 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 1260 2990 0 1 {name=l168 lab=sw5}
+T {MSW5: on with rng high} 1330 2940 0 0 0.2 0.2 {}

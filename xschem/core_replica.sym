@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -120 80 -120 {}
-L 4 80 -120 80 120 {}
-L 4 80 120 -80 120 {}
-L 4 -80 120 -80 -120 {}
+L 4 80 -120 80 160 {}
+L 4 80 160 -80 160 {}
+L 4 -80 160 -80 -120 {}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=vreg dir=inout}
 L 4 -100 -100 -80 -100 {}
 T {vreg} -75 -106 0 0 0.15 0.15 {}
@@ -23,9 +23,9 @@ T {drain_fb} -75 -26 0 0 0.15 0.15 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=well dir=inout}
 L 4 -100 20 -80 20 {}
 T {well} -75 14 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=rng dir=inout}
+B 5 -102.5 57.5 -97.5 62.5 {name=ibreg dir=inout}
 L 4 -100 60 -80 60 {}
-T {rng} -75 54 0 0 0.15 0.15 {}
+T {ibreg} -75 54 0 0 0.15 0.15 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=ib dir=inout}
 L 4 -100 100 -80 100 {}
 T {ib} -75 94 0 0 0.15 0.15 {}
@@ -44,5 +44,11 @@ T {vdd} 75 14 0 1 0.15 0.15 {}
 B 5 97.5 57.5 102.5 62.5 {name=vss dir=inout}
 L 4 100 60 80 60 {}
 T {vss} 75 54 0 1 0.15 0.15 {}
-T {@symname} -40 130 0 0 0.2 0.2 {}
+B 5 97.5 97.5 102.5 102.5 {name=vbp dir=inout}
+L 4 100 100 80 100 {}
+T {vbp} 75 94 0 1 0.15 0.15 {}
+B 5 97.5 137.5 102.5 142.5 {name=vcp dir=inout}
+L 4 100 140 80 140 {}
+T {vcp} 75 134 0 1 0.15 0.15 {}
+T {@symname} -40 170 0 0 0.2 0.2 {}
 T {@name} -40 -145 0 0 0.2 0.2 {}
