@@ -1,6 +1,6 @@
 * bdota operating point, integrator response and port capacitance
 .param vsd=0.102
-.param icore=42.3u
+.param icore=39.6u
 
 * bench settings; vcn_ds and vcp_sd are first guesses that the control section replaces
 .param cload=1p
@@ -19,25 +19,25 @@ Vreg vreg 0 {0.88*vdd-vsd}
 
 * core current line ibn: reference cascode diode, fed by the bench current icore (bench fixture)
 Iibn vdd ibn {icore}
-XMibnc ibn vcn ibns 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=64 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMibn ibns ibn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=128 nf=32 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMibnc ibn vcn ibns 0 sky130_fd_pr__nfet_01v8_lvt L=0.6 W=64 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMibn ibns ibn 0 0 sky130_fd_pr__nfet_01v8 L=3.5 W=128 nf=32 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * cascode line vcn: lvt diode at 2.5 uA/um on an ideal vcn_ds offset (bench fixture)
 Ivcn vdd vcn 5u
 XMvcn vcn vcn vcns 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 Vvcns vcns 0 {vcn_ds}
 
-* ibreg and ibcm: W=2 L=2 diodes at 5 uA (bench currents)
+* ibreg: W=2.5 L=2.5 diode at 5 uA; ibcm: W=2 L=2.5 diode at 5 uA (bench currents)
 Iibreg vdd ibreg 5u
-XMibreg ibreg ibreg 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMibreg ibreg ibreg 0 0 sky130_fd_pr__nfet_01v8 L=2.5 W=2.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 Iibcm vdd ibcm 5u
-XMibcm ibcm ibcm 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMibcm ibcm ibcm 0 0 sky130_fd_pr__nfet_01v8 L=2.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
-* vbp: W=4 L=2 diode at 5 uA; vcp: W=4 L=0.5 diode under an ideal vcp_sd offset (bench fixtures)
-XMvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* vbp: W=18 L=5 nf=3 diode at 5 uA; vcp: W=4 L=0.6 diode under an ideal vcp_sd offset (bench fixtures)
+XMvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=18 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 Ivbp vbp 0 5u
 Vvcps vcps 0 {vdd-vcp_sd}
-XMvcp vcp vcp vcps vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMvcp vcp vcp vcps vdd sky130_fd_pr__pfet_01v8 L=0.6 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 Ivcp vcp 0 5u
 
 * level-shift lines: a replica RLS between vddl-x0 and vcm sets the current, which
