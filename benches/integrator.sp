@@ -10,10 +10,10 @@ vinn inn 0 dc {vdd / 2} ac -0.5
 xunit inp inn outp outn vgmb vgi vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd 0 bdota
 
 * node L's capacitor and series resistor, per side
-xcp outp zp sky130_fd_pr__cap_mim_m3_1 w=96.43 l=96.43
-xrp zp 0 0 sky130_fd_pr__res_high_po_5p73 l=3.56
-xcn outn zn sky130_fd_pr__cap_mim_m3_1 w=96.43 l=96.43
-xrn zn 0 0 sky130_fd_pr__res_high_po_5p73 l=3.56
+xcp outp zp sky130_fd_pr__cap_mim_m3_1 w=126.83 l=126.83
+xrp zp 0 0 sky130_fd_pr__res_high_po_5p73 l=2.03
+xcn outn zn sky130_fd_pr__cap_mim_m3_1 w=126.83 l=126.83
+xrn zn 0 0 sky130_fd_pr__res_high_po_5p73 l=2.03
 
 .control
 foreach range 0 1

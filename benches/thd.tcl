@@ -1,11 +1,12 @@
-# thd: THD and well forward bias, 1 MHz range, trimmed code
+# thd: THD and well forward bias at the trimmed code; with the argument 500k, THD on the 500 kHz
+# range at the same fraction of its cutoff
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach file {bench measure trim search} { source [file join $root tcl $file.tcl] }
 
 set wells {wellp welln}
 
 # One tone through the filter; returns {dt vd forward headroom} over the record
-proc tone {name code frequency amplitude settle periods} {
+proc tone {name range code frequency amplitude settle periods} {
     set stop [expr {$settle + $periods / $frequency}]
     set step [expr {1.0 / $frequency / 400}]
     set body [bench::fixture]
@@ -25,7 +26,7 @@ save outp outn vdd xdut.vddl"
         }
     }
     append body "
-alterparam rng = 0
+alterparam rng = $range
 alterparam code = $code
 reset
 tran $step $stop $settle $step
@@ -56,6 +57,21 @@ wrdata $name.txt $columns
     return [list $dt $vd $fwd $room]
 }
 
+if {$argv eq "500k"} {
+    # a 100 kHz tone at 0.5 Vpp differential at the output, 0.2 of the cutoff as on the 1 MHz range
+    set code [search::trim 1 500e3]
+    lassign $search::responses(1,$code) freqs gains
+    set gain [expr {10.0 ** ([measure::gain_at $freqs $gains 100e3] / 20.0)}]
+    lassign [tone tone100k 1 $code 100e3 [expr {0.125 / $gain}] 25e-6 4] dt vd
+    set peak [expr {0.5 * ([tcl::mathfunc::max {*}$vd] - [tcl::mathfunc::min {*}$vd])}]
+    bench::figure thd_500k_db [measure::thd $vd $dt 100e3]
+    bench::figure out_peak_500k_v $peak
+    bench::figure code_500k $code
+    bench::figure cpu_s $bench::cpu
+    exit 0
+}
+if {$argv ne ""} { error "thd takes no argument or 500k, not '$argv'" }
+
 set code [search::trim 0 1e6]
 lassign $search::responses(0,$code) freqs gains
 set fc [measure::cutoff $freqs $gains]
@@ -63,11 +79,11 @@ set fc [measure::cutoff $freqs $gains]
 # 0.25 V peak differential at the output, from the AC gain source-to-output at 200 kHz
 set gain [expr {10.0 ** ([measure::gain_at $freqs $gains 200e3] / 20.0)}]
 set amplitude [expr {0.125 / $gain}]
-lassign [tone tone200k $code 200e3 $amplitude 25e-6 4] dt vd fwd200 room200
+lassign [tone tone200k 0 $code 200e3 $amplitude 25e-6 4] dt vd fwd200 room200
 set peak [expr {0.5 * ([tcl::mathfunc::max {*}$vd] - [tcl::mathfunc::min {*}$vd])}]
 
 # full scale at the input, at the cutoff where node 1 swings most: the wells' worst case
-lassign [tone tonefc $code $fc 0.125 25e-6 8] dtfc vdfc fwdfc roomfc
+lassign [tone tonefc 0 $code $fc 0.125 25e-6 8] dtfc vdfc fwdfc roomfc
 
 bench::figure thd_db [measure::thd $vd $dt 200e3]
 bench::figure out_peak_v $peak

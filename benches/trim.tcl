@@ -15,6 +15,7 @@ foreach {range label target} {0 1m 1e6 1 500k 500e3} {
     lappend figures fc_untrimmed_${label}_pct [expr {100.0 * ($untrimmed / $target - 1.0)}]
     lappend figures atten_${label}_db [measure::attenuation $freqs $gains $target]
     lappend figures ripple_${label}_db [measure::ripple $freqs $gains $fc]
+    lappend figures gain_${label}_db [measure::gain_at $freqs $gains 10e3]
     lappend figures code_${label} $code
 
     # node-to-output swing of every OTA input over the passband, and where it peaks

@@ -1,6 +1,6 @@
 * bdota operating point, integrator response and port capacitance
 .param vsd=0.102
-.param icore=39.6u
+.param icore=62.9u
 
 * bench settings; vcn_ds and vcp_sd are first guesses that the control section replaces
 .param cload=1p
@@ -19,8 +19,8 @@ Vreg vreg 0 {0.88*vdd-vsd}
 
 * core current line ibn: reference cascode diode, fed by the bench current icore (bench fixture)
 Iibn vdd ibn {icore}
-XMibnc ibn vcn ibns 0 sky130_fd_pr__nfet_01v8_lvt L=0.6 W=64 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMibn ibns ibn 0 0 sky130_fd_pr__nfet_01v8 L=3.5 W=128 nf=32 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMibnc ibn vcn ibns 0 sky130_fd_pr__nfet_01v8_lvt L=0.6 W=96 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMibn ibns ibn 0 0 sky130_fd_pr__nfet_01v8 L=3.5 W=192 nf=48 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * cascode line vcn: lvt diode at 2.5 uA/um on an ideal vcn_ds offset (bench fixture)
 Ivcn vdd vcn 5u

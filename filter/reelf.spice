@@ -6,12 +6,10 @@
 *   node 1:  C1 dV1/dt = 2g Vin - g V1 - 2g VL      gin (2, crossed), gs, read1 (2)
 *   node L:  CL dVL/dt = g V1 - g V3                write1 (crossed), write3
 *   node 3:  C3 dV3/dt = 2g VL - g V3               read3 (2, crossed), gl
-* Capacitors per side: tclsh filter/ladder.tcl -g 73.6u -cin 216f -cout 193f -tau 4.8n, for the
-* schematic unit with MB at 15/0.3 and the regamp sized for its offset. cin and cout are from
-* benches/unit_op.sp at tt, VSD 0.102 V (code 16). g is that bench's 77.4 uS less the 4.9 % by
-* which the filter's cutoff at code 16 then fell short (trim bench, tt, schematic). The lag of
-* 4.8 ns is the bench's integrator phase error at 1 MHz. The redrawn cell's extraction will
-* refit them.
+* Capacitors per side: tclsh filter/ladder.tcl -g 124.4u -cin 231f -cout 238f -tau 5.8n, for the
+* schematic unit (MB 24/0.3, regamp sized for its offset). g, cin and cout are from
+* benches/unit_op.sp at tt, VSD 0.102 V (code 16). The lag of 5.8 ns centres the integrator
+* bench's phase error over the corners. The redrawn cell's extraction will refit them.
 
 .subckt reelf inp inn outp outn code4 code3 code2 code1 code0 rng iref vdd vss
 
@@ -40,22 +38,22 @@ xread3b nlp nln outn outp vgmb3 vgi3 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp v
 xgl outp outn outp outn vgmb3 vgi3 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
 
 * integrating capacitors, bottom plate to vss, each with the series resistor whose lead
-* cancels the lag of the unit inputs' well pole (4.8 ns at tt)
-xc1p n1p z1p sky130_fd_pr__cap_mim_m3_1 w=100.24 l=100.24
-xr1p z1p vss vss sky130_fd_pr__res_high_po_5p73 l=3.21
-xc1n n1n z1n sky130_fd_pr__cap_mim_m3_1 w=100.24 l=100.24
-xr1n z1n vss vss sky130_fd_pr__res_high_po_5p73 l=3.21
-xclp nlp zlp sky130_fd_pr__cap_mim_m3_1 w=96.43 l=96.43
-xrlp zlp vss vss sky130_fd_pr__res_high_po_5p73 l=3.56
-xcln nln zln sky130_fd_pr__cap_mim_m3_1 w=96.43 l=96.43
-xrln zln vss vss sky130_fd_pr__res_high_po_5p73 l=3.56
-xc3p outp z3p sky130_fd_pr__cap_mim_m3_1 w=98.70 l=98.70
-xr3p z3p vss vss sky130_fd_pr__res_high_po_5p73 l=3.49
-xc3n outn z3n sky130_fd_pr__cap_mim_m3_1 w=98.70 l=98.70
-xr3n z3n vss vss sky130_fd_pr__res_high_po_5p73 l=3.49
+* cancels the lag of the unit inputs' well pole (5.8 ns at tt)
+xc1p n1p z1p sky130_fd_pr__cap_mim_m3_1 w=131.72 l=131.72
+xr1p z1p vss vss sky130_fd_pr__res_high_po_5p73 l=1.80
+xc1n n1n z1n sky130_fd_pr__cap_mim_m3_1 w=131.72 l=131.72
+xr1n z1n vss vss sky130_fd_pr__res_high_po_5p73 l=1.80
+xclp nlp zlp sky130_fd_pr__cap_mim_m3_1 w=126.83 l=126.83
+xrlp zlp vss vss sky130_fd_pr__res_high_po_5p73 l=2.03
+xcln nln zln sky130_fd_pr__cap_mim_m3_1 w=126.83 l=126.83
+xrln zln vss vss sky130_fd_pr__res_high_po_5p73 l=2.03
+xc3p outp z3p sky130_fd_pr__cap_mim_m3_1 w=130.72 l=130.72
+xr3p z3p vss vss sky130_fd_pr__res_high_po_5p73 l=1.89
+xc3n outn z3n sky130_fd_pr__cap_mim_m3_1 w=130.72 l=130.72
+xr3n z3n vss vss sky130_fd_pr__res_high_po_5p73 l=1.89
 
 * transmission-zero capacitor across the gyrator
-xc2p n1p outp sky130_fd_pr__cap_mim_m3_1 w=37.60 l=37.60
-xc2n n1n outn sky130_fd_pr__cap_mim_m3_1 w=37.60 l=37.60
+xc2p n1p outp sky130_fd_pr__cap_mim_m3_1 w=48.93 l=48.93
+xc2n n1n outn sky130_fd_pr__cap_mim_m3_1 w=48.93 l=48.93
 
 .ends reelf

@@ -28,7 +28,7 @@ C {iopin.sym} -300 -950 0 0 {name=p16 lab=vddl}
 C {iopin.sym} -300 -920 0 0 {name=p17 lab=vdd}
 C {iopin.sym} -300 -890 0 0 {name=p18 lab=vss}
 C {iopin.sym} -300 -860 0 0 {name=p19 lab=vgi}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -1400 0 0 {name=M1 L=0.3 W=15 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 -1400 0 0 {name=M1 L=0.3 W=24 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -38,7 +38,7 @@ C {lab_pin.sym} 180 -1400 0 0 {name=l2 lab=vgmb}
 C {lab_pin.sym} 220 -1400 0 1 {name=l3 lab=wellp}
 C {lab_pin.sym} 220 -1370 0 1 {name=l4 lab=xp}
 T {MB, triode, own n-well, same device as the bias replica; L=0.3 for overdrive with the gate at 0.1 V, two 3.75 um fingers a well} 270 -1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -1400 0 0 {name=M2 L=0.55 W=52 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -1400 0 0 {name=M2 L=0.55 W=84 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -48,7 +48,7 @@ C {lab_pin.sym} 700 -1400 0 0 {name=l6 lab=gcp}
 C {lab_pin.sym} 740 -1400 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 740 -1370 0 1 {name=l8 lab=outp}
 T {MC, lvt, W and L keep its gate inside the regamp range at both corners} 790 -1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -1400 0 0 {name=M3 L=0.6 W=64 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -1400 0 0 {name=M3 L=0.6 W=96 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -58,7 +58,7 @@ C {lab_pin.sym} 1220 -1400 0 0 {name=l10 lab=vcn}
 C {lab_pin.sym} 1260 -1400 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1260 -1370 0 1 {name=l12 lab=csp}
 T {core sink cascode, matches the ibn reference} 1310 -1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 -1400 0 0 {name=M4 L=3.5 W=128 nf=32 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -1400 0 0 {name=M4 L=3.5 W=192 nf=48 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -114,7 +114,7 @@ C {lab_pin.sym} 1340 -1230 0 1 {name=l38 lab=vcn}
 C {lab_pin.sym} 1340 -1210 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 1340 -1190 0 1 {name=l40 lab=vss}
 T {regulate amplifier} 1180 -1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -680 0 0 {name=M21 L=0.3 W=15 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 -680 0 0 {name=M21 L=0.3 W=24 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -124,7 +124,7 @@ C {lab_pin.sym} 180 -680 0 0 {name=l50 lab=vgmb}
 C {lab_pin.sym} 220 -680 0 1 {name=l51 lab=welln}
 C {lab_pin.sym} 220 -650 0 1 {name=l52 lab=xn}
 T {MB, triode, own n-well, same device as the bias replica; L=0.3 for overdrive with the gate at 0.1 V, two 3.75 um fingers a well} 270 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -680 0 0 {name=M22 L=0.55 W=52 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -680 0 0 {name=M22 L=0.55 W=84 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -134,7 +134,7 @@ C {lab_pin.sym} 700 -680 0 0 {name=l54 lab=gcn}
 C {lab_pin.sym} 740 -680 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 740 -650 0 1 {name=l56 lab=outn}
 T {MC, lvt, W and L keep its gate inside the regamp range at both corners} 790 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -680 0 0 {name=M23 L=0.6 W=64 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -680 0 0 {name=M23 L=0.6 W=96 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -144,7 +144,7 @@ C {lab_pin.sym} 1220 -680 0 0 {name=l58 lab=vcn}
 C {lab_pin.sym} 1260 -680 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1260 -650 0 1 {name=l60 lab=csn}
 T {core sink cascode, matches the ibn reference} 1310 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 -680 0 0 {name=M24 L=3.5 W=128 nf=32 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1760 -680 0 0 {name=M24 L=3.5 W=192 nf=48 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

@@ -17,7 +17,7 @@ C {iopin.sym} -300 460 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -300 500 0 0 {name=p11 lab=vss}
 C {iopin.sym} -300 540 0 0 {name=p12 lab=vbp}
 C {iopin.sym} -300 580 0 0 {name=p13 lab=vcp}
-C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MB L=0.3 W=15 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MB L=0.3 W=24 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 700 100 0 0 {name=l6 sig_type=std_logic lab=gc}
 C {lab_pin.sym} 740 100 0 1 {name=l7 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 740 130 0 1 {name=l8 sig_type=std_logic lab=ibn}
 T {MC: cascode, lvt so its gate stays above 0.4 V} 810 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 100 0 0 {name=MK L=0.6 W=64 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 100 0 0 {name=MK L=0.6 W=96 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 1220 100 0 0 {name=l10 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1260 100 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 130 0 1 {name=l12 sig_type=std_logic lab=ks}
 T {MK: core sink cascode, same device as in bdota} 1330 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 100 0 0 {name=MS L=3.5 W=128 nf=32 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1760 100 0 0 {name=MS L=3.5 W=192 nf=48 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 300 290 0 1 {name=l49 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 300 310 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 330 0 1 {name=l51 sig_type=std_logic lab=vss}
 T {margin generator: MB's gate one MD diode below the drain, at the same margin on both ranges} 160 800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=MD1 L=0.6 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=MD1 L=0.62 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -82,8 +82,8 @@ C {lab_pin.sym} 220 870 0 1 {name=l52 lab=drain}
 C {lab_pin.sym} 180 900 0 0 {name=l53 lab=gmb}
 C {lab_pin.sym} 220 900 0 1 {name=l54 lab=drain}
 C {lab_pin.sym} 220 930 0 1 {name=l55 lab=gmb}
-T {MD: four of W=2 L=0.6 at 0.48 uA each; this L tracks MB's threshold over the corners} 290 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 900 0 0 {name=MD2 L=0.6 W=2 nf=1 mult=1
+T {MD: four of W=2 L=0.62 at 0.48 uA each; this L tracks MB's threshold over the corners} 290 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 900 0 0 {name=MD2 L=0.62 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -93,7 +93,7 @@ C {lab_pin.sym} 700 900 0 0 {name=l57 lab=gmb}
 C {lab_pin.sym} 740 900 0 1 {name=l58 lab=drain}
 C {lab_pin.sym} 740 930 0 1 {name=l59 lab=gmb}
 T {MD, matches MD1} 810 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 900 0 0 {name=MD3 L=0.6 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1240 900 0 0 {name=MD3 L=0.62 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -103,7 +103,7 @@ C {lab_pin.sym} 1220 900 0 0 {name=l61 lab=gmb}
 C {lab_pin.sym} 1260 900 0 1 {name=l62 lab=drain}
 C {lab_pin.sym} 1260 930 0 1 {name=l63 lab=gmb}
 T {MD, matches MD1} 1330 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 900 0 0 {name=MD4 L=0.6 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1760 900 0 0 {name=MD4 L=0.62 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
