@@ -55,9 +55,9 @@ xu10 vgls vgln ibn vcn ibreg ibcm vbp vcp vddu uwell ucm ufold unitload
 
 * subcells, each loop opened at its feedback port
 xm iref ibreg ibcm vbp vcp vcn istr vdd vss bias_mirrors
-xv fb_vddl vddl ibreg vdd vss vddl_regulator
+xv fb_vddl vddl ibreg vdd vss hold vddl_regulator
 xr vreg xr_drain fb_replica xs_well rng ibreg vcn ibn vddl vdd vss core_replica
-xs vcm xs_lsin fb_servo_in xs_well fb_servo_well ibreg vcn vgls vgln vddl vdd vss shift_servo
+xs vcm xs_lsin fb_servo_in xs_well fb_servo_well ibreg vcn vgls vgln vddl vdd vss hold shift_servo
 
 * Tian injection: fb = out + vb, ib pushes into fb
 vb_vddl fb_vddl vddl dc 0 ac 0

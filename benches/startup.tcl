@@ -1,6 +1,6 @@
 # startup: supply ramp with the trim register on the code pins, settling against a static reference
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tcl bench.tcl]
+foreach file {bench settle} { source [file join $root tcl $file.tcl] }
 
 set kit [file join [bench::env PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 set register [file join $root build netlist reelf_trim.spice]
@@ -25,6 +25,12 @@ set reads {
     {load1 57.9 24 range}
     {load2 59.9 5 range}
     {load3 60.9 6 other}
+}
+
+# The MB wells, two a unit
+set wells {}
+foreach unit $bench::units {
+    foreach side {wellp welln} { lappend wells xdut.$unit.$side }
 }
 
 # PWL with 1 ns edges from a list of {time_us level}, levels 0 and 1 of vdd
@@ -102,8 +108,37 @@ end
 .endc"
 bench::deck reference "REELF startup reference: tunestr and bias at the loaded code" $body
 
+# Each well's DC point: the whole filter's operating point at the loaded code
+set body "[bench::fixture]
+vsp sp mid 0
+vsn sn mid 0
+.control
+foreach range 0 1
+  alterparam code = [lindex $loads 0 1]
+  alterparam rng = \$range
+  reset
+  op
+"
+set index 0
+foreach well $wells {
+    append body "  let level = v($well)\n  echo \"well \$range $index \$&level\"\n"
+    incr index
+}
+append body "  destroy all
+end
+.endc"
+bench::deck wells "REELF startup reference: every well at the loaded code" $body
+
 # Start-up, one deck a range
 set pins {code4 code3 code2 code1 code0 rng}
+set levels {}
+set names {}
+set index 0
+foreach well $wells {
+    append levels "let w$index = v($well)\n"
+    lappend names w$index
+    incr index
+}
 foreach range {0 1} {
     set body "[bench::fixture_free_pins]
 vsp sp mid 0
@@ -113,25 +148,34 @@ xtrim clk rst_n load code_in4 code_in3 code_in2 code_in1 code_in0 rng_in $pins v
 .include $kit
 [drives $range]
 .control
-save outp outn vdd xdut.vddl xdut.vreg $pins
+save outp outn vdd xdut.vddl xdut.vreg $pins $wells
 alterparam ramp = 1
 reset
 tran 10n ${stop}u uic
 let vsd = v(xdut.vddl) - v(xdut.vreg)
 let cm = (v(outp) + v(outn)) / 2 - v(vdd) / 2
-linearize vsd cm vdd $pins
-wrdata startup_$range.txt vsd cm vdd $pins
+let rail = v(xdut.vddl)
+${levels}linearize vsd cm vdd $pins rail $names
+wrdata startup_$range.txt vsd cm vdd $pins rail $names
 .endc"
     bench::deck startup_$range "REELF startup with the trim register, range $range" $body
 }
 
 set started [clock milliseconds]
-lassign [bench::run_together {reference startup_0 startup_1}] log
+lassign [bench::run_together {reference wells}] log well_log
+bench::run_together {startup_0 startup_1}
 set wall [expr {([clock milliseconds] - $started) / 1000.0}]
 
 set reference [dict create]
 foreach line [split $log \n] {
     if {[regexp {^reference ([01]) (\S+)$} $line -> range value]} { dict set reference $range $value }
+}
+set well_dc [dict create]
+foreach line [split $well_log \n] {
+    if {[regexp {^well ([01]) ([0-9]+) (\S+)$} $line -> range index value]} {
+        if {![string is double -strict $value]} { error "range $range: well $index reads '$value' at DC" }
+        dict set well_dc $range $index $value
+    }
 }
 
 # Bits read at the filter's pins: above 80 % of vdd is high, below 20 % low, and between
@@ -153,12 +197,21 @@ proc pins_at {columns time} {
 set pin_errors 0
 set worst_settle 0.0
 set worst_follow 0.0
+set worst_forward ""
 foreach {range label} {0 1m 1 500k} {
     if {![dict exists $reference $range]} { error "the reference run printed no VSD for range $range" }
     set target [dict get $reference $range]
     if {![string is double -strict $target] || $target <= 0} { error "range $range: reference VSD is '$target'" }
+    for {set index 0} {$index < [llength $wells]} {incr index} {
+        if {![dict exists $well_dc $range $index]} { error "range $range: no DC point for [lindex $wells $index]" }
+    }
     set columns [bench::columns startup_$range.txt]
+    if {[llength $columns] != 11 + [llength $wells]} {
+        error "startup_$range.txt has [llength $columns] columns, not [expr {11 + [llength $wells]}]"
+    }
     lassign $columns times vsd cm
+    set rail [lindex $columns 10]
+    set well_columns [lrange $columns 11 end]
 
     foreach read $reads {
         lassign $read name time code rng
@@ -197,12 +250,32 @@ foreach {range label} {0 1m 1 500k} {
     }
     set settle_vsd [expr {max(0.0, $last_vsd * 1e6 - $ramp_end)}]
     set settle_cm [expr {max(0.0, $last_cm * 1e6 - $ramp_end)}]
-    set settle [expr {max($settle_vsd, $settle_cm)}]
+
+    # every well within 20 mV of its own DC point
+    set settle_wells 0.0
+    set index 0
+    foreach column $well_columns {
+        set time [settle::since $times $column [dict get $well_dc $range $index] 0.020 \
+            [expr {$ramp_end * 1e-6}] [expr {$window_end * 1e-6}]]
+        set settle_wells [expr {max($settle_wells, $time * 1e6)}]
+        incr index
+    }
+    set settle [expr {max($settle_vsd, $settle_cm, $settle_wells)}]
+
+    # worst forward bias from the start of the ramp to the end of the record
+    lassign [settle::forward $times $rail $well_columns] forward at column
+    if {$worst_forward eq "" || $forward > [lindex $worst_forward 0]} {
+        set worst_forward [list $forward [expr {$at * 1e6}]]
+    }
+    bench::figure well_fwd_${label}_v $forward
+    bench::figure well_fwd_at_${label}_us [expr {$at * 1e6}]
+
     set follow [expr {100.0 * ($tail_sum / $tail_count / $target - 1.0)}]
 
     bench::figure vsd_ref_${label}_mv [expr {1000.0 * $target}]
     bench::figure settle_vsd_${label}_us $settle_vsd
     bench::figure settle_cm_${label}_us $settle_cm
+    bench::figure settle_wells_${label}_us $settle_wells
     bench::figure settle_${label}_us $settle
     bench::figure vsd_follow_${label}_pct $follow
     set worst_settle [expr {max($worst_settle, $settle)}]
@@ -211,6 +284,8 @@ foreach {range label} {0 1m 1 500k} {
 
 bench::figure pin_errors $pin_errors
 bench::figure settle_us $worst_settle
+bench::figure well_fwd_max_v [lindex $worst_forward 0]
+bench::figure well_fwd_at_us [lindex $worst_forward 1]
 bench::figure vsd_follow_pct $worst_follow
 bench::figure cpu_s $bench::cpu
 bench::figure wall_s $wall

@@ -57,6 +57,7 @@ C {lab_pin.sym} 300 640 0 1 {name=l29 sig_type=std_logic lab=vgln}
 C {lab_pin.sym} 300 680 0 1 {name=l30 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 300 720 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 760 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 800 0 1 {name=l38 sig_type=std_logic lab=vddl_hold}
 T {level-shift servo} 310 510 0 0 0.2 0.2 {}
 C {vddl_regulator.sym} 1100 660 0 0 {name=XV}
 C {lab_pin.sym} 1000 620 0 0 {name=l33 sig_type=std_logic lab=vddl}
@@ -64,4 +65,5 @@ C {lab_pin.sym} 1000 660 0 0 {name=l34 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 1000 700 0 0 {name=l35 sig_type=std_logic lab=ibreg}
 C {lab_pin.sym} 1200 620 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 660 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 700 0 1 {name=l39 sig_type=std_logic lab=vddl_hold}
 T {vddl regulator} 1210 570 0 0 0.2 0.2 {}

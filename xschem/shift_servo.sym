@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -120 80 -120 {}
-L 4 80 -120 80 120 {}
-L 4 80 120 -80 120 {}
-L 4 -80 120 -80 -120 {}
+L 4 80 -120 80 160 {}
+L 4 80 160 -80 160 {}
+L 4 -80 160 -80 -120 {}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=vcm dir=inout}
 L 4 -100 -100 -80 -100 {}
 T {vcm} -75 -106 0 0 0.15 0.15 {}
@@ -47,5 +47,8 @@ T {vdd} 75 54 0 1 0.15 0.15 {}
 B 5 97.5 97.5 102.5 102.5 {name=vss dir=inout}
 L 4 100 100 80 100 {}
 T {vss} 75 94 0 1 0.15 0.15 {}
-T {@symname} -40 130 0 0 0.2 0.2 {}
+B 5 97.5 137.5 102.5 142.5 {name=hold dir=inout}
+L 4 100 140 80 140 {}
+T {hold} 75 134 0 1 0.15 0.15 {}
+T {@symname} -40 170 0 0 0.2 0.2 {}
 T {@name} -40 -145 0 0 0.2 0.2 {}

@@ -9,6 +9,7 @@ C {iopin.sym} -300 140 0 0 {name=p2 lab=vddl}
 C {iopin.sym} -300 180 0 0 {name=p3 lab=ib}
 C {iopin.sym} -300 220 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -300 260 0 0 {name=p5 lab=vss}
+C {iopin.sym} -300 300 0 0 {name=p6 lab=hold}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=MP L=0.5 W=400 nf=40 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -80,3 +81,45 @@ C {lab_pin.sym} 200 850 0 1 {name=l40 sig_type=std_logic lab=r7}
 C {lab_pin.sym} 200 910 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 880 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {RD9: divider unit} 290 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 880 0 0 {name=MHN L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 850 0 1 {name=l43 sig_type=std_logic lab=hg}
+C {lab_pin.sym} 700 880 0 0 {name=l44 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 740 880 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 910 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 880 0 0 {name=MHP L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 850 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 880 0 0 {name=l48 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1260 880 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1260 910 0 1 {name=l50 sig_type=std_logic lab=hg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 880 0 0 {name=CG W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1760 850 0 1 {name=l51 sig_type=std_logic lab=hg}
+C {lab_pin.sym} 1760 910 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {CG: hg starts low, so MH is on from the first tenths of a volt of the ramp} 1850 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1140 0 0 {name=MH L=0.5 W=20 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 1110 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 1140 0 0 {name=l54 sig_type=std_logic lab=hg}
+C {lab_pin.sym} 220 1140 0 1 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 1170 0 1 {name=l56 sig_type=std_logic lab=pg}
+T {MH: pg to vdd; lvt and wide, since at 0.3 V of supply MP leaks into vddl with 30 mV of gate drive} 290 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1140 0 0 {name=MV L=0.5 W=20 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 1110 0 1 {name=l57 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 700 1140 0 0 {name=l58 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 740 1140 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 1170 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {MV: vddl to vss while held} 810 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 1140 0 0 {name=CD W=60 L=60 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1240 1110 0 1 {name=l61 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 1240 1170 0 1 {name=l62 sig_type=std_logic lab=vss}
+T {CD: 7.2 pF, keeps vddl below 0.2 V in the ramp before MV conducts} 1330 1120 0 0 0.2 0.2 {}

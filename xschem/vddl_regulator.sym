@@ -26,5 +26,8 @@ T {vdd} 75 -46 0 1 0.15 0.15 {}
 B 5 97.5 -2.5 102.5 2.5 {name=vss dir=inout}
 L 4 100 0 80 0 {}
 T {vss} 75 -6 0 1 0.15 0.15 {}
+B 5 97.5 37.5 102.5 42.5 {name=hold dir=inout}
+L 4 100 40 80 40 {}
+T {hold} 75 34 0 1 0.15 0.15 {}
 T {@symname} -40 70 0 0 0.2 0.2 {}
 T {@name} -40 -85 0 0 0.2 0.2 {}
