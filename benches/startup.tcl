@@ -262,13 +262,23 @@ foreach {range label} {0 1m 1 500k} {
     }
     set settle [expr {max($settle_vsd, $settle_cm, $settle_wells)}]
 
-    # worst forward bias from the start of the ramp to the end of the record
+    # worst forward bias from the start of the ramp to the end of the record, and apart
+    # for the start-up window and for the tail's code loads
     lassign [settle::forward $times $rail $well_columns] forward at column
     if {$worst_forward eq "" || $forward > [lindex $worst_forward 0]} {
         set worst_forward [list $forward [expr {$at * 1e6}]]
     }
+    set split [lsearch -sorted -real -bisect $times [expr {$window_end * 1e-6}]]
+    set parts {}
+    foreach {first last} [list 0 $split [expr {$split + 1}] end] {
+        set slice {}
+        foreach column $well_columns { lappend slice [lrange $column $first $last] }
+        lappend parts [lindex [settle::forward [lrange $times $first $last] [lrange $rail $first $last] $slice] 0]
+    }
     bench::figure well_fwd_${label}_v $forward
     bench::figure well_fwd_at_${label}_us [expr {$at * 1e6}]
+    bench::figure well_fwd_window_${label}_v [lindex $parts 0]
+    bench::figure well_fwd_loads_${label}_v [lindex $parts 1]
 
     set follow [expr {100.0 * ($tail_sum / $tail_count / $target - 1.0)}]
 
