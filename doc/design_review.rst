@@ -372,12 +372,14 @@ merged extraction unless marked schematic.
        because the series resistors' lead follows the MIM and resistor corners and the well lag
        does not.
      - margin
-     - Open. A level-shift source of W=160 L=1 at twice the current met the phase rows (-0.43 to
+     - Fixed. A level-shift source of W=160 L=1 at twice the current met the phase rows (-0.43 to
        +0.47 degree) but its output conductance took atten_500k to 9.3 dB, and 9.6 ns in the series
-       resistors gave -0.93 to +0.61 degree; both were taken back (design notes). The 1.0 dB
-       prototype (W1) keeps the filter rows met with the residual.
-     - ``integrator`` rows ``integrator_lag`` and ``integrator_lead`` (-0.72 to +0.75 degree);
-       ``trim`` ripple and attenuation rows.
+       resistors gave -0.93 to +0.61 degree; both were taken back (design notes). On the redrawn
+       tile the unit's lag without the series resistor is nearly flat over the corners, so the
+       series resistors are now n+ diffusion, whose temperature coefficient cancels its own
+       corner, fitted over all three corners by ``filter/ladder.tcl -fit``.
+     - ``integrator`` rows ``integrator_lag`` and ``integrator_lead`` (-0.27 to +0.26 degree,
+       extracted); ``trim`` ripple and attenuation rows; ``tests/ladder.test``.
 
 Ripple, regulate loop and start-up
 ----------------------------------

@@ -11,6 +11,16 @@
 namespace eval ladder {
     variable ripple_db 1.0
     variable ws 1.94
+
+    # Locked corners: process, temperature, and the resistor and MIM corner (1 high, -1 low)
+    variable corners {
+        tt      {process tt temp 27 rescap 0}
+        ss_cold {process ss temp -40 rescap 1}
+        ff_hot  {process ff temp 85 rescap -1}
+    }
+
+    # Integrator bench: range 0 is read at 1 MHz, range 1 at 500 kHz
+    variable bench_freqs {0 1e6 1 5e5}
 }
 
 # Elliptic characteristic function
@@ -146,11 +156,21 @@ proc ladder::node_caps {p g fc cin cout cload} {
 }
 
 proc ladder::main {argv} {
-    set opts [dict create -g "" -fc 1e6 -cin 0 -cout 0 -cload 1e-12 -tau 0]
+    set opts [dict create -g "" -fc 1e6 -cin 0 -cout 0 -cload 1e-12 -tau 0 -series nd -width "" -fit ""]
     foreach {key value} $argv {
         if {![dict exists $opts $key]} { error "unknown option $key" }
-        dict set opts $key [spice_number $value]
+        if {$key in {-series -fit}} {
+            dict set opts $key $value
+        } else {
+            dict set opts $key [spice_number $value]
+        }
     }
+    set type [dict get $opts -series]
+    set names {high_po res_high_po_5p73 nd res_generic_nd}
+    if {![dict exists $names $type]} { error "unknown series resistor $type" }
+    set width [dict get $opts -width]
+    if {$width eq ""} { set width [dict get {high_po 5.73 nd 5.0} $type] }
+
     set p [prototype]
     puts [format "prototype  C1 = %.4f  L2 = %.4f  C2 = %.4f  C3 = %.4f  (1 ohm, 1 rad/s)" \
         [dict get $p c1] [dict get $p l2] [dict get $p c2] [dict get $p c3]]
@@ -167,6 +187,19 @@ proc ladder::main {argv} {
     set nodes [node_caps $p $g [dict get $opts -fc] $cin $cout $cload]
     puts [format "scaling    g = %.3g S, fc = %.4g Hz, cin = %.3g F, cout = %.3g F, load %.3g F" \
         $g [dict get $opts -fc] $cin $cout $cload]
+
+    # Lag from integrator bench runs: the bench holds one unit on node L's MIM and resistor
+    if {[dict get $opts -fit] ne ""} {
+        set lags {}
+        foreach log [dict get $opts -fit] { lappend lags {*}[bench_lags $log $cout] }
+        foreach {name total own} $nodes { if {$name eq "cl"} break }
+        set mim [expr {$total - $own}]
+        lassign [fit_series $lags $type $width [mim $mim] $cout] ohms low high
+        set tau [expr {$ohms * $mim * $mim / $total}]
+        puts [format "fit        %d points, lag %.3f ns with %s, phase error left %+.3f to %+.3f degree" \
+            [llength $lags] [expr {$tau * 1e9}] $type $low $high]
+    }
+
     foreach {name total own} $nodes {
         set mim [expr {$total - $own}]
         if {$mim <= 0} { error "node $name: the units alone exceed its capacitance" }
@@ -176,20 +209,149 @@ proc ladder::main {argv} {
         # A resistor R in series with the MIM leads by w R Cmim^2 / Ctotal, which cancels a lag w tau
         if {$tau > 0 && $name ne "c2"} {
             set r [expr {$tau * $total / ($mim * $mim)}]
-            append line [format ", series %.0f ohm (res_high_po_5p73 L = %s um)" $r [high_po_length $r 5.73]]
+            append line [format ", series %.0f ohm (%s W = %s L = %s um)" $r [dict get $names $type] \
+                [format %.2f $width] [length $type $r $width]]
         }
         puts $line
     }
 }
 
-# res_high_po length for a resistance at tt: two heads of 345.83 ohm um over the effective
-# width plus 325 ohm per square of body, whose length runs 0.247 um long
-proc ladder::high_po_length {ohms width} {
-    set weff [expr {$width - 0.001}]
-    set head [expr {345.8312 / ($weff + 0.1558)}]
-    set length [expr {($ohms - $head) * $weff / 325.0 - 0.247}]
-    if {$length < 0.5} { error "$ohms ohm is too short for res_high_po [format %.2f $width] um wide" }
+# Resistance of a kit resistor at a corner, as the combined ngspice models give it.
+# res_high_po: one head of 345.83 ohm um (no temperature coefficient, +-12.5 %) and a body of
+# 325 ohm/sq (370 high, 277 low) over a width that moves with the poly CD, tnom 30 C.
+# res_generic_nd: 120 ohm/sq (+-10 %) over a width that grows by the active CD on each side,
+# from 27 C, since ngspice ignores the model's tref. Its temperature coefficient cancels most of
+# its corner, which is why the series resistors use it.
+proc ladder::resistance {type length width corner} {
+    variable corners
+    if {![dict exists $corners $corner]} { error "unknown corner $corner" }
+    dict with corners $corner {}
+    set shift [dict get {tt 0.0 ss 1.0 ff -1.0} $process]
+    switch -- $type {
+        high_po {
+            set weff [expr {$width - 0.001 + 0.011 * $shift - 0.0672 * max(0.69 - $width, 0)}]
+            set sheet [expr {$rescap > 0 ? 370.0 : ($rescap < 0 ? 277.0 : 325.0)}]
+            set dt [expr {$temp - 30.0}]
+            set body [expr {$sheet * ($length + 0.247) / $weff * (1 + 0.514e-3 * $dt + 1.22e-6 * $dt * $dt)}]
+            set head [expr {345.8312 * (1 + 0.125 * $rescap) / ($weff + 0.1558)}]
+            return [expr {$head + $body}]
+        }
+        nd {
+            set weff [expr {$width + 2 * (0.0225 * $shift + 0.0085)}]
+            set dt [expr {$temp - 27.0}]
+            return [expr {120.0 * (1 + 0.1 * $rescap) * $length / $weff * (1 + 1.422e-3 * $dt + 6.569e-7 * $dt * $dt)}]
+        }
+        default { error "unknown series resistor $type" }
+    }
+}
+
+# Length of a series resistor for a resistance at tt; both kinds are straight lines in L
+proc ladder::length {type ohms width} {
+    set r0 [resistance $type 0.0 $width tt]
+    set slope [expr {[resistance $type 1.0 $width tt] - $r0}]
+    set length [expr {($ohms - $r0) / $slope}]
+    if {$length < 0.5} { error "$ohms ohm is too short for $type [format %.2f $width] um wide" }
     return [format %.2f $length]
+}
+
+# cap_mim_m3_1 of a drawn side at a corner: 2.0 fF/um2 (2.23 high, 1.78 low), width bias
+# 0.15 +-0.095 um
+proc ladder::mim_farads {side corner} {
+    variable corners
+    if {![dict exists $corners $corner]} { error "unknown corner $corner" }
+    set shift [dict get $corners $corner rescap]
+    set edge [expr {$side + 0.15 + 0.095 * $shift}]
+    set area [dict get {1 2.23e-15 0 2.0e-15 -1 1.78e-15} $shift]
+    expr {$area * $edge * $edge}
+}
+
+# Phase lead in degrees of a node whose MIM sits on a series resistor, with cother beside it
+proc ladder::series_lead {type length width side cother freq corner} {
+    set w [expr {2 * acos(-1) * $freq}]
+    set r [resistance $type $length $width $corner]
+    set c [mim_farads $side $corner]
+    set x [expr {$w * $r * $c}]
+    set re [expr {$w * $x * $c / (1 + $x * $x)}]
+    set im [expr {$w * $c / (1 + $x * $x) + $w * $cother}]
+    expr {atan($re / $im) * 180 / acos(-1)}
+}
+
+# Unit lag without the series lead from one integrator bench run: each point's phase error plus
+# the lead of the bench's own MIM and resistor at that corner, as {corner freq lag} triples
+proc ladder::bench_lags {log cother} {
+    variable corners
+    variable bench_freqs
+    set folder [file dirname $log]
+    set corner [file tail $folder]
+    if {![dict exists $corners $corner]} { error "$log: no locked corner in its folder name" }
+
+    set fh [open [file join $folder run.sp]]
+    set deck [read $fh]
+    close $fh
+    if {![regexp -line {^xcp\s+outp\s+zp\s+sky130_fd_pr__cap_mim_m3_1\s+w=([0-9.]+)\s+l=([0-9.]+)\s*$} $deck -> side other]
+        || $side != $other} {
+        error "$log: no square node MIM in the bench deck"
+    }
+    if {[regexp -line {^xrp\s+zp\s+0\s+0\s+sky130_fd_pr__res_high_po_([0-9]+)p([0-9]+)\s+l=([0-9.]+)\s*$} $deck -> whole frac length]} {
+        set type high_po
+        set width [expr {"$whole.$frac" + 0.0}]
+    } elseif {[regexp -line {^xrp\s+zp\s+0\s+0\s+sky130_fd_pr__res_generic_nd\s+w=([0-9.]+)\s+l=([0-9.]+)\s*$} $deck -> width length]} {
+        set type nd
+    } else {
+        error "$log: no series resistor in the bench deck"
+    }
+
+    set fh [open $log]
+    set text [read $fh]
+    close $fh
+    set points [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^point\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> range code gain lag]} continue
+        if {![dict exists $bench_freqs $range] || ![string is double -strict $lag]} { error "$log: garbled point '$line'" }
+        dict set points $range,$code $lag
+    }
+    set lags {}
+    foreach range {0 1} {
+        set freq [dict get $bench_freqs $range]
+        foreach code {0 16 31} {
+            if {![dict exists $points $range,$code]} { error "$log: no point for range $range, code $code" }
+            set lead [series_lead $type $length $width $side $cother $freq $corner]
+            lappend lags [list $corner $freq [expr {[dict get $points $range,$code] + $lead}]]
+        }
+    }
+    return $lags
+}
+
+# Least and largest phase error left over the lags by a series resistor of ohms at tt
+proc ladder::residual {lags type width side cother ohms} {
+    set r0 [resistance $type 0.0 $width tt]
+    set length [expr {($ohms - $r0) / ([resistance $type 1.0 $width tt] - $r0)}]
+    set high -1e9
+    set low 1e9
+    foreach point $lags {
+        lassign $point corner freq lag
+        set error [expr {$lag - [series_lead $type $length $width $side $cother $freq $corner]}]
+        set high [expr {max($high, $error)}]
+        set low [expr {min($low, $error)}]
+    }
+    list $low $high
+}
+
+# Series resistance at tt that centres the lead on the measured lags, so that the largest lag
+# left equals the largest lead left; the lead follows the resistor's and the MIM's own corners
+proc ladder::fit_series {lags type width side cother} {
+    if {[llength $lags] == 0} { error "no lags to fit" }
+    set lo [expr {[resistance $type 0.5 $width tt]}]
+    set hi 20000.0
+    lassign [residual $lags $type $width $side $cother $lo] low high
+    if {$high + $low < 0} { error "the lags need less lead than the shortest $type gives" }
+    for {set i 0} {$i < 100} {incr i} {
+        set mid [expr {0.5 * ($lo + $hi)}]
+        lassign [residual $lags $type $width $side $cother $mid] low high
+        if {$high + $low > 0} { set lo $mid } else { set hi $mid }
+    }
+    set ohms [expr {0.5 * ($lo + $hi)}]
+    return [list $ohms {*}[residual $lags $type $width $side $cother $ohms]]
 }
 
 # SPICE-style number: 60f, 1p, 95u, 1e6

@@ -6,12 +6,11 @@
 *   node 1:  C1 dV1/dt = 2g Vin - g V1 - 2g VL      gin (2, crossed), gs, read1 (2)
 *   node L:  CL dVL/dt = g V1 - g V3                write1 (crossed), write3
 *   node 3:  C3 dV3/dt = 2g VL - g V3               read3 (2, crossed), gl
-* Capacitors per side: tclsh filter/ladder.tcl -g 81.4u -cin 182f -cout 155f -tau 9.17n, for
-* the drawn unit's merged extraction. cin and cout are from benches/unit_op.sp at tt, VSD 0.102 V
+* Capacitors per side: tclsh filter/ladder.tcl -g 81.4u -cin 182f -cout 155f -series nd -fit RUNS,
+* for the drawn unit's merged extraction. cin and cout are from benches/unit_op.sp at tt, VSD 0.102 V
 * (code 16), on the schematic. g is the schematic's 79.3 uS at code 16 raised by the 2.6 % that the
-* extracted unit shows (benches/unit_well.sp). The lag of 9.17 ns is the schematic's 5.95 ns plus the
-* 3.22 ns that benches/integrator.sp showed on the extraction, whose wells carry 81 fF, set so that
-* the phase error is centred over the corners.
+* extracted unit shows (benches/unit_well.sp). RUNS are the integrator bench's logs at tt, ss_cold
+* and ff_hot on the extraction; the fit gives a lag of 7.47 ns.
 
 .subckt reelf inp inn outp outn code4 code3 code2 code1 code0 rng iref vdd vss
 
@@ -40,19 +39,21 @@ xread3b nlp nln outn outp vgmb3 vgi3 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp v
 xgl outp outn outp outn vgmb3 vgi3 vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp vddl vdd vss bdota
 
 * integrating capacitors, bottom plate to vss, each with the series resistor whose lead
-* cancels the lag of the unit inputs' well pole (5.95 ns at tt)
+* cancels the units' lag. The resistors are n+ diffusion because its temperature coefficient
+* cancels its own corner, so the lead follows the MIM alone, as the lag nearly does; a
+* res_high_po lead moves 23 % with the corners and leaves 0.56 degree at best.
 xc1p n1p z1p sky130_fd_pr__cap_mim_m3_1 w=106.39 l=106.39
-xr1p z1p vss vss sky130_fd_pr__res_high_po_5p73 l=6.20
+xr1p z1p vss vss sky130_fd_pr__res_generic_nd w=5 l=14.44
 xc1n n1n z1n sky130_fd_pr__cap_mim_m3_1 w=106.39 l=106.39
-xr1n z1n vss vss sky130_fd_pr__res_high_po_5p73 l=6.20
+xr1n z1n vss vss sky130_fd_pr__res_generic_nd w=5 l=14.44
 xclp nlp zlp sky130_fd_pr__cap_mim_m3_1 w=102.26 l=102.26
-xrlp zlp vss vss sky130_fd_pr__res_high_po_5p73 l=6.80
+xrlp zlp vss vss sky130_fd_pr__res_generic_nd w=5 l=15.62
 xcln nln zln sky130_fd_pr__cap_mim_m3_1 w=102.26 l=102.26
-xrln zln vss vss sky130_fd_pr__res_high_po_5p73 l=6.80
+xrln zln vss vss sky130_fd_pr__res_generic_nd w=5 l=15.62
 xc3p outp z3p sky130_fd_pr__cap_mim_m3_1 w=104.75 l=104.75
-xr3p z3p vss vss sky130_fd_pr__res_high_po_5p73 l=6.67
+xr3p z3p vss vss sky130_fd_pr__res_generic_nd w=5 l=15.36
 xc3n outn z3n sky130_fd_pr__cap_mim_m3_1 w=104.75 l=104.75
-xr3n z3n vss vss sky130_fd_pr__res_high_po_5p73 l=6.67
+xr3n z3n vss vss sky130_fd_pr__res_generic_nd w=5 l=15.36
 
 * transmission-zero capacitor across the gyrator
 xc2p n1p outp sky130_fd_pr__cap_mim_m3_1 w=39.55 l=39.55

@@ -85,7 +85,7 @@ test unit-5 {a figure printed twice fails} -body {
 test passives-1 {the filter netlist gives each capacitor's size once for both sides} -body {
     set passives [model::passives [bench::read_file [file join $root filter reelf.spice]]]
     list [dict get $passives c1] [dict get $passives r3] [dict size $passives]
-} -result {{sky130_fd_pr__cap_mim_m3_1 {l=106.39 w=106.39}} {sky130_fd_pr__res_high_po_5p73 l=6.67} 7}
+} -result {{sky130_fd_pr__cap_mim_m3_1 {l=106.39 w=106.39}} {sky130_fd_pr__res_generic_nd {l=15.36 w=5}} 7}
 
 test passives-2 {sides that differ fail} -body {
     set filter [bench::read_file [file join $root filter reelf.spice]]

@@ -25,7 +25,8 @@ of the same thesis.
 The transconductance of a unit is g = beta K VSD, so the cutoff follows VSD = vddl - vreg, which
 the string sets from a bench current and a resistor tap. Units that drive the same node share one
 MB gate line (vgmb) and one CMFB integral node (vgi), so their CMFB amplifiers act as one. Each integrating capacitor has a small
-res_high_po in series whose phase lead cancels the lag of the units' well pole.
+n+ diffusion resistor (res_generic_nd) in series whose phase lead cancels the units' lag; its
+temperature coefficient cancels its own corner, so the lead follows the capacitor alone.
 
 ## Ports
 
@@ -86,8 +87,9 @@ model_untrimmed_1m). The planted logic fault resets the register to code 0, and 
 catches it. The planted layout fault of `signoff/bdota.toml` is caught by LVS.
 
 The open project rows are the MB margin on the 500 kHz range (17.6 mV at ff_hot against 50 mV,
-held there for noise), MB leaving triode in two of ten seeds (-5.5 mV), the unit offset, and the
-integrator phase error (-0.72 to +0.75 degree against 0.5). The crossings of the ranges
+held there for noise), MB leaving triode in two of ten seeds (-5.5 mV) and the unit offset. The
+integrator phase error is -0.27 to +0.26 degree over the three corners (integrator bench,
+extracted). The crossings of the ranges
 (`make crossings`, outside CI, in `doc/crossings.md`) trim within 2.1 % on both ranges at all
 eight, with ripple at most 1.41 dB.
 
@@ -96,8 +98,9 @@ What moved from the first cut and why:
 - The ladder is now designed for 1.0 dB of ripple with the stopband edge at 1.94 fc (33.5 dB), and
   the cutoff is read at -1.0 dB, where that ripple band ends. The extracted wells carry 83 fF each,
   and the series resistors' lead that cancels their lag follows the resistor and MIM corners while
-  the well lag does not, so the integrators keep -0.72 to +0.75 degree over the corners; with the
-  0.9 dB prototype that took the 500 kHz range's attenuation to 29.98 dB at ff_hot. The ripple
+  the well lag does not, so the integrators kept -0.72 to +0.75 degree over the corners; with the
+  0.9 dB prototype that took the 500 kHz range's attenuation to 29.98 dB at ff_hot. The series
+  resistors are now n+ diffusion, whose lead follows the MIM alone. The ripple
   figure is now 1.0 dB at least, by its definition.
 - The cutoff at code 16 fell 2.6 % at tt, because the capacitors were sized for the extracted g
   (MB drawn as 6.25 um fingers, 2.6 % above the schematic) together with the extraction's larger

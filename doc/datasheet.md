@@ -136,7 +136,6 @@ figures. At the time of the run named in the table they are:
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
 | Unit offset, 1 MHz and 500 kHz ranges | at most 5 mV at one sigma | 13.9 and 18.9 mV (extracted); 6.9 and 7.4 mV on the schematic with every offset device at four times its area, taken back | the regulate amplifiers' devices and the MB pair set it; the area that 5 mV needs takes the regulate loop and MB's triode margin with it |
-| Integrator phase error at the cutoff | within 0.5 degree | -0.72 to +0.75 degree | the series resistors' lead follows the resistor and MIM corners while the well lag does not |
 | MB margin over VSD, 500 kHz range | at least 50 mV (a project bound) | 17.6 mV at ff_hot | held near 22 mV, because a larger margin raises the regulate amplifiers' noise gain and costs the dynamic range |
 | MB in triode under mismatch | at least 0 mV (a project bound) | -5.5 mV in the worst of ten seeds | the same 22 mV margin |
 | Crossings of the ranges | trim within 3 %, the project's headroom bounds | trim within 2.1 % at all eight; well headroom 22.6 mV against 30 mV at two crossings | `doc/crossings.md` |

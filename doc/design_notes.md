@@ -296,6 +296,146 @@ those of `signoff/reelf.toml`.
   The ripple figure cannot fall below 1.0 dB by its definition, so the ripple row keeps 0.5 dB of
   margin where the 0.9 dB prototype kept 0.6 dB; the review table weighs the trade (W1).
 
+### Integrator phase error on the redrawn tile
+
+The integrator bench puts one unit on node L's MIM and series resistor and reads the phase at
+the cutoff, lag positive. We split that figure into its parts with a copy of the bench's own deck
+(same header, cells and unit, run by hand), in which 0 V sources sit at each MB drain, each MC
+drain and the output end of each neutralization MIM (C41, C42). Each point runs three AC
+analyses: the bench as it is, where the current into the MIM gives the series branch's
+admittance; the outputs held by 1 F, which gives the unit's short-circuit transconductance, the
+well voltage and the three currents; and the inputs at zero with 1 A pushed into each output,
+which gives the unit's output admittance. A copy of MB on sources at the solved operating point
+gives MB's own admittance from the well. The parts are then:
+
+| Part | What it is measured from |
+|---|---|
+| Well pole | phase of the well voltage over the input (RLS and the well's capacitance) |
+| MB well-to-drain | phase of MB's own well admittance (its 19 fF of well-to-drain capacitance against gmb) |
+| Regulate loop | MB's channel current against the MC drain current; the drain moves with the loop's finite gain and MB's gds carries that to the output |
+| Neutralization and wiring | C41, C42 and the extracted input-to-output couplings, as their share of the output current |
+| Series resistor | real part of the MIM branch's admittance over the node's imaginary part (a lead) |
+| Node conductance | G/(omega C), the unit's own output conductance (a lead) |
+
+The parts add up to the bench's figure within 0.001 degree at every point. The table gives each
+part at code 0 and at code 31 (degrees, lag positive), with the bench's res_high_po_5p73 of
+449 ohm (L=6.65 um) on a MIM of 103.21 um, 9.5 ns of lead:
+
+| View, corner, range | Well pole | MB well-to-drain | Regulate loop | Neutralization and wiring | Series resistor | Node conductance | Bench |
+|---|---|---|---|---|---|---|---|
+| extracted, tt, 1 MHz | +2.62, +2.60 | +0.15, +0.04 | +0.59, +0.24 | -0.63, -0.19 | -3.41, -3.41 | -0.01, -0.04 | -0.68, -0.77 |
+| extracted, tt, 500 kHz | +1.32, +1.30 | +0.15, +0.04 | +0.42, +0.14 | -0.63, -0.18 | -1.71, -1.71 | -0.01, -0.03 | -0.47, -0.43 |
+| extracted, ss_cold, 1 MHz | +2.91, +2.88 | +0.12, +0.03 | +0.36, +0.14 | -0.55, -0.17 | -4.22, -4.22 | -0.01, -0.06 | -1.39, -1.40 |
+| extracted, ss_cold, 500 kHz | +1.46, +1.45 | +0.11, +0.03 | +0.26, +0.08 | -0.53, -0.15 | -2.11, -2.11 | -0.01, -0.04 | -0.83, -0.74 |
+| extracted, ff_hot, 1 MHz | +2.31, +2.27 | +0.18, +0.05 | +0.90, +0.36 | -0.69, -0.21 | -2.67, -2.67 | -0.01, -0.03 | +0.02, -0.23 |
+| extracted, ff_hot, 500 kHz | +1.18, +1.15 | +0.18, +0.05 | +0.66, +0.22 | -0.69, -0.20 | -1.34, -1.34 | -0.03, -0.02 | -0.04, -0.14 |
+| schematic, tt, 1 MHz | +2.08, +2.06 | +0.16, +0.05 | +0.46, +0.21 | -0.64, -0.20 | -3.42, -3.42 | -0.01, -0.04 | -1.36, -1.35 |
+| schematic, tt, 500 kHz | +1.04, +1.03 | +0.16, +0.04 | +0.31, +0.11 | -0.63, -0.18 | -1.71, -1.71 | -0.01, -0.03 | -0.84, -0.73 |
+| schematic, ss_cold, 1 MHz | +2.31, +2.27 | +0.13, +0.04 | +0.27, +0.12 | -0.56, -0.18 | -4.23, -4.23 | -0.01, -0.07 | -2.09, -2.04 |
+| schematic, ss_cold, 500 kHz | +1.16, +1.15 | +0.12, +0.03 | +0.19, +0.07 | -0.54, -0.15 | -2.12, -2.12 | -0.01, -0.04 | -1.20, -1.06 |
+| schematic, ff_hot, 1 MHz | +1.85, +1.80 | +0.20, +0.06 | +0.70, +0.31 | -0.69, -0.21 | -2.68, -2.68 | -0.01, -0.03 | -0.64, -0.75 |
+| schematic, ff_hot, 500 kHz | +0.94, +0.92 | +0.19, +0.05 | +0.49, +0.18 | -0.69, -0.20 | -1.34, -1.34 | -0.03, -0.02 | -0.43, -0.42 |
+
+The well pole and the series resistor's lead are delays (they halve on the 500 kHz range), while
+MB's feedthrough and the neutralization go as omega/g and are the same on both ranges at one
+code. The node conductance gives 0.07 degree at most, since G is at most 0.2 % of g. Each part
+follows its own corner:
+
+- The well pole follows RLS alone, a res_high_po strip at 1.11 times typical at ss_cold and 0.88
+  at ff_hot. The well's capacitance (about 198 fF drawn, of which 156 fF is in the devices, since
+  the schematic has no wiring and no well junction) hardly moves.
+- The series resistor's lead follows the resistor and the MIM together, 1.24 and 0.78 times
+  typical.
+- The regulate loop lags 0.6 times typical at ss_cold and 1.5 times at ff_hot, with the
+  transistors and against the resistor corner.
+- MB's feedthrough (19 fF) and the neutralization MIMs (72 fF each) go as omega C/g. At a fixed
+  code g rises by a third at ss_cold and falls by a fifth at ff_hot, so MB's part moves 0.77 and
+  1.23 times typical and the neutralization, whose MIM follows the capacitor corner, 0.86 and
+  1.09 times. The neutralization outweighs MB's own coupling by about 0.5 degree at code 0 and
+  cancels most of the regulate loop's lag.
+
+The unit's lag without the series resistor is therefore nearly flat over the corners: 2.65 to
+2.73 degrees at tt, 2.82 to 2.86 at ss_cold and 2.44 to 2.69 at ff_hot on the 1 MHz range
+(extracted). A lead that moves 24 % with the corners cannot centre it. On the schematic the well
+pole is 0.54 degree lower at 1 MHz (the drawn well's 19.6 fF of wiring and 18.8 fF of junction,
+times RLS), and every other part is within 0.15 degree of the extraction.
+
+The series resistors are now n+ diffusion (res_generic_nd, 120 ohm/sq). Its +1.42e-3/K
+temperature coefficient cancels its own corner of plus or minus 10 % at both locked corners: a
+W=5 um strip is 0.990 times typical at ss_cold and 0.985 at ff_hot (ngspice, the kit's combined
+models), against 1.106 and 0.882 for res_high_po_5p73. The lead then follows the MIM alone, 1.11
+and 0.88 times typical, which is close to the unit's own lag. `filter/ladder.tcl -fit` reads the
+integrator bench's logs at the three corners, adds back to each point the lead of the bench's own
+MIM and resistor at that corner, and picks the resistance on node L's MIM that makes the largest
+lag left equal to the largest lead left. For today's unit it gives 7.47 ns of lag and predicts
+-0.26 to +0.26 degree. Node L then takes 374 ohm (W=5 um, L=15.62 um), node 1 345 ohm and node 3
+367 ohm.
+
+| Bench, corner | Figure | res_high_po, 449 ohm | res_high_po refit, 366 ohm | res_generic_nd, 374 ohm |
+|---|---|---|---|---|
+| integrator, tt | phase error (degree) | -0.77 to -0.43 | -0.13 to 0.00 | -0.16 to -0.06 |
+| integrator, ss_cold | phase error | -1.40 to -0.74 | -0.56 to -0.32 | -0.27 to -0.17 |
+| integrator, ff_hot | phase error | -0.23 to +0.02 | +0.13 to +0.56 | -0.02 to +0.26 |
+| integrator, tt, ss_cold, ff_hot | DC gain (dB) | 63.0, 60.6, 54.8 | 63.0, 60.6, 54.8 | 63.0, 60.6, 54.8 |
+
+All figures are extracted. The middle column is the best that res_high_po can do by the same fit
+(it predicted plus or minus 0.56 degree) and was taken back. The node conductance and the DC
+gain do not change, since the resistor carries no DC current. On the schematic the diffusion
+resistors give -0.73 to -0.41 degree at tt (integrator bench), 0.54 degree short of the drawn
+well's lag, as the split above shows.
+
+The trim bench on the extraction with the diffusion resistors (before: res_high_po, the same
+capacitors):
+
+| Corner | atten_1m | atten_500k | ripple_1m | ripple_500k | cutoff error, 1 MHz / 500 kHz, codes | untrimmed, 1 MHz / 500 kHz |
+|---|---|---|---|---|---|---|
+| tt | 33.24 dB | 31.27 dB | 1.01 dB | 1.00 dB | -1.90 / +2.11 %, 16 / 17 | -1.90 / -2.18 % |
+| tt, ten seeds, worst | 32.97 dB | 31.08 dB | 1.08 dB | 1.11 dB | -1.32 to +1.48 / -1.59 to +1.90 % | |
+| ss_cold | 33.16 dB | 33.31 dB | 1.07 dB | 1.00 dB | +0.10 / -0.51 %, 12 / 11 | +16.86 / +23.53 % |
+| ff_hot | 33.28 dB | 29.77 dB | 1.00 dB | 1.00 dB | +0.62 / +1.49 %, 20 / 21 | -14.72 / -19.20 % |
+| tt, before | 33.25 dB | 31.35 dB | 1.00 dB | 1.00 dB | -0.33 / +0.67 %, 17 / 17 | -4.17 / -3.71 % |
+| ff_hot, before | 33.30 dB | 29.80 dB | 1.00 dB | 1.00 dB | -0.36 / +0.89 %, 20 / 21 | -15.34 / -19.69 % |
+
+Every row at tt is met. With less lead the untrimmed cutoff at tt rose by 2.3 % and 1.5 %, so the
+trim now lands on other codes; the capacitors will be resized for the new unit in any case. The
+500 kHz range at ff_hot misses its 30 dB on the redrawn tile with either resistor (29.80 dB before,
+29.77 dB after). Its worst point is the edge of the band at twice the target (1.007 MHz), not the
+stopband floor (33.2 dB at 1.95 MHz), and it moves with where the 4.3 % code step leaves the
+cutoff. Near twice the target the response falls about 0.7 dB per 1 % of cutoff, so at the same
+cutoff error the diffusion resistors would give about 0.4 dB more (an estimate, not a run). The
+ss_cold and ff_hot runs had no seeds.
+
+Note the following about the diffusion resistor:
+
+- The kit's model gives it `tref = 30`, which ngspice ignores with a warning on every run, so
+  its temperature coefficient runs from 27 C. `ladder::resistance` follows ngspice. Every run
+  also warns that the resistor's junction diodes have IKR too small. Both are harmless here.
+- Its junction to the substrate sits at zero bias and adds about 55 fF at the MIM's bottom plate,
+  which moves the lead by less than 0.01 %.
+- The model has no head resistance. When the filter is assembled, the drawn contacts (the kit's
+  n+ contact resistance is 182 ohm per contact at typical, 296 high and 70 low) must be taken off
+  the length, and each head needs enough contacts that it stays a few ohms, or its own corner
+  comes back into the lead.
+
+To refit after the unit changes:
+
+1. Size the capacitors for the new unit with `filter/ladder.tcl` as before.
+2. Run the integrator bench on the extraction at tt, ss_cold and ff_hot with whatever series
+   resistor it holds (`signoff sim signoff/reelf.toml integrator --corner CORNER -j 2 --out
+   build/run/NAME_CORNER`). The fit reads the corner from the log's folder
+   (`spec/integrator/CORNER`), as the sign-off writes it, and the bench's MIM and resistor from
+   the `run.sp` beside the log.
+3. Run `tclsh filter/ladder.tcl -g G -cin CIN -cout COUT -series nd -fit "LOG_TT LOG_SS LOG_FF"`
+   with the same sizing options and the three `spec/integrator/CORNER/run.log` files. It prints
+   the lag it fitted, the phase error it leaves, and every node's MIM and resistor.
+4. Put node L's MIM and resistor into `benches/integrator.sp` and every node's into
+   `filter/reelf.spice`, then run the integrator bench at the three corners and the trim bench at
+   tt.
+
+The lag to fit is the unit's own lag without the series resistor, which is the bench's phase
+error plus the lead of the bench's resistor at that corner. It is best fitted as a minimax over
+all 18 points with the new resistor's own corners, not as one tau at tt.
+
 ## Benches
 
 - **Probes tied to instance names.** stab edited the cmfbamp and regamp instance lines, and op read
@@ -497,8 +637,9 @@ drawing (extracted, with Magic's area term only):
 The integrator bench prints lag as positive. Each well node now carries about 19 fF of junction
 and 19.6 fF of wiring where the first drawing had 83 fF, so the series resistors' 9.6 ns lead,
 fitted to the old lag, now exceeds it everywhere: integrator_lag is met and integrator_lead is
-missed by 0.9 degree at ss_cold. The resistors are to be refit to the new well, and the spread of
-1.4 degrees over the corners stays wider than the window.
+missed by 0.9 degree at ss_cold. No res_high_po refit closes a spread of 1.4 degrees, so the
+series resistors are now n+ diffusion, which leaves -0.27 to +0.26 degree (see Integrator phase
+error on the redrawn tile, under Filter).
 
 ### Failures met while drawing
 
