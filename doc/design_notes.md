@@ -434,7 +434,16 @@ To refit after the unit changes:
 
 The lag to fit is the unit's own lag without the series resistor, which is the bench's phase
 error plus the lead of the bench's resistor at that corner. It is best fitted as a minimax over
-all 18 points with the new resistor's own corners, not as one tau at tt.
+all 18 points with the new resistor's own corners, not as one tau at tt. A diffusion resistor
+suits any unit whose lag lies between flat and RLS's own corners (1.09 and 0.90 times typical),
+since its lead follows the MIM (1.12 and 0.89). A lag that moved more than that would need some
+res_high_po in series with it.
+
+The bench differs from node L in the filter in two small ways, which we did not run. It holds one
+unit's output on the MIM (21.1 pF in all) where node L holds 22.0 pF, so its lead reads 4 %
+(0.1 degree at 1 MHz) above the filter's. The filter's node also carries the readers' inputs,
+each RLS in series with its well, which lead by about 0.02 degree each at 1 MHz, about 0.1 degree
+for node L's four readers. The two nearly cancel.
 
 ## Benches
 
