@@ -308,6 +308,7 @@ proc ladder::bench_lags {log cother} {
     foreach line [split $text \n] {
         if {![regexp {^point\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> range code gain lag]} continue
         if {![dict exists $bench_freqs $range] || ![string is double -strict $lag]} { error "$log: garbled point '$line'" }
+        if {[dict exists $points $range,$code]} { error "$log: range $range, code $code twice" }
         dict set points $range,$code $lag
     }
     set lags {}
@@ -330,9 +331,9 @@ proc ladder::residual {lags type width side cother ohms} {
     set low 1e9
     foreach point $lags {
         lassign $point corner freq lag
-        set error [expr {$lag - [series_lead $type $length $width $side $cother $freq $corner]}]
-        set high [expr {max($high, $error)}]
-        set low [expr {min($low, $error)}]
+        set left [expr {$lag - [series_lead $type $length $width $side $cother $freq $corner]}]
+        set high [expr {max($high, $left)}]
+        set low [expr {min($low, $left)}]
     }
     list $low $high
 }
@@ -341,10 +342,12 @@ proc ladder::residual {lags type width side cother ohms} {
 # left equals the largest lead left; the lead follows the resistor's and the MIM's own corners
 proc ladder::fit_series {lags type width side cother} {
     if {[llength $lags] == 0} { error "no lags to fit" }
-    set lo [expr {[resistance $type 0.5 $width tt]}]
+    set lo [resistance $type 0.5 $width tt]
     set hi 20000.0
     lassign [residual $lags $type $width $side $cother $lo] low high
     if {$high + $low < 0} { error "the lags need less lead than the shortest $type gives" }
+    lassign [residual $lags $type $width $side $cother $hi] low high
+    if {$high + $low > 0} { error "the lags need more lead than $hi ohm of $type gives" }
     for {set i 0} {$i < 100} {incr i} {
         set mid [expr {0.5 * ($lo + $hi)}]
         lassign [residual $lags $type $width $side $cother $mid] low high

@@ -123,6 +123,11 @@ test ladder-16 {a garbled phase fails} -body {
     ladder::bench_lags [scratch_case tt $log [case_text tt run.sp]] 155e-15
 } -returnCodes error -match glob -result {*garbled point*}
 
+test ladder-24 {a point given twice fails} -body {
+    set log "[case_text tt run.log]point 0 31 63.0 -0.7\n"
+    ladder::bench_lags [scratch_case tt $log [case_text tt run.sp]] 155e-15
+} -returnCodes error -match glob -result {*range 0, code 31 twice}
+
 test ladder-17 {a bench deck without its series resistor fails} -body {
     set deck [regsub -line {^xrp .*$} [case_text tt run.sp] ""]
     ladder::bench_lags [scratch_case tt [case_text tt run.log] $deck] 155e-15

@@ -443,7 +443,7 @@ The bench differs from node L in the filter in two small ways, which we did not 
 unit's output on the MIM (21.1 pF in all) where node L holds 22.0 pF, so its lead reads 4 %
 (0.1 degree at 1 MHz) above the filter's. The filter's node also carries the readers' inputs,
 each RLS in series with its well, which lead by about 0.02 degree each at 1 MHz, about 0.1 degree
-for node L's four readers. The two nearly cancel.
+for node L's four readers. The two nearly cancel (both figures are estimates).
 
 ## Benches
 
