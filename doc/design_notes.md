@@ -405,6 +405,12 @@ cutoff. Near twice the target the response falls about 0.7 dB per 1 % of cutoff,
 cutoff error the diffusion resistors would give about 0.4 dB more (an estimate, not a run). The
 ss_cold and ff_hot runs had no seeds.
 
+At tt the func bench gives 33.31 dB and the noise bench 49.37 and 49.13 dB of dynamic range
+(49.85 and 49.15 dB before, extracted). The 1 MHz range now trims to code 16 instead of 17, and
+that is most of the difference: the noise bench's own deck, run by hand at fixed codes, integrates
+613.3 and 587.7 uV from 10 kHz to 1.06 MHz at codes 16 and 17 with res_high_po, and 619.7 and
+593.5 uV with the diffusion resistors (0.09 dB more at one code, from the slightly higher Q).
+
 Note the following about the diffusion resistor:
 
 - The kit's model gives it `tref = 30`, which ngspice ignores with a warning on every run, so
