@@ -83,28 +83,28 @@ test unit-5 {a figure printed twice fails} -body {
 # Passives
 
 test passives-1 {the filter netlist gives each capacitor's size once for both sides} -body {
-    set passives [model::passives [bench::read_file [file join $root filter reelf.spice]]]
+    set passives [model::passives [read_case model_filter.spice]]
     list [dict get $passives c1] [dict get $passives r3] [dict size $passives]
 } -result {{sky130_fd_pr__cap_mim_m3_1 {l=106.39 w=106.39}} {sky130_fd_pr__res_generic_nd {l=15.36 w=5}} 7}
 
 test passives-2 {sides that differ fail} -body {
-    set filter [bench::read_file [file join $root filter reelf.spice]]
+    set filter [read_case model_filter.spice]
     model::passives [string map {{xc1n n1n z1n sky130_fd_pr__cap_mim_m3_1 w=106.39} {xc1n n1n z1n sky130_fd_pr__cap_mim_m3_1 w=53.2}} $filter]
 } -returnCodes error -match glob -result {c1 differs between its sides*}
 
 test passives-3 {a missing capacitor fails} -body {
-    set filter [bench::read_file [file join $root filter reelf.spice]]
+    set filter [read_case model_filter.spice]
     model::passives [regsub -line {^xc3n .*$} $filter ""]
 } -returnCodes error -result {the filter netlist has no xc3n}
 
 test passives-4 {the passives run's values, per side} -body {
-    set passives [model::passives [bench::read_file [file join $root filter reelf.spice]]]
+    set passives [model::passives [read_case model_filter.spice]]
     set values [model::passive_values $passives [read_case model_passives_tt.log]]
     list [dict get $values c1] [dict get $values rl]
 } -result {2.27015E-11 457.924}
 
 test passives-5 {a value the run did not print fails} -body {
-    set passives [model::passives [bench::read_file [file join $root filter reelf.spice]]]
+    set passives [model::passives [read_case model_filter.spice]]
     model::passive_values $passives [regsub -line {^r3_value = .*$} [read_case model_passives_tt.log] ""]
 } -returnCodes error -result {the passives run printed no r3}
 
