@@ -513,6 +513,15 @@ for node L's four readers. The two nearly cancel (both figures are estimates).
   way, the op bench gives cmfb_range -179.6, -134.1 and -218.7 mV at tt, ss_cold and ff_hot
   (extracted), where the clean tree gives 327.7, 56.2 and 397.5 mV.
 
+- **Cutoff read on a drooping passband.** `measure::cutoff` took the first crossing of -1.0 dB,
+  so a passband that sagged through the ripple band (0.46 to 0.81 dB low on the 500 kHz range at
+  some corners) gave a cutoff near 0.45 fc with no error. It now looks for a shelf first: a fall of
+  2 dB or more spread over more than 1.5 times in frequency, followed by 10 dB more within 1.5
+  times, fails with "droops through", and the trim search records such a code as a droop instead of
+  a cutoff. Writing its tests also showed that the interpolation between two sweep points divided
+  two integer frequencies, so a sweep on whole hertz rounded the ratio down; the ratio is now taken
+  in floating point (tests cutoff-11 to cutoff-14).
+
 ## Layout
 
 bdota is drawn by `layout/bdota.tcl` (`make layout`) as a tile of 182 x 142 um (25,844 um2,
