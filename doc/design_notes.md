@@ -513,7 +513,7 @@ for node L's four readers. The two nearly cancel (both figures are estimates).
   way, the op bench gives cmfb_range -179.6, -134.1 and -218.7 mV at tt, ss_cold and ff_hot
   (extracted), where the clean tree gives 327.7, 56.2 and 397.5 mV.
 
-- **Cutoff read on a drooping passband.** `measure::cutoff` took the first crossing of -1.0 dB,
+- **Cutoff read on a drooping passband.** `measure::cutoff` took the frequency where the gain fell through -1.0 dB,
   so a passband that sagged through the ripple band (0.46 to 0.81 dB low on the 500 kHz range at
   some corners) gave a cutoff near 0.45 fc with no error. It now looks for a shelf first: a fall of
   2 dB or more spread over more than 1.5 times in frequency, followed by 10 dB more within 1.5
