@@ -4,46 +4,47 @@
 # Sizes as drawn: model, finger width and length in um, fingers. The schematic holds the same.
 # An n-side device takes the size of its p-side twin.
 set sizes {
-    M1         pfet_01v8      6.25  0.5   4
-    M2         pfet_01v8_lvt  11    0.55  4
-    M3         nfet_01v8_lvt  4     0.5   16
-    M4         nfet_01v8      4     4     32
+    M1         pfet_01v8      6     0.3   4
+    M2         pfet_01v8_lvt  14    0.55  6
+    M3         nfet_01v8_lvt  6     0.6   16
+    M4         nfet_01v8      4     3.5   48
     M5         pfet_01v8      10    3     24
     M6         nfet_01v8_lvt  4     0.5   2
     M7         nfet_01v8      4     4     4
     R1         res_high_po_0p69 0.69 77   1
     C42        mim            6     6     1
-    regamp/M1  nfet_01v8      5     1     2
-    regamp/M2  nfet_01v8      5     1     2
-    regamp/M0  nfet_01v8      2     2     1
-    regamp/M3  pfet_01v8      6     2     1
-    regamp/M4  pfet_01v8      6     2     1
-    regamp/M5  pfet_01v8      4     0.5   1
-    regamp/M6  pfet_01v8      4     0.5   1
-    regamp/M7  nfet_01v8_lvt  2     0.5   1
-    regamp/M8  nfet_01v8_lvt  2     0.5   1
-    regamp/M9  nfet_01v8      2     2     1
-    regamp/M10 nfet_01v8      2     2     1
+    C5         mim            4     4     1
+    regamp/M1  nfet_01v8      4     1.2   4
+    regamp/M2  nfet_01v8      4     1.2   4
+    regamp/M0  nfet_01v8      4     2.5   1
+    regamp/M3  pfet_01v8      6     5     4
+    regamp/M4  pfet_01v8      6     5     4
+    regamp/M5  pfet_01v8      4     0.6   1
+    regamp/M6  pfet_01v8      4     0.6   1
+    regamp/M7  nfet_01v8_lvt  1.2   0.6   1
+    regamp/M8  nfet_01v8_lvt  1.2   0.6   1
+    regamp/M9  nfet_01v8      4     6     1
+    regamp/M10 nfet_01v8      4     6     1
     regamp/C1  mim            16    16    1
-    cmfbamp/M1  nfet_01v8_lvt 8     1     2
-    cmfbamp/M2  nfet_01v8_lvt 8     1     2
-    cmfbamp/M3  nfet_01v8_lvt 8     1     2
-    cmfbamp/M4  nfet_01v8_lvt 8     1     2
-    cmfbamp/M5  nfet_01v8     2     2     1
-    cmfbamp/M6  nfet_01v8     2     2     1
-    cmfbamp/M7  pfet_01v8_lvt 1     1     8
-    cmfbamp/M8  pfet_01v8_lvt 1     1     8
-    cmfbamp/M9  pfet_01v8_lvt 1     1     12
-    cmfbamp/M10 nfet_01v8_lvt 8     0.5   1
-    cmfbamp/M11 nfet_01v8     10    1     5
-    cmfbamp/M12 pfet_01v8_lvt 1     8     1
-    cmfbamp/M13 pfet_01v8_lvt 1     8     1
-    cmfbamp/M14 nfet_01v8_lvt 1     5     1
-    cmfbamp/M15 nfet_01v8_lvt 1     5     1
-    cmfbamp/M16 nfet_01v8     1     2     1
-    cmfbamp/M17 pfet_01v8_lvt 4     1     1
-    cmfbamp/M18 pfet_01v8_lvt 4     1     1
-    cmfbamp/M19 nfet_01v8     10    1     1
+    cmfbamp/M1  nfet_01v8_lvt 8     1.2   2
+    cmfbamp/M2  nfet_01v8_lvt 8     1.2   2
+    cmfbamp/M3  nfet_01v8_lvt 8     1.2   2
+    cmfbamp/M4  nfet_01v8_lvt 8     1.2   2
+    cmfbamp/M5  nfet_01v8     2     2.5   1
+    cmfbamp/M6  nfet_01v8     2     2.5   1
+    cmfbamp/M7  pfet_01v8_lvt 2     1.2   4
+    cmfbamp/M8  pfet_01v8_lvt 2     1.2   4
+    cmfbamp/M9  pfet_01v8_lvt 2     1.2   6
+    cmfbamp/M10 nfet_01v8_lvt 8     0.6   1
+    cmfbamp/M11 nfet_01v8     10    1.2   5
+    cmfbamp/M12 pfet_01v8_lvt 0.78  7.5   1
+    cmfbamp/M13 pfet_01v8_lvt 0.78  7.5   1
+    cmfbamp/M14 nfet_01v8_lvt 1.2   6     1
+    cmfbamp/M15 nfet_01v8_lvt 1.2   6     1
+    cmfbamp/M16 nfet_01v8     1.2   2.5   1
+    cmfbamp/M17 pfet_01v8_lvt 4     1.2   1
+    cmfbamp/M18 pfet_01v8_lvt 4     1.2   1
+    cmfbamp/M19 nfet_01v8     12    1.2   1
     cmfbamp/C1  mim           32    16    1
     cmfbamp/C2  mim           32    16    1
 }
@@ -59,6 +60,7 @@ set core {
     M7  {lsp vgln vss vss}       M27 {lsn vgln vss vss}
     R1  {inp wellp}              R21 {inn welln}
     C42 {inp outn}               C41 {inn outp}
+    C5  {gcp vddl}               C25 {gcn vddl}
 }
 set regamp {
     M1 {f1 inp tail vss}  M2 {f2 inn tail vss}  M0 {tail ib vss vss}
@@ -85,7 +87,7 @@ set supplies {vdd 2.0 vss 2.0 vddl 2.0}
 set labelled {wellp welln xp xn gcp gcn csp csn lsp lsn}
 
 # The n half is the mirror image of the p half: its devices and nets
-set twins {M1 M21 M2 M22 M3 M23 M4 M24 M5 M25 M6 M26 M7 M27 R1 R21 C42 C41 x1 x21
+set twins {M1 M21 M2 M22 M3 M23 M4 M24 M5 M25 M6 M26 M7 M27 R1 R21 C42 C41 C5 C25 x1 x21
     x3/M1 x3/M3 x3/M2 x3/M4 x3/M5 x3/M6 x3/C1 x3/C2 x3/M12 x3/M13 x3/M17 x3/M18
     wellp welln xp xn gcp gcn csp csn lsp lsn inp inn outp outn x3/ta x3/tb}
 
@@ -101,29 +103,33 @@ set rows [list \
     mim {} {} \
     sinks_a [list [list psub top bottom [list - {*}[fingers M4 16] -]]] {} \
     sinks_b [list [list psub top bottom [list - {*}[fingers M4 16] -]]] {} \
+    sinks_c [list [list psub top bottom [list - {*}[fingers M4 16] -]]] {} \
     cascodes [list \
         [list psub top bottom {- x3/M5 -} {- x3/M1 -} {- x3/M2 -} {- x3/M2 -} {- x3/M1 -}] \
         [list psub top bottom {- M6 M6 -} [list - {*}[fingers M7 4] -] [list - {*}[fingers M3 16] -]]] {} \
     regamp_n [list \
-        [list psub top bottom {- x1/M1 -} {- x1/M2 -} {- x1/M2 -} {- x1/M1 -} {x1/M0} \
-            {x1/M7} {x1/M8} {x1/M9} {x1/M10}]] \
+        [list psub top bottom {- x1/M1 x1/M1 -} {- x1/M2 x1/M2 -} {- x1/M2 x1/M2 -} {- x1/M1 x1/M1 -} \
+            {x1/M0} {x1/M7} {x1/M8} {x1/M9} {x1/M10}]] \
         [list [list psub top bottom {x3/M14} {x3/M16} {*}[lrepeat 5 {x3/M11}] {x3/M10} {x3/M19} {x3/M15}]] \
+    pmos_fold [list \
+        [list {nwell vdd} top bottom {x1/M3 x1/M3} {x1/M4 x1/M4} {x1/M4 x1/M4} {x1/M3 x1/M3}]] {} \
     pmos [list \
-        [list {nwell vdd} top bottom {x1/M3} {x1/M4} {x1/M5} {x1/M6} [fingers M2 4] {x3/M12} {x3/M17} \
-            {*}[lrepeat 3 {- x3/M9 x3/M9 -}] {- x3/M7 x3/M7 -} {- x3/M8 x3/M8 -} {- x3/M8 x3/M8 -} {- x3/M7 x3/M7 -}]] {} \
+        [list {nwell vdd} top bottom {x1/M5} {x1/M6} {x3/M12} {x3/M17} \
+            {*}[lrepeat 3 {- x3/M9 -}] {- x3/M7 -} {- x3/M8 -} {- x3/M8 -} {- x3/M7 -}]] {} \
     quad_low [list \
         [list {nwell welln} top top {M21 M21} tap inner] \
-        [list {nwell vdd} bottom bottom [list - {*}[fingers M5 12] -] bus wellp up]] {} \
+        [list {nwell vdd} bottom bottom [list - {*}[fingers M5 12] -] bus wellp up] \
+        [list {nwell vdd} top bottom [fingers M2 6]]] {} \
     levelshift {{res R1}} {} \
     quad_high [list \
         [list {nwell wellp} bottom bottom {M1 M1} tap outer] \
         [list {nwell vdd} top top [list - {*}[fingers M5 12] -] bus wellp down]] {} \
 ]
-set nmos_band {sinks_a sinks_b cascodes regamp_n}
+set nmos_band {sinks_a sinks_b sinks_c cascodes regamp_n}
 set quad {quad_low levelshift quad_high}
 
 # MIM row from the centre line outwards, p half
-set mims {C42 x3/C1 x1/C1}
+set mims {C42 x3/C1 x1/C1 C5}
 
 # Spacing: between groups, islands and MIMs, the gap on the centre line, tracks and risers
 set group_space 1.4
