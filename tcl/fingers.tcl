@@ -17,6 +17,17 @@ proc fingers::is_mos {fields} {
         && [regexp -nocase {^sky130_fd_pr__[np]fet_} [lindex $fields 5]]}
 }
 
+# Magic writes a value over 1000 with a scale suffix (a dummy strip's perimeter of 1.09184k um).
+# Only the large scales are read, since a small one in an extraction in um is a unit slip.
+proc fingers::number {value} {
+    if {[string is double -strict $value]} { return $value }
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(k|meg)$} $value -> mantissa suffix]
+            || ![string is double -strict $mantissa]} {
+        error "not a number"
+    }
+    return [expr {$mantissa * ([string tolower $suffix] eq "k" ? 1e3 : 1e6)}]
+}
+
 proc fingers::params {fields where} {
     set result [dict create]
     foreach field [lrange $fields 6 end] {
@@ -24,8 +35,8 @@ proc fingers::params {fields where} {
             error "$where: cannot read '$field'"
         }
         set key [string tolower $key]
-        if {![string is double -strict $value]} { error "$where: $key is '$value', not a number" }
-        dict set result $key $value
+        if {[catch {number $value} number]} { error "$where: $key is '$value', not a number" }
+        dict set result $key $number
     }
     foreach key {w l} {
         if {![dict exists $result $key]} { error "$where: no $key" }

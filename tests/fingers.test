@@ -54,6 +54,13 @@ test fingers-6 {a width that is not a number fails} -body {
     fingers::merge "X0 d g s b sky130_fd_pr__pfet_01v8 w=5u l=0.5"
 } -returnCodes error -match glob -result {*w is '5u'*}
 
+test fingers-16 {a junction perimeter written with a k suffix reads as a number} -body {
+    set text "X0 d g s b sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.29 as=115.768 ps=1.09184k w=4 l=3.5\n"
+    append text "X1 d g s b sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=3.5"
+    set line [device [fingers::merge $text] X0]
+    list [param $line w] [param $line ps] [param $line nf]
+} -result {8 1096.13 2}
+
 test fingers-7 {a netlist with no MOSFET fails} -body {
     fingers::merge "Cw0 a b 1e-15"
 } -returnCodes error -result {the netlist holds no MOSFET}
