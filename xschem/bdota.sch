@@ -37,7 +37,7 @@ C {lab_pin.sym} 220 -1430 0 1 {name=l1 lab=vddl}
 C {lab_pin.sym} 180 -1400 0 0 {name=l2 lab=vgmb}
 C {lab_pin.sym} 220 -1400 0 1 {name=l3 lab=wellp}
 C {lab_pin.sym} 220 -1370 0 1 {name=l4 lab=xp}
-T {MB, triode, own n-well, same device as the bias replica; L=0.3 for overdrive with the gate at 0.1 V, two 3.75 um fingers a well} 270 -1420 0 0 0.2 0.2 {}
+T {MB, triode, own n-well, same device as the bias replica; L=0.3 for overdrive with the gate at 0.1 V, two 6 um fingers a well} 270 -1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -1400 0 0 {name=M2 L=0.55 W=84 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -123,7 +123,7 @@ C {lab_pin.sym} 220 -710 0 1 {name=l49 lab=vddl}
 C {lab_pin.sym} 180 -680 0 0 {name=l50 lab=vgmb}
 C {lab_pin.sym} 220 -680 0 1 {name=l51 lab=welln}
 C {lab_pin.sym} 220 -650 0 1 {name=l52 lab=xn}
-T {MB, triode, own n-well, same device as the bias replica; L=0.3 for overdrive with the gate at 0.1 V, two 3.75 um fingers a well} 270 -700 0 0 0.2 0.2 {}
+T {MB, triode, own n-well, same device as the bias replica; L=0.3 for overdrive with the gate at 0.1 V, two 6 um fingers a well} 270 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -680 0 0 {name=M22 L=0.55 W=84 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -209,11 +209,11 @@ C {lab_pin.sym} 1740 -440 0 0 {name=l74 lab=nq}
 C {lab_pin.sym} 1780 -440 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1780 -410 0 1 {name=l76 lab=out}
 T {pulls the reference-side copy, drain voltages match M14} 1830 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -230 0 1 {name=l77 lab=vg}
 C {lab_pin.sym} 200 -170 0 1 {name=l78 lab=vss}
 T {integral capacitor, joined between the units of a node through vgi, half of it on each rail} 240 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -200 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -200 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 -230 0 1 {name=l79 lab=vg}
 C {lab_pin.sym} 720 -170 0 1 {name=l80 lab=vdd}
 T {the supply ramp lifts vg to about mid-supply, near its working point, before the bias starts} 760 -220 0 0 0.2 0.2 {}
