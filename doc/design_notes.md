@@ -515,7 +515,7 @@ for node L's four readers. The two nearly cancel (both figures are estimates).
 
 ## Layout
 
-bdota is drawn by `layout/bdota.tcl` (`make layout`) as a tile of 182 x 142 um (25,844 um2,
+bdota is drawn by `layout/bdota.tcl` (`make layout`) as a tile of 182 x 161 um (29,302 um2,
 `bdota.area_um2` of `signoff run signoff/bdota.toml`) that abuts its neighbours on the left and the
 right. The p half sits left of the centre line and the n half is its mirror image on the right;
 what both halves share (the CMFB amplifier, the MB quad, vgmb) straddles the line. The script
@@ -534,23 +534,30 @@ The rows, bottom up, and what each holds in each half:
 
 | Row | Contents |
 |---|---|
-| MIM | C42 (C41) at the centre, the CMFB integral capacitors, the regamp tail capacitor, on their own with nothing under them |
-| sinks | M4 (M24) as two islands of 16 fingers between dummies, two rows |
+| MIM | C42 (C41) at the centre, the CMFB integral capacitors, the regamp tail capacitor, C5 (C25) on the MC gate outermost, on their own with nothing under them |
+| sinks | M4 (M24) as one island of 16 fingers between dummies, three rows |
 | cascodes | the CMFB sense pairs (M1 M2 M2 M1, mirrored M3 M4 M4 M3) and tail, M6, M7, M3 |
-| regamp NMOS | the regamp input pair (M1 M2 M2 M1), tail, cascodes, mirror; the CMFB amplifier's single devices at the centre |
-| PMOS | regamp fold sources and cascodes, MC (M2), the CMFB loads (M7 M8 M8 M7) and mirrors |
-| MB quad, M5 | the quad's lower wells with M5 as 12 fingers between dummies on either side |
+| regamp NMOS | the regamp input pair as two-finger islands (M1 M2 M2 M1), tail, cascodes, mirror; the CMFB amplifier's single devices at the centre |
+| regamp fold | the fold sources as two-finger islands (M3 M4 M4 M3) |
+| PMOS | regamp cascodes, the CMFB loads (M7 M8 M8 M7), the three M9 fingers, M12 and M17 |
+| MB quad, M5, MC | the quad's lower wells, M5 as 12 fingers between dummies on either side, MC (M2) as one island of six fingers outside it |
 | level shift | RLS of each side, one straight strip between two dummy strips, its well end next to the quad |
 | MB quad, M5 | the quad's upper wells and the other 12 fingers of M5 |
 
 Matched devices are identical islands. The regamp and CMFB input pairs, the CMFB loads and the
 regamp's fold sources, cascodes and mirror each use islands of one or two fingers, the input
 pairs and loads in ABBA order with a dummy at each diffusion end (a dummy ties its gate and both
-strips to the strip it shares, since LVS drops only a device on one net). The sinks and the
+strips to the strip it shares, since LVS drops only a device on one net). The regamp pair's
+two-finger islands share their drain in the middle, so the dummies sit on the tail and neither
+fold node carries one. M9 is drawn as the loads are, one finger between two dummies, so the
+mirror from M7 to M9 sees the same stress on both sides. Its dummies on the output side tie to
+vgmb, where each adds only its junction, since its gate, drain and source are one node. The sinks and the
 level-shift sources share diffusion within their own islands, and the two halves' islands are
 mirror images, so the drawn stress moves both sides alike. MB is the cross-quad of four wells
-(TL p, TR n over BL n, BR p), each well a two-finger island and a tap column beside it, with a
-substrate tap ring around the quad. A side's two wells meet in the gap between the quad's rows,
+(TL p, TR n over BL n, BR p), each well a two-finger island of 6 um fingers and a tap column
+beside it, with a substrate tap ring around the quad. MC sits in the quad's lower row outside M5,
+so its source (xp) stays close to the MB drains, and its gate runs in the channel above that row,
+away from the well tracks at the centre. A side's two wells meet in the gap between the quad's rows,
 wellp and welln crossing on separate tracks.
 
 The NMOS band has a substrate tap ring joined in li to every row's tap strip. The two twin pairs
@@ -588,8 +595,8 @@ parameter. The ngspice library's corner multipliers are straight lines in sw_nw_
 worse than 1 %. Temperature enters through tc1 and tc2, fitted to the card's cta, ctp, tpb and
 tphp from -40 to 85 C. Against the kit's own diode (the ngspice library's model with that
 corner's multipliers) the capacitors agree within 0.3 % at tt 27 C 1.8 V, ss -40 C 1.62 V and
-ff 85 C 1.98 V, which `tests/fingers.test` checks in ngspice. Each drawn well of 21.0 um2 and
-20.1 um of edge gives 9.4 fF at tt, so each side carries 18.8 fF of junction.
+ff 85 C 1.98 V, which `tests/fingers.test` checks in ngspice. Each drawn well of 17.5 um2 and
+18.8 um of edge gives 8.7 fF at tt, so each side carries 17.4 fF of junction.
 
 ### Stress of the drawn fingers
 
@@ -615,27 +622,54 @@ the planted fault and these rows (extracted, Magic capacitance only):
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| unit_well (mV) | -12.5 to -2.6 | -7.51 | -9.93 | -5.64 |
-| well_wiring, wellp and welln (fF) | at most 20 | 19.58, 19.34 | | |
-| twin_total (%) | at most 5 | 3.50 (outp, outn) | | |
-| twin_coupling (%) | at most 5 | 2.00 (x1_m2 to vgi) | | |
-| stress_offset (mV) | at most 0.5 | 0.09 | 0.36 | 0.28 |
-| area (um2) | at most 30,000 | 25,844 | | |
+| unit_well (mV) | -12.5 to -2.6 | -7.51 | -9.93 | -5.63 |
+| well_wiring, wellp and welln (fF) | at most 20 | 19.81, 19.57 | | |
+| twin_total (%) | at most 5 | 4.36 (xp, xn) | | |
+| twin_coupling (%) | at most 5 | 1.68 (x1_m2 to vgmb) | | |
+| stress_offset (mV) | at most 0.5 | 0.105 | 0.096 | 0.119 |
+| area (um2) | at most 30,000 | 29,302 | | |
 
 The well wiring counts all of the node's extracted capacitance less Magic's area term of its
-wells. Of wellp's 19.6 fF, 6.3 fF to vgls and 4.4 fF to vdd come mostly from M5: its drain
+wells. Of wellp's 19.8 fF, 6.3 fF to vgls and 3.7 fF to vdd come mostly from M5: its drain
 contacts, the metal2 bus that joins them across the islands, and that bus's crossing of the gates
-and source contacts. The twin
+and source contacts. Another 4.5 fF goes to vss and 2.5 fF to vddl. The twin
 coupling row compares a net's coupling to another net with its twin's coupling to that net's twin,
 for every net that carries a signal; couplings to the global lines, which are AC grounds, count in
 the totals only.
 
+The worst twin total is the MB drain pair. xp has 57.3 fF and xn 54.8 fF, and all but 0.1 fF of the
+difference is to vdd. Both drains cross the centre line in the channel below the quad on tracks of
+their own, and xp's track lies next to the vdd track of M5's taps for about 48 um while xn's lies
+above it. xp is a low-impedance node (MC's source), so 2.4 fF there moves no figure we can see,
+but it is what a change in that channel will move first.
+
+The stress row is the largest of three shifts. Each half's VSD moves by 0.005 mV at tt, 0.014 mV at
+ss_cold and 0.017 mV at ff_hot, the output common mode by 0.105, 0.096 and 0.119 mV, and the wells
+apart by less than 0.01 mV. The common shift of both wells is -92.8 mV at tt (-101.7 mV ss_cold,
+-89.1 mV ff_hot), as on the previous tile, since M5 is drawn as before.
+
 ### In the filter
 
-With the merged extraction of this tile in every slot (`make extracted`), against the first
-drawing (extracted, with Magic's area term only):
+With the merged extraction of the resized tile in every slot (`make extracted`) and tunestr and
+bias on their schematics, `signoff sim signoff/reelf.toml BENCH --corner tt` gives:
 
-| Bench, corner | Figure | First drawing | This tile |
+| Bench, corner | Figure | Resized tile, extracted | Resized schematic |
+|---|---|---|---|
+| integrator, tt | phase error, least to largest (degree) | +0.19 to +0.78 | -0.09 to +0.13 |
+| integrator, tt | DC gain (dB) | 63.1 | 62.9 |
+| op, tt | mb_margin, cmfb_range, well_headroom (mV) | 53.9, 364.8, 44.1 | |
+| op, tt, ten seeds | mb_triode_mismatch (mV) | 37.6 | |
+| stab, tt | pm_regulate, pm_cmfb (degree) | 56.7, 56.7 | |
+
+The integrator bench prints lag as positive, and integrator_lag (at most 0.5 degree) is missed by
+0.28 degree on the extraction. The ladder's series resistors were fitted to the schematic unit,
+whose wells carry neither the junction nor the wiring, while each drawn well node has 17.4 fF of
+junction and about 19.7 fF of wiring. Their lead must be refitted on this extraction. The trim,
+func and noise benches and the other corners were not run on this tile.
+
+The previous tile, at the earlier sizes, gave these figures with its own ladder:
+
+| Bench, corner | Figure | First drawing | Previous tile |
 |---|---|---|---|
 | integrator, tt | phase error, least to largest (degree) | -0.11 to +0.04 | -0.77 to -0.43 |
 | integrator, ss_cold | phase error | -0.72 to -0.40 | -1.40 to -0.74 |
@@ -649,12 +683,11 @@ drawing (extracted, with Magic's area term only):
 | op, tt | mb_margin (mV) | 19.0 | 18.96 |
 | stab, tt | pm_regulate, pm_cmfb (degree) | | 56.0, 60.0 |
 
-The integrator bench prints lag as positive. Each well node now carries about 19 fF of junction
-and 19.6 fF of wiring where the first drawing had 83 fF, so the series resistors' 9.6 ns lead,
-fitted to the old lag, now exceeds it everywhere: integrator_lag is met and integrator_lead is
-missed by 0.9 degree at ss_cold. No res_high_po refit closes a spread of 1.4 degrees, so the
-series resistors are now n+ diffusion, which leaves -0.27 to +0.26 degree (see Integrator phase
-error on the redrawn tile, under Filter).
+On the previous tile each well node carried about 19 fF of junction and 19.6 fF of wiring where the
+first drawing had 83 fF, so the series resistors' 9.6 ns lead, fitted to the old lag, exceeded it
+everywhere: integrator_lag was met and integrator_lead was missed by 0.9 degree at ss_cold. No
+res_high_po refit closed a spread of 1.4 degrees, and n+ diffusion resistors left -0.27 to +0.26
+degree (see Integrator phase error on the redrawn tile, under Filter).
 
 ### Failures met while drawing
 
@@ -700,6 +733,15 @@ error on the redrawn tile, under Filter).
   islands now (0.36 mV at ss_cold).
 - **Same-net risers 0.3 um apart.** Two risers of one global line, placed for different channels,
   stood closer than metal3's spacing. A net's risers now coincide or keep the pitch.
+- **One PMOS row too wide.** At the resized schematic the regamp fold sources alone take 47 um a
+  side (eight fingers at L=5), so they and the CMFB PMOS devices needed 102 um against the 88 um
+  that the level-shift row sets for every row. The fold sources now have a row of their own.
+- **Tile 30,212 um2.** With the third sink row and the second PMOS row, MC's 14 um fingers set a
+  PMOS row 15.7 um tall and the tile came to 182 x 166 um. MC now sits in the quad's lower row
+  outside M5, whose 10 um fingers already made that row 11.6 um tall, and the tile is 182 x 161 um.
+- **A perimeter of 1.09184k.** Magic writes a value above 1000 with a scale suffix, and the finger
+  merge stopped on the merged dummy strips of vdd (ps of 1092 um). The merge now reads k and meg,
+  and a smaller scale still fails, since in an extraction in um it would be a unit slip.
 
 The first drawing's notes that still hold: a finger width other than the schematic's moves the
 extracted unit (M5 as 20 um fingers moved the well by 18 mV), so every finger keeps the schematic's
@@ -720,16 +762,12 @@ three times as long (42 s against 17.6 s for one AC sweep at tt, responses withi
 
 ### Open on the layout
 
-- **Sizes.** The sizes table holds today's schematic: MB as four halves of its 25 um (two fingers
-  of 6.25 um a well, the schematic has five of 5 um), the regamp pair as two fingers of 5 um (one of
-  10 um in the schematic). The schematic's new sizes, with even finger counts and lengths off the
-  bin edges, go in as a table edit.
+- **Lengths on bin edges.** M6 (M26) at L=0.5 and M7 (M27) at L=4 sit on the model's bin edges.
+  They copy the vgln references of the bias cell and keep the schematic's sizes until both are
+  resized together.
 - **Replicas in the bias cell.** The drawn stress moves M5, and with it both wells, by about 93 mV
   against the schematic's replica; the bias cell's replicas of M5 and of the sinks must be drawn
   alike when that cell is drawn.
-- **Dummies on the regamp's fold node.** The input pair's one-finger islands put a dummy on each
-  fold node f1 and f2, its gate on that node. The regulate loop keeps 56.0 degrees at tt (stab);
-  the other corners were not run.
 
 ## Model and logic
 
