@@ -551,14 +551,14 @@ strips to the strip it shares, since LVS drops only a device on one net). The re
 two-finger islands share their drain in the middle, so the dummies sit on the tail and neither
 fold node carries one. M9 is drawn as the loads are, one finger between two dummies, so the
 mirror from M7 to M9 sees the same stress on both sides. Its dummies on the output side tie to
-vgmb, where each adds only its junction, since its gate, drain and source are one node. The sinks and the
-level-shift sources share diffusion within their own islands, and the two halves' islands are
-mirror images, so the drawn stress moves both sides alike. MB is the cross-quad of four wells
-(TL p, TR n over BL n, BR p), each well a two-finger island of 6 um fingers and a tap column
-beside it, with a substrate tap ring around the quad. MC sits in the quad's lower row outside M5,
-so its source (xp) stays close to the MB drains, and its gate runs in the channel above that row,
-away from the well tracks at the centre. A side's two wells meet in the gap between the quad's rows,
-wellp and welln crossing on separate tracks.
+vgmb, where each adds little more than its junction, since its gate, drain and source are one
+node. The sinks and the level-shift sources share diffusion within their own islands, and the two
+halves' islands are mirror images, so the drawn stress moves both sides alike. MB is the
+cross-quad of four wells (TL p, TR n over BL n, BR p), each well a two-finger island of 6 um
+fingers and a tap column beside it, with a substrate tap ring around the quad. MC sits in the
+quad's lower row outside M5, so its source (xp) stays close to the MB drains, and its gate runs
+in the channel above that row, away from the well tracks at the centre. A side's two wells meet
+in the gap between the quad's rows, wellp and welln crossing on separate tracks.
 
 The NMOS band has a substrate tap ring joined in li to every row's tap strip. The two twin pairs
 whose devices sit in the other half, the MB drains and wells and the feedthrough capacitors'
@@ -640,12 +640,12 @@ the totals only.
 The worst twin total is the MB drain pair. xp has 57.3 fF and xn 54.8 fF, and all but 0.1 fF of the
 difference is to vdd. Both drains cross the centre line in the channel below the quad on tracks of
 their own, and xp's track lies next to the vdd track of M5's taps for about 48 um while xn's lies
-above it. xp is a low-impedance node (MC's source), so 2.4 fF there moves no figure we can see,
-but it is what a change in that channel will move first.
+above it. The 2.4 fF sit on a low-impedance node (MC's source), but the row has only 0.6 % left,
+so a change in that channel should be checked against it first.
 
 The stress row is the largest of three shifts. Each half's VSD moves by 0.005 mV at tt, 0.014 mV at
 ss_cold and 0.017 mV at ff_hot, the output common mode by 0.105, 0.096 and 0.119 mV, and the wells
-apart by less than 0.01 mV. The common shift of both wells is -92.8 mV at tt (-101.7 mV ss_cold,
+apart by 0.00 mV. The common shift of both wells is -92.8 mV at tt (-101.7 mV ss_cold,
 -89.1 mV ff_hot), as on the previous tile, since M5 is drawn as before.
 
 ### In the filter
@@ -664,8 +664,8 @@ bias on their schematics, `signoff sim signoff/reelf.toml BENCH --corner tt` giv
 The integrator bench prints lag as positive, and integrator_lag (at most 0.5 degree) is missed by
 0.28 degree on the extraction. The ladder's series resistors were fitted to the schematic unit,
 whose wells carry neither the junction nor the wiring, while each drawn well node has 17.4 fF of
-junction and about 19.7 fF of wiring. Their lead must be refitted on this extraction. The trim,
-func and noise benches and the other corners were not run on this tile.
+junction and about 19.7 fF of wiring. Their lead must be refitted on this extraction. No other bench and no
+other corner was run on this tile.
 
 The previous tile, at the earlier sizes, gave these figures with its own ladder:
 
