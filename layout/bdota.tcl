@@ -118,7 +118,7 @@ set rows [list \
             {*}[lrepeat 3 {- x3/M9 -}] {- x3/M7 -} {- x3/M8 -} {- x3/M8 -} {- x3/M7 -}]] {} \
     quad_low [list \
         [list {nwell welln} top top {M21 M21} tap inner] \
-        [list {nwell vdd} bottom bottom [list - {*}[fingers M5 12] -] bus wellp up] \
+        [list {nwell vdd} bottom top [list - {*}[fingers M5 12] -] bus wellp up] \
         [list {nwell vdd} top bottom [fingers M2 6]]] {} \
     levelshift {{res R1}} {} \
     quad_high [list \
@@ -143,7 +143,7 @@ set riser_pitch 1.0
 
 # Where the outputs cross to their feedthrough capacitors, each runs beside its own side's
 # input, so the crossing is the same seen from either half
-set track_order {outp inp outn}
+set track_order {outp inp outn xp xn}
 
 # Geometry helpers, in um
 
