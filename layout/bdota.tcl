@@ -141,8 +141,10 @@ set track_space 0.3
 set riser_width 0.42
 set riser_pitch 1.0
 
-# Where the outputs cross to their feedthrough capacitors, each runs beside its own side's
-# input, so the crossing is the same seen from either half
+# Nets stacked first in their channel. Where the outputs cross to their feedthrough capacitors,
+# each runs beside its own side's input, so the crossing is the same seen from either half. The
+# MB drains cross below the quad; stacked above M5's vdd track there, one drain ran beside it
+# and the other a slot away, and they differed by 4.4 %.
 set track_order {outp inp outn xp xn}
 
 # Geometry helpers, in um
