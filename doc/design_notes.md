@@ -623,25 +623,23 @@ the planted fault and these rows (extracted, Magic capacitance only):
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | unit_well (mV) | -12.5 to -2.6 | -7.51 | -9.93 | -5.63 |
-| well_wiring, wellp and welln (fF) | at most 20 | 19.81, 19.57 | | |
-| twin_total (%) | at most 5 | 4.36 (xp, xn) | | |
-| twin_coupling (%) | at most 5 | 1.68 (x1_m2 to vgmb) | | |
+| well_wiring, wellp and welln (fF) | at most 20 | 19.45, 19.21 | | |
+| twin_total (%) | at most 5 | 2.01 (xp, xn) | | |
+| twin_coupling (%) | at most 5 | 1.79 (xp to outp) | | |
 | stress_offset (mV) | at most 0.5 | 0.105 | 0.096 | 0.119 |
 | area (um2) | at most 30,000 | 29,302 | | |
 
 The well wiring counts all of the node's extracted capacitance less Magic's area term of its
-wells. Of wellp's 19.8 fF, 6.3 fF to vgls and 3.7 fF to vdd come mostly from M5: its drain
+wells. Of wellp's 19.5 fF, 6.3 fF to vgls and 4.0 fF to vdd come mostly from M5: its drain
 contacts, the metal2 bus that joins them across the islands, and that bus's crossing of the gates
-and source contacts. Another 4.5 fF goes to vss and 2.5 fF to vddl. The twin
+and source contacts. Another 4.2 fF goes to vss and 2.4 fF to vddl. The twin
 coupling row compares a net's coupling to another net with its twin's coupling to that net's twin,
 for every net that carries a signal; couplings to the global lines, which are AC grounds, count in
 the totals only.
 
-The worst twin total is the MB drain pair. xp has 57.3 fF and xn 54.8 fF, and all but 0.1 fF of the
-difference is to vdd. Both drains cross the centre line in the channel below the quad on tracks of
-their own, and xp's track lies next to the vdd track of M5's taps for about 48 um while xn's lies
-above it. The 2.4 fF sit on a low-impedance node (MC's source), but the row has only 0.6 % left,
-so a change in that channel should be checked against it first.
+The worst twin total is the MB drain pair, xn with 61.1 fF against xp's 59.9 fF. Both drains
+cross the centre line in the channel below the quad on tracks of their own, stacked first in that
+channel, and each couples 10 to 12 fF to its own output there.
 
 The stress row is the largest of three shifts. Each half's VSD moves by 0.005 mV at tt, 0.014 mV at
 ss_cold and 0.017 mV at ff_hot, the output common mode by 0.105, 0.096 and 0.119 mV, and the wells
@@ -658,14 +656,14 @@ bias on their schematics, `signoff sim signoff/reelf.toml BENCH --corner tt` giv
 | integrator, tt | phase error, least to largest (degree) | +0.19 to +0.78 | -0.09 to +0.13 |
 | integrator, tt | DC gain (dB) | 63.1 | 62.9 |
 | op, tt | mb_margin, cmfb_range, well_headroom (mV) | 53.9, 364.8, 44.1 | |
-| op, tt, ten seeds | mb_triode_mismatch (mV) | 37.6 | |
-| stab, tt | pm_regulate, pm_cmfb (degree) | 56.7, 56.7 | |
+| op, tt, ten seeds | mb_triode_mismatch (mV) | 36.9 | |
+| stab, tt | pm_regulate, pm_cmfb (degree) | 56.4, 56.4 | |
 
 The integrator bench prints lag as positive, and integrator_lag (at most 0.5 degree) is missed by
 0.28 degree on the extraction. The ladder's series resistors were fitted to the schematic unit,
 whose wells carry neither the junction nor the wiring, while each drawn well node has 17.4 fF of
-junction and about 19.7 fF of wiring. Their lead must be refitted on this extraction. No other bench and no
-other corner was run on this tile.
+junction and about 19.3 fF of wiring. Their lead must be refitted on this extraction. No other
+bench and no other corner was run on this tile.
 
 The previous tile, at the earlier sizes, gave these figures with its own ladder:
 
@@ -739,6 +737,12 @@ degree (see Integrator phase error on the redrawn tile, under Filter).
 - **Tile 30,212 um2.** With the third sink row and the second PMOS row, MC's 14 um fingers set a
   PMOS row 15.7 um tall and the tile came to 182 x 166 um. MC now sits in the quad's lower row
   outside M5, whose 10 um fingers already made that row 11.6 um tall, and the tile is 182 x 161 um.
+- **MB drains 4.4 % apart.** The MB drains' crossing below the quad was stacked above the vdd
+  track of M5's taps, so xp ran beside it for 54 um and xn a slot away. xp took 2.4 fF more to
+  vdd. The crossing now takes the lowest slots of that channel (2.0 %).
+- **Well wiring 19.8 fF.** With MC in the quad's lower row, that row grew 4 um and M5 sat at its
+  bottom, so the stub from M5's well bus to the channel above grew by as much. M5 there now hangs
+  from the row's top with its tap strip above it (19.45 fF).
 - **A perimeter of 1.09184k.** Magic writes a value above 1000 with a scale suffix, and the finger
   merge stopped on the merged dummy strips of vdd (ps of 1092 um). The merge now reads k and meg,
   and a smaller scale still fails, since in an extraction in um it would be a unit slip.
