@@ -125,12 +125,16 @@ foreach line [split $log \n] {
     regsub {_[pn]$|^(cmfb|integral)_(low|high)$} $name {\1} kind
     set score [expr {$kind eq "well_fwd" ? -$value : $value}]
     if {![dict exists $worst $kind] || $score < [dict get $worst $kind]} { dict set worst $kind $score }
+    if {$kind eq "mb"} {
+        set key mb_[lindex {1m 500k} $range]
+        if {![dict exists $worst $key] || $value < [dict get $worst $key]} { dict set worst $key $value }
+    }
     incr count
 }
 # four code and range cases, each unit, each margin of a unit
 set expected [expr {4 * [dict size $units] * [llength [margins [lindex [dict keys $units] 0]]] / 2}]
 if {$count != $expected} { error "the run printed $count margins, not $expected" }
-foreach kind {mb reg_low reg_high cmfb well_room well_fwd integral} {
+foreach kind {mb mb_1m mb_500k reg_low reg_high cmfb well_room well_fwd integral} {
     if {![dict exists $worst $kind]} { error "no $kind margin" }
     set value [dict get $worst $kind]
     if {$kind eq "well_fwd"} { set value [expr {-$value}] }
