@@ -46,8 +46,8 @@ Findings
      - blocks
      - MB gate down to 0.1 V (lvt CMFB devices), VSD at most 0.17 V, core current from a replica
        MB whose overdrive is VSD plus a margin.
-     - ``op`` bench, row ``mb_margin`` (at least 50 mV): open. The 1 MHz range has about 60 mV,
-       the 500 kHz range only 16 to 21 mV, because the range pin cuts the replica's margin.
+     - ``op`` bench, row ``mb_margin`` (at least 50 mV): met on the schematic with one margin on
+       both ranges (B2), 53.7 mV at worst (ss_cold). The redrawn cell's extraction has not run.
    * - R2
      - MC with its body on its source needs its gate at -0.06 to 0.10 V slow and cold, below a
        folded cascode's output floor.
@@ -301,7 +301,8 @@ merged extraction unless marked schematic.
        target. Its MB margin is held near 22 mV, not the 1 MHz range's 43 to 57 mV, because
        gds/gmb multiplies the regamp noise (45.9 dB of dynamic range at 55 mV).
      - ``trim`` printed rows ``cutoff_untrimmed_500k``; ``op`` rows ``mb_margin`` and
-       ``mb_triode_mismatch``, open.
+       ``mb_triode_mismatch``. The 22 mV margin was replaced by the 1 MHz range's (B2), after
+       which code 16 on the 500 kHz range sits 13.8 % high at tt (schematic).
    * - C8
      - The trim range must span process, supply and temperature, and was never run at the
        crossings.
@@ -575,3 +576,47 @@ model and the register, M1 to M8 this one's. Figures are from single-bench runs 
      - The logic bench makes its own unit runs at typical and compares them with the committed
        model/reelf_tt.params (``make model-params`` writes it).
      - ``logic`` row ``model_params_current`` (at most 0.1 %): 0 %. tcltest ``drift-2``.
+
+Both ranges alike
+-----------------
+
+A third reading of the signed-off design reran parts of the trim and THD benches with the
+sign-off's own headers and found the 500 kHz range short of the 1 MHz range's margins. B1, B2 and
+P2 are its findings on the ranges. Results are from single-bench runs of ``signoff sim`` on the
+schematic unit, ten seeds where a row takes seeds, since the redrawn cell was not yet extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and its result
+   * - B1
+     - The locked mismatch rows run at tt only. At ff_hot two of ten seeds gave 29.52 and 29.49 dB
+       of attenuation on the 500 kHz range, because the regamp offset spreads each unit's g by
+       d/VSD.
+     - blocks
+     - Regamp sized for offset, with a 2 mV budget at one sigma, and attenuation rows with seeds at
+       ff_hot.
+     - ``regamp`` rows, 1.01 to 1.12 mV at tt; ``trim`` rows ``atten_1m_mismatch_hot`` and
+       ``atten_500k_mismatch_hot``, 33.03 and 32.42 dB at the worst seed.
+   * - B2
+     - MB only 17.6 to 20.4 mV above VSD on the 500 kHz range, THD 3 to 5 dB worse than the 1 MHz
+       range's, and the passband 0.46 to 0.81 dB low.
+     - blocks
+     - One margin on both ranges from a replica gate diode that rng no longer switches; rng raises
+       the regamp current instead.
+     - ``op`` row ``mb_margin``, 53.7 mV at worst; ``thd500k`` row ``thd_500k``, -48.3 dB at
+       worst (ff_hot); ``trim`` rows ``passband_gain_trimmed_1m`` and
+       ``passband_gain_trimmed_500k``, -0.46 dB at worst (ff_hot).
+   * - P2
+     - A 50 mV margin at the 500 kHz range's smallest VSD raises gds/gmb to about 6, so the regamp's
+       noise and offset count about 2.5 times more there.
+     - blocks
+     - The regamp tail doubles to 16 uA on the 500 kHz range (ibreg 10 uA), and its offset is
+       budgeted at 2 mV. Forward bias with the tone runs with seeds at ff_hot.
+     - ``noise`` rows ``dr_1m`` and ``dr_500k``, 53.0 and 51.5 dB at tt; ``op`` row
+       ``mb_triode_mismatch``, 35.6 mV at the worst seed; ``thd`` row ``vfwd_hot_mismatch``.

@@ -451,6 +451,81 @@ unit's output on the MIM (21.1 pF in all) where node L holds 22.0 pF, so its lea
 each RLS in series with its well, which lead by about 0.02 degree each at 1 MHz, about 0.1 degree
 for node L's four readers. The two nearly cancel (both figures are estimates).
 
+## Both ranges alike
+
+The 500 kHz range halves g by lowering VSD through the string. The first design also let the range
+pin cut MB's margin on that range, to about 22 mV, because gds/gmb of MB sets how much of the
+regulate amplifiers' noise reaches the input. On the extracted cell that left MB 17.6 to 20.4 mV
+above VSD, two of ten seeds out of triode at tt, THD 3 to 5 dB worse than on the 1 MHz range at the
+same fraction of the cutoff, the passband 0.46 to 0.81 dB low, and 29.5 dB of attenuation in two
+of ten seeds at ff_hot. The fix keeps one margin on both ranges and pays for it in the regulate
+amplifier:
+
+- The replica MB's gate sits one diode below its drain on both ranges. The diode is four
+  pfet_01v8 of W=2 L=0.62 at 0.48 uA each, fed from a fixed line, and its length tracks MB's
+  threshold over the corners. The range pin no longer switches a second diode.
+- The replica's drain is held at vreg by a regamp of the units' own design, so the replica's VSD
+  carries the same systematic offset as each unit's.
+- rng raises ibreg from 5 to 10 uA, which takes each regamp tail from 8 to 16 uA on the 500 kHz
+  range, and draws 3.2 uA more from the vbp reference so the fold sources follow the tail.
+- In the unit, MB is W=24 L=0.3, MC W=84 L=0.55 with a MIM from its gate to vddl, the core sinks
+  W=192 L=3.5, and the regamp devices are sized for offset. Every length sits off the model's bin
+  edges.
+
+The figures below are from single runs of `signoff sim signoff/reelf.toml BENCH --schematic` with
+the schematic unit in every slot, since the extraction in the build folder is of the old drawing.
+Seeded runs are ten seeds. The redrawn cell's extraction has not been simulated yet.
+
+| Bench | Corner | Figure | Value |
+|---|---|---|---|
+| op | tt, ss_cold, ff_hot | mb_margin, worst of both ranges (1 MHz, 500 kHz) | 56.2 (56.2, 56.6), 53.7 (53.7, 55.4), 56.6 (56.6, 56.8) mV |
+| op, seeds | tt, ss_cold, ff_hot | least MB margin | 35.6, 35.8, 30.5 mV |
+| op | tt, ss_cold, ff_hot | regamp_low, regamp_high | 361.0 and 272.3, 20.1 and 562.9, 701.9 and 30.4 mV |
+| op | tt, ss_cold, ff_hot | cmfb_range, well_headroom | 362.2 and 44.3, 63.8 and 51.5, 341.8 and 42.6 mV |
+| regamp, seeds | tt | regamp offset at one sigma, p and n, 1 MHz and 500 kHz | 1.12, 1.10, 1.01, 1.08 mV |
+| thd | tt, ss_cold, ff_hot | thd_db (200 kHz, 1 MHz range) | -50.3, -56.5, -50.1 dB |
+| thd | tt, ss_cold, ff_hot | vfwd_max_v, full-scale tone at the cutoff | 0.240, 0.251, 0.232 V |
+| thd, seeds | ff_hot | worst vfwd_max_v | 0.253 V |
+| thd500k | tt, ss_cold, ff_hot | thd_500k_db (100 kHz) | -50.0, -55.1, -48.3 dB |
+| trim | tt, ss_cold, ff_hot | passband gain, 1 MHz and 500 kHz | -0.18 and -0.33, -0.14 and -0.24, -0.25 and -0.46 dB |
+| trim | tt, ss_cold, ff_hot | attenuation, 1 MHz and 500 kHz | 33.14 and 33.17, 33.12 and 33.20, 33.14 and 33.10 dB |
+| trim | tt, ss_cold, ff_hot | cutoff error after trim, 1 MHz and 500 kHz | -0.82 and +1.00, -0.14 and +1.22, +0.92 and -0.09 % |
+| trim, seeds | ff_hot | least attenuation, 1 MHz and 500 kHz | 33.03, 32.42 dB |
+| noise | tt, ss_cold | dr_1m, dr_500k | 53.0 and 51.5, 54.5 and 52.6 dB |
+| stab | ss_cold, ff_hot | pm_regulate, pm_cmfb | 60.5 and 67.4, 60.2 and 65.3 degrees |
+| stab | ss_cold, ff_hot | pm_replica, pm_vddl | 53.1 and 67.0, 47.0 and 53.0 degrees |
+
+No row missed in these runs. The 500 kHz range now has the 1 MHz range's margin and THD at the
+same fraction of its cutoff, and the regulate amplifiers' share of its output noise is 81 % at
+tt (64 % on the 1 MHz range).
+
+A few things seen in these runs are not judged by any row, but a new colleague should know them:
+
+- **Untrimmed 500 kHz range fast.** Code 16 on the 500 kHz range sits 13.8 % high at tt and
+  32.6 % high at ss_cold (trim), so the trim picks codes 13, 9 and 16 at tt, ss_cold and ff_hot,
+  where the 1 MHz range picks 16, 13 and 19. The string's 0.59 share on that range was set while
+  its margin was about 22 mV. At one margin for both ranges g follows VSD more closely, and a share
+  near 0.51 would bring code 16 back to the target. The string was left as it is, since the
+  model's typical parameters and the recorded crossing codes follow it.
+- **Seeds away from tt.** The op bench's seeds at ss_cold put the regamp output below its NMOS
+  cascode's floor in three of ten seeds (-13.3, -11.2 and -2.1 mV, against 20.1 mV in the nominal
+  run). At ff_hot the level-shift source's room at the 0.16 V peak falls below 30 mV in six seeds
+  and to -1.8 mV in one (42.6 mV nominal), and at tt the least is 4.2 mV. The rows regamp_low and
+  well_headroom are judged on the nominal run, and the spread comes from the node offsets that the
+  open unit offset rows cover.
+- **Passband gain with seeds.** At ff_hot the 500 kHz range's gain at 10 kHz is -0.46 dB in the
+  nominal run and -0.13 to -0.67 dB over the ten seeds (trim). The row judges the nominal run.
+- **THD with seeds.** At ff_hot the 1 MHz range's THD is -50.1 dB in the nominal run and -39.8 to
+  -49.2 dB over the ten seeds (thd), with seed 3 above -40 dB. The locked THD rows judge the
+  nominal run. The harmonics of that bench's own 200 kHz records show the third harmonic rising
+  from -50.5 dB in the nominal run to -40.2 dB in seed 3, with the second at -56.3 dB, so it is a
+  compression and not the even-order distortion of an offset. Seed 3 also has the largest
+  passband loss (-0.35 and -0.67 dB), while its output offset at code 16 is only 11.6 mV. We did
+  not find which unit compresses.
+
+The integrator, offset, cm, func, power, model and start-up benches were not run on this unit,
+and neither were the crossings.
+
 ## Benches
 
 - **Probes tied to instance names.** stab edited the cmfbamp and regamp instance lines, and op read
