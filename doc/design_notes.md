@@ -487,6 +487,7 @@ Seeded runs are ten seeds. The redrawn cell's extraction has not been simulated 
 | thd | tt, ss_cold, ff_hot | vfwd_max_v, full-scale tone at the cutoff | 0.240, 0.251, 0.232 V |
 | thd, seeds | ff_hot | worst vfwd_max_v | 0.253 V |
 | thd500k | tt, ss_cold, ff_hot | thd_500k_db (100 kHz) | -50.0, -55.1, -48.3 dB |
+| thd500k, seeds | ff_hot | thd_500k_db, worst and best seed | -40.7, -47.5 dB |
 | trim | tt, ss_cold, ff_hot | passband gain, 1 MHz and 500 kHz | -0.18 and -0.33, -0.14 and -0.24, -0.25 and -0.46 dB |
 | trim | tt, ss_cold, ff_hot | attenuation, 1 MHz and 500 kHz | 33.14 and 33.17, 33.12 and 33.20, 33.14 and 33.10 dB |
 | trim | tt, ss_cold, ff_hot | cutoff error after trim, 1 MHz and 500 kHz | -0.82 and +1.00, -0.14 and +1.22, +0.92 and -0.09 % |
@@ -495,33 +496,36 @@ Seeded runs are ten seeds. The redrawn cell's extraction has not been simulated 
 | stab | ss_cold, ff_hot | pm_regulate, pm_cmfb | 60.5 and 67.4, 60.2 and 65.3 degrees |
 | stab | ss_cold, ff_hot | pm_replica, pm_vddl | 53.1 and 67.0, 47.0 and 53.0 degrees |
 
-No row missed in these runs. The 500 kHz range now has the 1 MHz range's margin and THD at the
-same fraction of its cutoff, and the regulate amplifiers' share of its output noise is 81 % at
-tt (64 % on the 1 MHz range).
+No row missed in these runs. The 500 kHz range now has the 1 MHz range's margin, and its THD at
+the same fraction of the cutoff is within 2 dB of the 1 MHz range's at every corner. The regulate
+amplifiers carry 81 % of its output noise power at tt (64 % on the 1 MHz range).
 
 A few things seen in these runs are not judged by any row, but a new colleague should know them:
 
 - **Untrimmed 500 kHz range fast.** Code 16 on the 500 kHz range sits 13.8 % high at tt and
   32.6 % high at ss_cold (trim), so the trim picks codes 13, 9 and 16 at tt, ss_cold and ff_hot,
   where the 1 MHz range picks 16, 13 and 19. The string's 0.59 share on that range was set while
-  its margin was about 22 mV. At one margin for both ranges g follows VSD more closely, and a share
-  near 0.51 would bring code 16 back to the target. The string was left as it is, since the
+  its margin was about 22 mV, and the larger margin raised the range's g at every code. The ratio
+  of the two ranges' cutoffs at code 16 is 1.12 to 1.19 over the corners, so a share near 0.51
+  should bring code 16 back near the target (not run). The string was left as it is, since the
   model's typical parameters and the recorded crossing codes follow it.
 - **Seeds away from tt.** The op bench's seeds at ss_cold put the regamp output below its NMOS
   cascode's floor in three of ten seeds (-13.3, -11.2 and -2.1 mV, against 20.1 mV in the nominal
   run). At ff_hot the level-shift source's room at the 0.16 V peak falls below 30 mV in six seeds
   and to -1.8 mV in one (42.6 mV nominal), and at tt the least is 4.2 mV. The rows regamp_low and
-  well_headroom are judged on the nominal run, and the spread comes from the node offsets that the
-  open unit offset rows cover.
+  well_headroom are judged on the nominal run. The spread was not broken down by device.
 - **Passband gain with seeds.** At ff_hot the 500 kHz range's gain at 10 kHz is -0.46 dB in the
   nominal run and -0.13 to -0.67 dB over the ten seeds (trim). The row judges the nominal run.
 - **THD with seeds.** At ff_hot the 1 MHz range's THD is -50.1 dB in the nominal run and -39.8 to
   -49.2 dB over the ten seeds (thd), with seed 3 above -40 dB. The locked THD rows judge the
   nominal run. The harmonics of that bench's own 200 kHz records show the third harmonic rising
   from -50.5 dB in the nominal run to -40.2 dB in seed 3, with the second at -56.3 dB, so it is a
-  compression and not the even-order distortion of an offset. Seed 3 also has the largest
-  passband loss (-0.35 and -0.67 dB), while its output offset at code 16 is only 11.6 mV. We did
-  not find which unit compresses.
+  compression and not the even-order distortion of an offset. Seed 3 also has the lowest
+  passband gain (-0.35 and -0.67 dB on the two ranges), while its output offset at code 16 is
+  only 11.6 mV. The
+  500 kHz range is no different here. Its THD over the same seeds is -40.7 to -47.5 dB (thd500k),
+  and seeds 3, 5 and 10 are the worst three on both ranges. We did not find which unit
+  compresses.
 
 The integrator, offset, cm, func, power, model and start-up benches were not run on this unit,
 and neither were the crossings.
