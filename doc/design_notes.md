@@ -524,8 +524,11 @@ A few things seen in these runs are not judged by any row, but a new colleague s
   passband gain (-0.35 and -0.67 dB on the two ranges), while its output offset at code 16 is
   only 11.6 mV. The
   500 kHz range is no different here. Its THD over the same seeds is -40.7 to -47.5 dB (thd500k),
-  and seeds 3, 5 and 10 are the worst three on both ranges. We did not find which unit
-  compresses.
+  and seeds 3, 5 and 10 are the worst three on both ranges. No unit leaves its DC window in seed
+  3. The op bench's deck, run by hand at its trimmed codes (17 and 19 on the 1 MHz range, 16 and
+  14 on the 500 kHz range), leaves every MB at least 61.8 mV in triode, every level-shift source
+  at least 33.8 mV of room and every regamp output at least 105 mV inside its range. We did not
+  find which unit compresses.
 
 The integrator, offset, cm, func, power, model and start-up benches were not run on this unit,
 and neither were the crossings.
