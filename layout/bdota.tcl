@@ -9,8 +9,8 @@ set sizes {
     M3         nfet_01v8_lvt  6     0.6   16
     M4         nfet_01v8      4     3.5   48
     M5         pfet_01v8      10    3     24
-    M6         nfet_01v8_lvt  4     0.5   2
-    M7         nfet_01v8      4     4     4
+    M6         nfet_01v8_lvt  4     0.6   2
+    M7         nfet_01v8      4     3.5   4
     R1         res_high_po_0p69 0.69 77   1
     C42        mim            6     6     1
     C5         mim            4     4     1

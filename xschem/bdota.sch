@@ -83,7 +83,7 @@ C {lab_pin.sym} 2780 -1400 0 0 {name=l21 lab=vgls}
 C {lab_pin.sym} 2820 -1400 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 2820 -1370 0 1 {name=l23 lab=wellp}
 T {level-shift source, W/L 80 keeps Vdsat near 0.1 V at the top of the well swing, L=3 for its output conductance on the node} 2870 -1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -1160 0 0 {name=M6 L=0.5 W=8 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -1160 0 0 {name=M6 L=0.6 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -93,7 +93,7 @@ C {lab_pin.sym} 180 -1160 0 0 {name=l25 lab=vcn}
 C {lab_pin.sym} 220 -1160 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 220 -1130 0 1 {name=l27 lab=lsp}
 T {level-shift sink cascode, matches the vgln reference} 270 -1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -1160 0 0 {name=M7 L=4 W=16 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 720 -1160 0 0 {name=M7 L=3.5 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -102,7 +102,7 @@ C {lab_pin.sym} 740 -1190 0 1 {name=l28 lab=lsp}
 C {lab_pin.sym} 700 -1160 0 0 {name=l29 lab=vgln}
 C {lab_pin.sym} 740 -1160 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 740 -1130 0 1 {name=l31 lab=vss}
-T {level-shift sink, L=4 for matching, same device as the vgln reference} 790 -1180 0 0 0.2 0.2 {}
+T {level-shift sink, L=3.5 for matching, same device as the vgln reference} 790 -1180 0 0 0.2 0.2 {}
 C {regamp.sym} 1240 -1160 0 0 {name=x1}
 C {lab_pin.sym} 1140 -1250 0 0 {name=l32 lab=vreg}
 C {lab_pin.sym} 1140 -1230 0 0 {name=l33 lab=xp}
@@ -169,7 +169,7 @@ C {lab_pin.sym} 2780 -680 0 0 {name=l69 lab=vgls}
 C {lab_pin.sym} 2820 -680 0 1 {name=l70 lab=vdd}
 C {lab_pin.sym} 2820 -650 0 1 {name=l71 lab=welln}
 T {level-shift source, W/L 80 keeps Vdsat near 0.1 V at the top of the well swing, L=3 for its output conductance on the node} 2870 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -440 0 0 {name=M26 L=0.5 W=8 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -440 0 0 {name=M26 L=0.6 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -179,7 +179,7 @@ C {lab_pin.sym} 180 -440 0 0 {name=l73 lab=vcn}
 C {lab_pin.sym} 220 -440 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 220 -410 0 1 {name=l75 lab=lsn}
 T {level-shift sink cascode, matches the vgln reference} 270 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -440 0 0 {name=M27 L=4 W=16 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 720 -440 0 0 {name=M27 L=3.5 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -188,7 +188,7 @@ C {lab_pin.sym} 740 -470 0 1 {name=l76 lab=lsn}
 C {lab_pin.sym} 700 -440 0 0 {name=l77 lab=vgln}
 C {lab_pin.sym} 740 -440 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 740 -410 0 1 {name=l79 lab=vss}
-T {level-shift sink, L=4 for matching, same device as the vgln reference} 790 -460 0 0 0.2 0.2 {}
+T {level-shift sink, L=3.5 for matching, same device as the vgln reference} 790 -460 0 0 0.2 0.2 {}
 C {regamp.sym} 1240 -440 0 0 {name=x21}
 C {lab_pin.sym} 1140 -530 0 0 {name=l80 lab=vreg}
 C {lab_pin.sym} 1140 -510 0 0 {name=l81 lab=xn}

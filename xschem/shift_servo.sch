@@ -31,7 +31,7 @@ C {lab_pin.sym} 720 70 0 1 {name=l5 sig_type=std_logic lab=well}
 C {lab_pin.sym} 720 130 0 1 {name=l6 sig_type=std_logic lab=lsin}
 C {lab_pin.sym} 700 100 0 0 {name=l7 sig_type=std_logic lab=vss}
 T {RLS: level-shift resistor, same device as in bdota} 810 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 100 0 0 {name=MLK L=0.5 W=8 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 100 0 0 {name=MLK L=0.6 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 1220 100 0 0 {name=l9 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1260 100 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 130 0 1 {name=l11 sig_type=std_logic lab=lk}
 T {MLK: level-shift sink cascode, same device as in bdota} 1330 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 100 0 0 {name=MLN L=4 W=16 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1760 100 0 0 {name=MLN L=3.5 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
