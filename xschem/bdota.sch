@@ -222,7 +222,7 @@ T {drives both MB gates; vgi joins the integral node of every unit on the node} 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 40 0 0 {name=C5 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1240 10 0 1 {name=l110 lab=gcp}
 C {lab_pin.sym} 1240 70 0 1 {name=l111 lab=vddl}
-T {MC gate to vddl: the regulate loop's dominant pole, and vddl steps leave VSD alone} 1280 20 0 0 0.2 0.2 {}
+T {MC gate to vddl: the regulate loop's dominant pole, returned to vddl so that VSD holds through vddl steps slower than the loop} 1280 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 40 0 0 {name=C25 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1760 10 0 1 {name=l112 lab=gcn}
 C {lab_pin.sym} 1760 70 0 1 {name=l113 lab=vddl}
