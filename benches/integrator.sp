@@ -11,9 +11,9 @@ xunit inp inn outp outn vgmb vgi vreg vcm vgls vgln ibn vcn ibreg ibcm vbp vcp v
 
 * node L's capacitor and series resistor, per side
 xcp outp zp sky130_fd_pr__cap_mim_m3_1 w=127.45 l=127.45
-xrp zp 0 0 sky130_fd_pr__res_generic_nd w=5 l=10.47
+xrp zp 0 0 sky130_fd_pr__res_generic_nd w=20 l=41.75
 xcn outn zn sky130_fd_pr__cap_mim_m3_1 w=127.45 l=127.45
-xrn zn 0 0 sky130_fd_pr__res_generic_nd w=5 l=10.47
+xrn zn 0 0 sky130_fd_pr__res_generic_nd w=20 l=41.75
 
 .control
 foreach range 0 1
