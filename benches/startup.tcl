@@ -8,11 +8,13 @@ foreach path [list $kit $register] {
     if {![file readable $path]} { error "cannot read $path (make register)" }
 }
 
-# Schedule in us: supply ramp, reset release, two clock bursts, and the end of the settling window
+# Schedule in us: supply ramp, reset release, two clock bursts, and the end of the settling window.
+# The record runs 10 us past the last load, since a range change reaches the bias lines over
+# about a microsecond and the ladder nodes answer after that.
 set ramp_end 1.0
 set release 2.0
 set window_end 58.0
-set stop 61.0
+set stop 70.0
 set edges {3 4 5 58 59 60}
 
 # Loads on a clock edge: {edge code rng}, rng as "range" or "other". The first sets the trim that

@@ -67,7 +67,16 @@ C {lab_pin.sym} 1200 620 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 660 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1200 700 0 1 {name=l39 sig_type=std_logic lab=vddl_hold}
 T {vddl regulator} 1210 570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 180 0 1 {name=l38 sig_type=std_logic lab=rng}
+C {lab_pin.sym} 300 180 0 1 {name=l38 sig_type=std_logic lab=rng_slow}
 C {lab_pin.sym} 300 220 0 1 {name=l39 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1200 200 0 1 {name=l40 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1200 240 0 1 {name=l41 sig_type=std_logic lab=vcp}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 100 0 0 {name=RRG L=440 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 70 0 1 {name=l42 sig_type=std_logic lab=rng}
+C {lab_pin.sym} 1800 130 0 1 {name=l43 sig_type=std_logic lab=rng_slow}
+C {lab_pin.sym} 1780 100 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {RRG: 0.5 Mohm, with CRG about 1 us on rng into the mirrors} 1890 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 100 0 0 {name=CRG W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2300 70 0 1 {name=l45 sig_type=std_logic lab=rng_slow}
+C {lab_pin.sym} 2300 130 0 1 {name=l46 sig_type=std_logic lab=vss}
+T {CRG: 2 pF. vbp needs about 1 us to follow a range step, so the regamp tail current must rise no faster, or it starves the fold and the ladder nodes collapse} 2390 80 0 0 0.2 0.2 {}
