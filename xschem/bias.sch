@@ -79,4 +79,4 @@ T {RRG: 0.5 Mohm, with CRG about 1 us on rng into the mirrors} 1890 80 0 0 0.2 0
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 100 0 0 {name=CRG W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2300 70 0 1 {name=l45 sig_type=std_logic lab=rng_slow}
 C {lab_pin.sym} 2300 130 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {CRG: 2 pF. vbp needs about 1 us to follow a range step, so the regamp tail current must rise no faster, or it starves the fold and the ladder nodes collapse} 2390 80 0 0 0.2 0.2 {}
+T {CRG: 2 pF. The regamp tail current must rise no faster than vbp follows a range step (about 1 us), or it starves the fold and the ladder nodes collapse} 2390 80 0 0 0.2 0.2 {}
