@@ -75,8 +75,8 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1800 100 0 0 {name=RRG L=440 model=res_hig
 C {lab_pin.sym} 1800 70 0 1 {name=l42 sig_type=std_logic lab=rng}
 C {lab_pin.sym} 1800 130 0 1 {name=l43 sig_type=std_logic lab=rng_slow}
 C {lab_pin.sym} 1780 100 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {RRG: 0.5 Mohm, with CRG about 1 us on rng into the mirrors} 1890 80 0 0 0.2 0.2 {}
+T {RRG: 0.44 Mohm at tt, with CRG 0.73 to 1.09 us on rng into the mirrors over the corners} 1890 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 100 0 0 {name=CRG W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2300 70 0 1 {name=l45 sig_type=std_logic lab=rng_slow}
 C {lab_pin.sym} 2300 130 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {CRG: 2 pF. The regamp tail current must rise no faster than vbp follows a range step (about 1 us), or it starves the fold and the ladder nodes collapse} 2390 80 0 0 0.2 0.2 {}
+T {CRG: 2.1 pF. The regamp tail current must rise no faster than vbp follows a range step (about 1 us), or it starves the fold and the ladder nodes collapse} 2390 80 0 0 0.2 0.2 {}

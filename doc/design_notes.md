@@ -213,29 +213,33 @@ those of `signoff/reelf.toml`.
   degrees at 1.2 MHz at ff_hot (stab bench).
 - **A range change forward-biased the wells by 0.6 to 0.8 V.** Once rng raised the regulate
   amplifiers' current, the start-up bench's last load (code 6, from the 1 MHz to the 500 kHz range)
-  gave 0.600, 0.695 and 0.789 V at ff_hot, tt and ss_cold, 0.6 to 0.8 us after the load
-  (schematic). The switch on ibreg doubles every regamp tail within about 50 ns, but the matching
-  3.2 uA out of vbp has to move the gates of all forty fold sources, and vbp took about 1.5 us to
-  fall its 66 mV at ff_hot. Until it does, each tail draws more than its fold sources give, so the
-  folded nodes fell from 1.6 to 0.6 V and the regamp output pulled MC on. xp dropped to 1.36 V, and
-  when the fold recovered the loop overshot until VSD was zero and MB carried nothing. The core
-  sinks then pulled node 1 down to 0.19 V, each well followed its input through RLS, and vddl rose
-  to 1.89 V as its load went away. The mirrors now see rng through RRG and CRG in the bias cell
-  (0.5 Mohm and 2 pF, about 1 us). The switches order themselves on a slow edge. The vbp switch has
-  its source near vss, while the ibreg switch has its source on ibreg (0.8 V), so on hand decks vbp
-  starts to move at 0.55 V of slowed rng and ibreg at 1.0 V (ff_hot), or 0.7 and 1.35 V (ss_cold).
-  The fold current therefore rises before the tail current, and the tail current falls first. A
-  0.5 us lag already gave the same figure at ff_hot. Note that at ss_cold the tail reaches its
-  500 kHz current only about 5 us after the load, because the ibreg switch conducts fully only near
-  the top of the edge.
-  The bench's record had stopped at 61 us, 1 us after that load and before the nodes recovered, so
-  it now runs to 70 us. Figures from the startup bench on the schematic, worse range:
+  gave 0.600, 0.695 and 0.789 V at ff_hot, tt and ss_cold, 0.6 to 0.8 us after the load (schematic).
+  The switch on ibreg doubles every regamp tail within about 50 ns, but the matching 3.2 uA out of
+  vbp has to move the gates of every fold source, and vbp took about 1.5 us to fall its 66 mV
+  at ff_hot. Until it does, each tail draws more than its fold sources give, so the folded nodes
+  fell from 1.6 to 0.6 V and the regamp output pulled MC on. xp dropped to 1.36 V, and when the fold
+  recovered the loop overshot until VSD was zero and MB carried nothing. The core sinks then pulled
+  node 1 down to 0.19 V, each well followed its input through RLS, and vddl rose to 1.89 V as its
+  load went away. The mirrors now see rng through RRG and CRG in the bias cell (0.44 Mohm and 2.1 pF
+  at tt, a lag of 0.73 us at ff_hot and 1.09 us at ss_cold). The switches order themselves on a slow
+  edge. The vbp switch has its source near vss, while the ibreg switch has its source on ibreg
+  (0.8 V), so on hand decks vbp starts to move at 0.55 V of slowed rng and ibreg at 1.0 V (ff_hot), or
+  0.7 and 1.35 V (ss_cold). The fold current therefore rises before the tail current, and the tail
+  current falls first. A 0.5 us lag of ideal parts already gave the same figure at ff_hot. Note that
+  at ss_cold the tail reaches its 500 kHz current only about 5 us after the load, because the ibreg
+  switch conducts fully only near the top of the edge. The bench's record had stopped at 61 us, 1 us
+  after that load and before the nodes recovered, so it now runs to 70 us. Figures from the startup
+  bench on the schematic, worse range:
 
   | Corner | startup | Start-up window | Code loads, before | Code loads, now |
   |---|---|---|---|---|
   | ff_hot | 26.4 us | 0.188 V | 0.600 V | 0.201 V |
   | tt | 28.3 us | 0.113 V | 0.695 V | 0.190 V |
   | ss_cold | 34.0 us | 0.085 V | 0.789 V | 0.160 V |
+
+  The startup row read 26.4, 30.5 and 39.2 us before the change. The start-up window does not see a range
+  change, and we have not traced the difference at tt and ss_cold, since the bias start moves by
+  several microseconds from one run to the next (see the start-up time above).
 
   The worst load is now the step from code 24 to 5 at 58 us. VSD halves, the MB currents fall at
   once while the core sinks follow the replica, so node 1's common mode dips by 0.12 V, and vddl
