@@ -18,15 +18,17 @@ set stop 70.0
 set edges {3 4 5 58 59 60}
 
 # Loads on a clock edge: {edge code rng}, rng as "range" or "other". The first sets the trim that
-# the filter settles to; the tail's two make every code bit and rng toggle at the pins.
-set loads {{4 24 range} {58 5 range} {60 6 other}}
+# the filter settles to; the tail's two make every code bit and rng toggle at the pins. The
+# second drops to code 0 on the other range, which on the 1 MHz deck is the steepest fall of VSD
+# a load can give from code 24, and a falling VSD is what pulls the wells down.
+set loads {{4 24 range} {58 0 other} {60 7 range}}
 
 # Pin reads: {label time code rng}, after reset and after each load
 set reads {
     {reset 3.9 16 0}
     {load1 57.9 24 range}
-    {load2 59.9 5 range}
-    {load3 60.9 6 other}
+    {load2 59.9 0 other}
+    {load3 60.9 7 range}
 }
 
 # The MB wells, two a unit
@@ -141,6 +143,8 @@ foreach well $wells {
     lappend names w$index
     incr index
 }
+# Gear integration, since with the trapezoidal rule ngspice stopped at 6.27 us of the 500 kHz deck
+# at ss_cold (timestep too small at the body node of an iref mirror) while the bias was starting
 foreach range {0 1} {
     set body "[bench::fixture_free_pins]
 vsp sp mid 0
@@ -149,6 +153,7 @@ xtrim clk rst_n load code_in4 code_in3 code_in2 code_in1 code_in0 rng_in $pins v
 .include $register
 .include $kit
 [drives $range]
+.option method=gear
 .control
 save outp outn vdd xdut.vddl xdut.vreg $pins $wells
 alterparam ramp = 1

@@ -80,3 +80,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 100 0 0 {name=CRG W=32 L=32 MF=1 model=ca
 C {lab_pin.sym} 2300 70 0 1 {name=l45 sig_type=std_logic lab=rng_slow}
 C {lab_pin.sym} 2300 130 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {CRG: 2.1 pF. The regamp tail current must rise no faster than vbp follows a range step (about 1 us), or it starves the fold and the ladder nodes collapse} 2390 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 400 0 0 {name=CVR W=70 L=70 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1800 370 0 1 {name=l47 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 1800 430 0 1 {name=l48 sig_type=std_logic lab=vddl}
+T {CVR: 10 pF from vreg to vddl, so a code or range load moves VSD over about 0.3 us instead of 40 ns. A faster fall cuts the MB currents before the core sinks follow, and the ladder nodes and the wells drop by up to 0.5 V. Bottom plate on vddl, so vddl steps still leave VSD alone} 1890 380 0 0 0.2 0.2 {}

@@ -241,10 +241,45 @@ those of `signoff/reelf.toml`.
   change, and we have not traced the difference at tt and ss_cold, since the bias start moves by
   several microseconds from one run to the next (see the start-up time above).
 
-  The worst load is now the step from code 24 to 5 at 58 us. VSD halves, the MB currents fall at
-  once while the core sinks follow the replica, so node 1's common mode dips by 0.12 V, and vddl
-  rises by 40 mV as its load drops (ff_hot). The start-up window's 0.188 V at ff_hot comes at
+  After this fix the worst load was the step from code 24 to 5 at 58 us. VSD halves, the MB currents
+  fall at once while the core sinks follow the replica, so node 1's common mode dips by 0.12 V, and
+  vddl rises by 40 mV as its load drops (ff_hot). The start-up window's 0.188 V at ff_hot comes at
   0.26 us, during the supply ramp itself.
+- **A steep fall of VSD on a load forward-biased the wells by 0.53 V.** Ten mismatch seeds of the
+  start-up bench at ff_hot gave 0.426 V in sample 7, whose register had missed the range at the
+  first load, so that its load at 58 us went from code 24 on the 1 MHz range to code 5 on the
+  500 kHz range. The nominal filter does the same on that load. A hand deck of the bench with that load
+  taken to code 0 on the 500 kHz range gave 0.529 V at ff_hot (schematic). The string moved VSD from
+  0.122 to 0.031 V in 40 ns (10 to 90 %), so the MB currents fell at once while the core sinks
+  followed the replica. The sinks pulled node 1's common mode down by 0.50 V, the wells followed
+  through RLS, and vddl rose by 83 mV as its load dropped. CVR, a 10 pF MIM from vreg to vddl in the
+  bias cell, now spreads the step over 0.35 us. On the same hand deck, with an ideal 10 pF, node 1
+  dips by 32 mV, vddl rises by 42 mV and the worst well sees 0.119 V, or 0.118 V for a load from
+  code 31. The capacitor returns to vddl, so a vddl step still leaves VSD alone. The bench's second
+  load now goes to code 0 on the other range, so the row covers the steepest fall a load can give
+  from code 24. Figures from the startup bench on the schematic with both fixes and the new loads
+  (Gear integration, see Benches):
+
+  | Corner | startup | Start-up window | Code loads, 1 MHz deck | Code loads, 500 kHz deck |
+  |---|---|---|---|---|
+  | ff_hot | 26.4 us | 0.178 V | 0.129 V | 0.084 V |
+  | tt | 30.5 us | 0.109 V | 0.112 V | 0.086 V |
+  | ss_cold | 38.6 us | 0.086 V | 0.115 V | 0.093 V |
+
+  Every pm row stays met with CVR (stab bench, schematic, degrees, before CVR and with it):
+
+  | Row | ff_hot | ss_cold |
+  |---|---|---|
+  | pm_regulate | 60.2, 60.0 | 60.5, 60.1 |
+  | pm_cmfb | 65.3, 67.0 | 67.4, 75.4 |
+  | pm_vddl | 53.0, 56.3 | 67.0, 68.3 |
+  | pm_replica | 47.0, 48.1 | 53.1, 48.8 |
+  | pm_servo_input | 50.1, 50.5 | 65.2, 63.8 |
+  | pm_servo_well | 93.1, 93.1 | 89.9, 90.4 |
+
+  The kick bench's drifts stay at 1 uV or less at both corners, and the op bench at tt gives the
+  same nominal rows to the printed digit (mb_margin 56.2 mV, cmfb_range 362.2 mV, well_headroom
+  44.3 mV).
 
 ## Filter
 
@@ -528,6 +563,11 @@ for node L's four readers. The two nearly cancel (both figures are estimates).
   run side by side as four single-threaded ngspice runs (91 s wall at tt alone, same margins). A cm bench that
   set the pins with alter instead of alterparam and reset was tried and dropped: every operating
   point still needs gmin stepping, so it was no faster, and its alter lines did not parse.
+- **Start-up deck stopped at ss_cold.** With CVR in the bias cell, ngspice stopped the 500 kHz deck
+  at 6.27 us at ss_cold with its timestep too small at the body node of an iref mirror (MR3),
+  while the bias was still starting. The same deck ran through with CVR at 71 um instead of 70, or
+  with Gear integration, so it is the trapezoidal rule's step control and not the circuit. Both
+  start-up decks now use `method=gear`.
 - **Garbled and stale figures.** ngspice notes on stderr split an echoed line in a shared log, and a
   failed `let` kept its old value, which the error scan missed because `\b` is a backspace in Tcl's
   regular expressions. Command benches now keep stdout and stderr apart and scan both with `\y`.
@@ -809,6 +849,14 @@ three times as long (42 s against 17.6 s for one AC sweep at tt, responses withi
   whole-filter ngspice takes about 0.5 GB. CI runs alone.
 
 ## Open
+
+- **Register pins under mismatch.** The start-up bench with ten seeds at ff_hot (schematic, with the
+  range lag and before CVR) read wrong bits at the filter's pins in eight seeds, 1 to 6 bits each,
+  while the nominal run reads none. In sample 10 the load at 58 us left bits 2 and 0 low where
+  code 5 sets them. In sample 7 the first load left the 1 MHz deck at the reset code and the
+  500 kHz deck on the 1 MHz range. The seeds also vary the kit's standard cells of the register,
+  whose devices are near minimum size. We have not traced it, and startup_pins judges the
+  nominal run only.
 
 - **Unit offset.** The offset bench gives 14.8 mV (1 MHz range) and 18.2 mV (500 kHz range) at
   one sigma over its ten seeds on the present schematic, against 5 mV (12.9 and 15.9 mV were
