@@ -213,23 +213,23 @@ those of `signoff/reelf.toml`.
   degrees at 1.2 MHz at ff_hot (stab bench).
 - **A range change forward-biased the wells by 0.6 to 0.8 V.** Once rng raised the regulate
   amplifiers' current, the start-up bench's last load (code 6, from the 1 MHz to the 500 kHz range)
-  gave 0.600, 0.695 and 0.789 V at ff_hot, tt and ss_cold, 0.6 to 0.8 us after the load (schematic).
-  The switch on ibreg doubles every regamp tail within about 50 ns, but the matching 3.2 uA out of
-  vbp has to move the gates of every fold source, and vbp took about 1.5 us to fall its 66 mV
-  at ff_hot. Until it does, each tail draws more than its fold sources give, so the folded nodes
-  fell from 1.6 to 0.6 V and the regamp output pulled MC on. xp dropped to 1.36 V, and when the fold
-  recovered the loop overshot until VSD was zero and MB carried nothing. The core sinks then pulled
-  node 1 down to 0.19 V, each well followed its input through RLS, and vddl rose to 1.89 V as its
-  load went away. The mirrors now see rng through RRG and CRG in the bias cell (0.44 Mohm and 2.1 pF
-  at tt, a lag of 0.73 us at ff_hot and 1.09 us at ss_cold). The switches order themselves on a slow
-  edge. The vbp switch has its source near vss, while the ibreg switch has its source on ibreg
-  (0.8 V), so on hand decks vbp starts to move at 0.55 V of slowed rng and ibreg at 1.0 V (ff_hot), or
-  0.7 and 1.35 V (ss_cold). The fold current therefore rises before the tail current, and the tail
-  current falls first. A 0.5 us lag of ideal parts already gave the same figure at ff_hot. Note that
-  at ss_cold the tail reaches its 500 kHz current only about 5 us after the load, because the ibreg
-  switch conducts fully only near the top of the edge. The bench's record had stopped at 61 us, 1 us
-  after that load and before the nodes recovered, so it now runs to 70 us. Figures from the startup
-  bench on the schematic, worse range:
+  gave 0.600, 0.695 and 0.789 V at ff_hot, tt and ss_cold, 0.6 to 0.8 us after the load
+  (schematic). The switch on ibreg doubles every regamp tail within about 50 ns, but the matching
+  3.2 uA out of vbp has to move the gates of every fold source, and vbp took about 1.5 us to fall
+  its 66 mV at ff_hot. Until it does, each tail draws more than its fold sources give, so the
+  folded nodes fell from 1.6 to 0.6 V and the regamp output pulled MC on. xp dropped to 1.36 V, and
+  when the fold recovered the loop overshot until VSD was zero and MB carried nothing. The core
+  sinks then pulled node 1 down to 0.19 V, each well followed its input through RLS, and vddl rose
+  to 1.89 V as its load went away. The mirrors now see rng through RRG and CRG in the bias cell
+  (0.44 Mohm and 2.1 pF at tt, a lag of 0.73 us at ff_hot and 1.09 us at ss_cold). The switches
+  order themselves on a slow edge. The vbp switch has its source near vss, while the ibreg switch
+  has its source on ibreg (0.8 V), so on hand decks vbp starts to move at 0.55 V of slowed rng and
+  ibreg at 1.0 V (ff_hot), or 0.7 and 1.35 V (ss_cold). The fold current therefore rises before the
+  tail current, and the tail current falls first. A 0.5 us lag of ideal parts already gave the same
+  figure at ff_hot. Note that at ss_cold the tail reaches its 500 kHz current only about 5 us after
+  the load, because the ibreg switch conducts fully only near the top of the edge. The bench's
+  record had stopped at 61 us, 1 us after that load and before the nodes recovered, so it now runs
+  to 70 us. Figures from the startup bench on the schematic, worse range:
 
   | Corner | startup | Start-up window | Code loads, before | Code loads, now |
   |---|---|---|---|---|
@@ -237,9 +237,9 @@ those of `signoff/reelf.toml`.
   | tt | 28.3 us | 0.113 V | 0.695 V | 0.190 V |
   | ss_cold | 34.0 us | 0.085 V | 0.789 V | 0.160 V |
 
-  The startup row read 26.4, 30.5 and 39.2 us before the change. The start-up window does not see a range
-  change, and we have not traced the difference at tt and ss_cold, since the bias start moves by
-  several microseconds from one run to the next (see the start-up time above).
+  The startup row read 26.4, 30.5 and 39.2 us before the change. The start-up window does not see a
+  range change, and we have not traced the difference at tt and ss_cold, since the bias start moves
+  by several microseconds from one run to the next (see the start-up time above).
 
   After this fix the worst load was the step from code 24 to 5 at 58 us. VSD halves, the MB currents
   fall at once while the core sinks follow the replica, so node 1's common mode dips by 0.12 V, and
@@ -247,18 +247,18 @@ those of `signoff/reelf.toml`.
   0.26 us, during the supply ramp itself.
 - **A steep fall of VSD on a load forward-biased the wells by 0.53 V.** Ten mismatch seeds of the
   start-up bench at ff_hot gave 0.426 V in sample 7, whose register had missed the range at the
-  first load, so that its load at 58 us went from code 24 on the 1 MHz range to code 5 on the
-  500 kHz range. The nominal filter does the same on that load. A hand deck of the bench with that load
-  taken to code 0 on the 500 kHz range gave 0.529 V at ff_hot (schematic). The string moved VSD from
-  0.122 to 0.031 V in 40 ns (10 to 90 %), so the MB currents fell at once while the core sinks
+  first load, so that its load at 58 us went from code 24 on the 1 MHz range to code 5 on the 500
+  kHz range. The nominal filter does the same on that load. A hand deck of the bench with that load
+  taken to code 0 on the 500 kHz range gave 0.529 V at ff_hot (schematic). The string moved VSD
+  from 0.122 to 0.031 V in 40 ns (10 to 90 %), so the MB currents fell at once while the core sinks
   followed the replica. The sinks pulled node 1's common mode down by 0.50 V, the wells followed
-  through RLS, and vddl rose by 83 mV as its load dropped. CVR, a 10 pF MIM from vreg to vddl in the
-  bias cell, now spreads the step over 0.35 us. On the same hand deck, with an ideal 10 pF, node 1
-  dips by 32 mV, vddl rises by 42 mV and the worst well sees 0.119 V, or 0.118 V for a load from
-  code 31. The capacitor returns to vddl, so a vddl step still leaves VSD alone. The bench's second
-  load now goes to code 0 on the other range, so the row covers the steepest fall a load can give
-  from code 24. Figures from the startup bench on the schematic with both fixes and the new loads
-  (Gear integration, see Benches):
+  through RLS, and vddl rose by 83 mV as its load dropped. CVR, a 10 pF MIM from vreg to vddl in
+  the bias cell, now spreads the step over 0.35 us. On the same hand deck, with an ideal 10 pF,
+  node 1 dips by 32 mV, vddl rises by 42 mV and the worst well sees 0.119 V, or 0.118 V for a load
+  from code 31. The capacitor returns to vddl, so a vddl step still leaves VSD alone. The bench's
+  second load now goes to code 0 on the other range, so the row covers the steepest fall a load can
+  give from code 24. Figures from the startup bench on the schematic with both fixes and the new
+  loads (Gear integration, see Benches):
 
   | Corner | startup | Start-up window | Code loads, 1 MHz deck | Code loads, 500 kHz deck |
   |---|---|---|---|---|
@@ -849,6 +849,13 @@ three times as long (42 s against 17.6 s for one AC sweep at tt, responses withi
   whole-filter ngspice takes about 0.5 GB. CI runs alone.
 
 ## Open
+
+- **Bias start at ss_cold.** On the start-up bench's 500 kHz deck at ss_cold, vddl is released at
+  about 8 us in one run and at 26 to 29 us in others that differ only in the integration method or
+  in CVR at 70 or 71 um (schematic, hand decks). In the late runs vcn creeps up on the trickle at
+  about 17 mV/us and the mirrors take over only near 0.45 V. The startup row at ss_cold has read
+  34.0 to 39.2 us on the 1 MHz deck and 17.7 to 36.7 us on the 500 kHz deck, so a start that
+  waits on the trickle leaves about 11 us of the 50 us row.
 
 - **Register pins under mismatch.** The start-up bench with ten seeds at ff_hot (schematic, with the
   range lag and before CVR) read wrong bits at the filter's pins in eight seeds, 1 to 6 bits each,
