@@ -266,6 +266,9 @@ those of `signoff/reelf.toml`.
   | tt | 30.5 us | 0.109 V | 0.112 V | 0.086 V |
   | ss_cold | 38.6 us | 0.086 V | 0.115 V | 0.093 V |
 
+  Ten mismatch seeds at ff_hot give 0.176 to 0.183 V in the start-up window and 0.128 to 0.156 V
+  on the loads, with every pin read right.
+
   Every pm row stays met with CVR (stab bench, schematic, degrees, before CVR and with it):
 
   | Row | ff_hot | ss_cold |
@@ -858,12 +861,12 @@ three times as long (42 s against 17.6 s for one AC sweep at tt, responses withi
   waits on the trickle leaves about 11 us of the 50 us row.
 
 - **Register pins under mismatch.** The start-up bench with ten seeds at ff_hot (schematic, with the
-  range lag and before CVR) read wrong bits at the filter's pins in eight seeds, 1 to 6 bits each,
-  while the nominal run reads none. In sample 10 the load at 58 us left bits 2 and 0 low where
-  code 5 sets them. In sample 7 the first load left the 1 MHz deck at the reset code and the
-  500 kHz deck on the 1 MHz range. The seeds also vary the kit's standard cells of the register,
-  whose devices are near minimum size. We have not traced it, and startup_pins judges the
-  nominal run only.
+  range lag, before CVR, trapezoidal integration and the loads 24, 5 and 6) read wrong bits at the
+  filter's pins in eight seeds, 1 to 6 bits each, while the nominal run read none. In sample 10 the
+  load at 58 us left bits 2 and 0 low where code 5 sets them, and in sample 7 the first load left
+  the 1 MHz deck at the reset code. The same ten seeds with CVR, Gear integration and the loads 24,
+  0 and 7 read every pin right. We have not traced which change took the errors away, and
+  startup_pins judges the nominal run only.
 
 - **Unit offset.** The offset bench gives 14.8 mV (1 MHz range) and 18.2 mV (500 kHz range) at
   one sigma over its ten seeds on the present schematic, against 5 mV (12.9 and 15.9 mV were
