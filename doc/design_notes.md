@@ -854,8 +854,8 @@ three times as long (42 s against 17.6 s for one AC sweep at tt, responses withi
 ## Open
 
 - **Bias start at ss_cold.** On the start-up bench's 500 kHz deck at ss_cold, vddl is released at
-  about 8 us in one run and at 26 to 29 us in others that differ only in the integration method or
-  in CVR at 70 or 71 um (schematic, hand decks). In the late runs vcn creeps up on the trickle at
+  about 8 us in one run (trapezoidal, without CVR) and at 26 to 29 us in runs that differ from it
+  only by CVR (70 or 71 um) or by Gear integration (schematic, hand decks). In the late runs vcn creeps up on the trickle at
   about 17 mV/us and the mirrors take over only near 0.45 V. The startup row at ss_cold has read
   34.0 to 39.2 us on the 1 MHz deck and 17.7 to 36.7 us on the 500 kHz deck, so a start that
   waits on the trickle leaves about 11 us of the 50 us row.
