@@ -67,7 +67,20 @@ C {lab_pin.sym} 1200 620 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 660 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1200 700 0 1 {name=l39 sig_type=std_logic lab=vddl_hold}
 T {vddl regulator} 1210 570 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 180 0 1 {name=l38 sig_type=std_logic lab=rng}
+C {lab_pin.sym} 300 180 0 1 {name=l38 sig_type=std_logic lab=rng_slow}
 C {lab_pin.sym} 300 220 0 1 {name=l39 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1200 200 0 1 {name=l40 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1200 240 0 1 {name=l41 sig_type=std_logic lab=vcp}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 100 0 0 {name=RRG L=440 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 70 0 1 {name=l42 sig_type=std_logic lab=rng}
+C {lab_pin.sym} 1800 130 0 1 {name=l43 sig_type=std_logic lab=rng_slow}
+C {lab_pin.sym} 1780 100 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {RRG: 0.44 Mohm at tt, with CRG 0.73 to 1.09 us on rng into the mirrors over the corners} 1890 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 100 0 0 {name=CRG W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2300 70 0 1 {name=l45 sig_type=std_logic lab=rng_slow}
+C {lab_pin.sym} 2300 130 0 1 {name=l46 sig_type=std_logic lab=vss}
+T {CRG: 2.1 pF. The regamp tail current must rise no faster than vbp follows a range step (about 1 us), or it starves the fold and the ladder nodes collapse} 2390 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 400 0 0 {name=CVR W=70 L=70 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1800 370 0 1 {name=l47 sig_type=std_logic lab=vreg}
+C {lab_pin.sym} 1800 430 0 1 {name=l48 sig_type=std_logic lab=vddl}
+T {CVR: 10 pF from vreg to vddl, so a code or range load moves VSD over about 0.3 us instead of 40 ns. A faster fall cuts the MB currents before the core sinks follow, and the ladder nodes and the wells drop by up to 0.5 V. Bottom plate on vddl, so vddl steps still leave VSD alone} 1890 380 0 0 0.2 0.2 {}

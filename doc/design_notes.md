@@ -211,6 +211,78 @@ those of `signoff/reelf.toml`.
   this range needs about 2.6 dB less regulate-amplifier noise.
 - **Replica drain loop at 40.9 degrees.** CC is now 28 x 28 um (1.6 pF), which gives 52.8
   degrees at 1.2 MHz at ff_hot (stab bench).
+- **A range change forward-biased the wells by 0.6 to 0.8 V.** Once rng raised the regulate
+  amplifiers' current, the start-up bench's last load (code 6, from the 1 MHz to the 500 kHz range)
+  gave 0.600, 0.695 and 0.789 V at ff_hot, tt and ss_cold, 0.6 to 0.8 us after the load
+  (schematic). The switch on ibreg doubles every regamp tail within about 50 ns, but the matching
+  3.2 uA out of vbp has to move the gates of every fold source, and vbp took about 1.5 us to fall
+  its 66 mV at ff_hot. Until it does, each tail draws more than its fold sources give, so the
+  folded nodes fell from 1.6 to 0.6 V and the regamp output pulled MC on. xp dropped to 1.36 V, and
+  when the fold recovered the loop overshot until VSD was zero and MB carried nothing. The core
+  sinks then pulled node 1 down to 0.19 V, each well followed its input through RLS, and vddl rose
+  to 1.89 V as its load went away. The mirrors now see rng through RRG and CRG in the bias cell
+  (0.44 Mohm and 2.1 pF at tt, a lag of 0.73 us at ff_hot and 1.09 us at ss_cold). The switches
+  order themselves on a slow edge. The vbp switch has its source near vss, while the ibreg switch
+  has its source on ibreg (0.8 V), so on hand decks vbp starts to move at 0.55 V of slowed rng and
+  ibreg at 1.0 V (ff_hot), or 0.7 and 1.35 V (ss_cold). The fold current therefore rises before the
+  tail current, and the tail current falls first. A 0.5 us lag of ideal parts already gave the same
+  figure at ff_hot. Note that at ss_cold the tail reaches its 500 kHz current only about 5 us after
+  the load, because the ibreg switch conducts fully only near the top of the edge. The bench's
+  record had stopped at 61 us, 1 us after that load and before the nodes recovered, so it now runs
+  to 70 us. Figures from the startup bench on the schematic, worse range:
+
+  | Corner | startup | Start-up window | Code loads, before | Code loads, now |
+  |---|---|---|---|---|
+  | ff_hot | 26.4 us | 0.188 V | 0.600 V | 0.201 V |
+  | tt | 28.3 us | 0.113 V | 0.695 V | 0.190 V |
+  | ss_cold | 34.0 us | 0.085 V | 0.789 V | 0.160 V |
+
+  The startup row read 26.4, 30.5 and 39.2 us before the change. The start-up window does not see a
+  range change, and we have not traced the difference at tt and ss_cold, since the bias start moves
+  by several microseconds from one run to the next (see the start-up time above).
+
+  After this fix the worst load was the step from code 24 to 5 at 58 us. VSD halves, the MB currents
+  fall at once while the core sinks follow the replica, so node 1's common mode dips by 0.12 V, and
+  vddl rises by 40 mV as its load drops (ff_hot). The start-up window's 0.188 V at ff_hot comes at
+  0.26 us, during the supply ramp itself.
+- **A steep fall of VSD on a load forward-biased the wells by 0.53 V.** Ten mismatch seeds of the
+  start-up bench at ff_hot gave 0.426 V in sample 7, whose register had missed the range at the
+  first load, so that its load at 58 us went from code 24 on the 1 MHz range to code 5 on the 500
+  kHz range. The nominal filter does the same on that load. A hand deck of the bench with that load
+  taken to code 0 on the 500 kHz range gave 0.529 V at ff_hot (schematic). The string moved VSD
+  from 0.122 to 0.031 V in 40 ns (10 to 90 %), so the MB currents fell at once while the core sinks
+  followed the replica. The sinks pulled node 1's common mode down by 0.50 V, the wells followed
+  through RLS, and vddl rose by 83 mV as its load dropped. CVR, a 10 pF MIM from vreg to vddl in
+  the bias cell, now spreads the step over 0.35 us. On the same hand deck, with an ideal 10 pF,
+  node 1 dips by 32 mV, vddl rises by 42 mV and the worst well sees 0.119 V, or 0.118 V for a load
+  from code 31. The capacitor returns to vddl, so a vddl step still leaves VSD alone. The bench's
+  second load now goes to code 0 on the other range, so the row covers the steepest fall a load can
+  give from code 24. Figures from the startup bench on the schematic with both fixes and the new
+  loads (Gear integration, see Benches):
+
+  | Corner | startup | Start-up window | Code loads, 1 MHz deck | Code loads, 500 kHz deck |
+  |---|---|---|---|---|
+  | ff_hot | 26.4 us | 0.178 V | 0.129 V | 0.084 V |
+  | tt | 30.5 us | 0.109 V | 0.112 V | 0.086 V |
+  | ss_cold | 38.6 us | 0.086 V | 0.115 V | 0.093 V |
+
+  Ten mismatch seeds at ff_hot give 0.176 to 0.183 V in the start-up window and 0.128 to 0.156 V
+  on the loads, with every pin read right.
+
+  Every pm row stays met with CVR (stab bench, schematic, degrees, before CVR and with it):
+
+  | Row | ff_hot | ss_cold |
+  |---|---|---|
+  | pm_regulate | 60.2, 60.0 | 60.5, 60.1 |
+  | pm_cmfb | 65.3, 67.0 | 67.4, 75.4 |
+  | pm_vddl | 53.0, 56.3 | 67.0, 68.3 |
+  | pm_replica | 47.0, 48.1 | 53.1, 48.8 |
+  | pm_servo_input | 50.1, 50.5 | 65.2, 63.8 |
+  | pm_servo_well | 93.1, 93.1 | 89.9, 90.4 |
+
+  The kick bench's drifts stay at 1 uV or less at both corners, and the op bench at tt gives the
+  same nominal rows to the printed digit (mb_margin 56.2 mV, cmfb_range 362.2 mV, well_headroom
+  44.3 mV).
 
 ## Filter
 
@@ -576,6 +648,11 @@ and neither were the crossings.
   run side by side as four single-threaded ngspice runs (91 s wall at tt alone, same margins). A cm bench that
   set the pins with alter instead of alterparam and reset was tried and dropped: every operating
   point still needs gmin stepping, so it was no faster, and its alter lines did not parse.
+- **Start-up deck stopped at ss_cold.** With CVR in the bias cell, ngspice stopped the 500 kHz deck
+  at 6.27 us at ss_cold with its timestep too small at the body node of an iref mirror (MR3),
+  while the bias was still starting. The same deck ran through with CVR at 71 um instead of 70, or
+  with Gear integration, so it is the trapezoidal rule's step control and not the circuit. Both
+  start-up decks now use `method=gear`.
 - **Garbled and stale figures.** ngspice notes on stderr split an echoed line in a shared log, and a
   failed `let` kept its old value, which the error scan missed because `\b` is a backspace in Tcl's
   regular expressions. Command benches now keep stdout and stderr apart and scan both with `\y`.
@@ -908,6 +985,21 @@ three times as long (42 s against 17.6 s for one AC sweep at tt, responses withi
   whole-filter ngspice takes about 0.5 GB. CI runs alone.
 
 ## Open
+
+- **Bias start at ss_cold.** On the start-up bench's 500 kHz deck at ss_cold, vddl is released at
+  about 8 us in one run (trapezoidal, without CVR) and at 26 to 29 us in runs that differ from it
+  only by CVR (70 or 71 um) or by Gear integration (schematic, hand decks). In the late runs vcn creeps up on the trickle at
+  about 17 mV/us and the mirrors take over only near 0.45 V. The startup row at ss_cold has read
+  34.0 to 39.2 us on the 1 MHz deck and 17.7 to 36.7 us on the 500 kHz deck, so a start that
+  waits on the trickle leaves about 11 us of the 50 us row.
+
+- **Register pins under mismatch.** The start-up bench with ten seeds at ff_hot (schematic, with the
+  range lag, before CVR, trapezoidal integration and the loads 24, 5 and 6) read wrong bits at the
+  filter's pins in eight seeds, 1 to 6 bits each, while the nominal run read none. In sample 10 the
+  load at 58 us left bits 2 and 0 low where code 5 sets them, and in sample 7 the first load left
+  the 1 MHz deck at the reset code. The same ten seeds with CVR, Gear integration and the loads 24,
+  0 and 7 read every pin right. We have not traced which change took the errors away, and
+  startup_pins judges the nominal run only.
 
 - **Unit offset.** The offset bench gives 14.8 mV (1 MHz range) and 18.2 mV (500 kHz range) at
   one sigma over its ten seeds on the present schematic, against 5 mV (12.9 and 15.9 mV were
