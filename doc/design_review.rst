@@ -577,13 +577,36 @@ model and the register, M1 to M8 this one's. Figures are from single-bench runs 
        model/reelf_tt.params (``make model-params`` writes it).
      - ``logic`` row ``model_params_current`` (at most 0.1 %): 0 %. tcltest ``drift-2``.
 
-Both ranges alike
------------------
+Both ranges, start-up and the redrawn tile
+------------------------------------------
 
-A third reading of the signed-off design reran parts of the trim and THD benches with the
-sign-off's own headers and found the 500 kHz range short of the 1 MHz range's margins. B1, B2 and
-P2 are its findings on the ranges. Results are from single-bench runs of ``signoff sim`` on the
-schematic unit, ten seeds where a row takes seeds, since the redrawn cell was not yet extracted.
+Three readers who had no part in the design read the signed-off design (the drawn cell with its
+script, GDS and extraction; the benches and netlists, with reruns of the trim, THD and start-up
+benches; the changed plan), and the plan was fixed. B1 to B3, D1 to D5, P2 and P5 are their
+findings on the ranges, the start-up and the drawing; B4, B5, P1, P3 and P4 belong to power-down
+and offset correction, which are not built yet. The work then changed the plan in these ways:
+
+* MB is pfet_01v8 W=24 L=0.3 (four 6 um fingers, two in each of its wells), and the bias replica's
+  MB gate is held by the regulate amplifier as the replica's drain amplifier, so both ranges keep
+  one MB margin. MC is W=84 L=0.55 with a 4 x 4 um MIM from its gate to vddl, the core sinks are
+  W=192 L=3.5, and the level-shift sink and its cascode are L=3.5 and L=0.6, off the model's bin
+  edges.
+* The regulate amplifier's input pair is W=16 L=1.2, its fold sources W=24 L=5 and its mirror
+  W=4 L=6; its tail carries 8 uA on the 1 MHz range and 16 uA on the 500 kHz range (ibreg and vbp
+  switched by rng). rng reaches the bias mirrors through an RC of about 1 us, and a 10 pF MIM from
+  vreg to vddl spreads a code step over about 0.35 us.
+* At start-up the level-shift sources are held on (vgls at vss) until a comparator sees the
+  level-shift replica's input near vcm with its current present; only then do vgls and vddl come
+  up.
+* bdota is a mirror-image tile of 182 x 161 um. The MB wells hold two-finger islands without
+  dummies; the merged extraction carries each well's whole ps2nw junction as two capacitors.
+* The integrating capacitors' series resistors are 20 um wide n+ diffusion strips, fitted to the
+  lag of the drawn unit's extraction (7.72 ns).
+
+One further reviewer, who had only the specification, the plan and this list, worked the changes
+at the worst corners with small ngspice decks of the kit's devices. G1 to G6 are its findings.
+Figures are from single-bench runs of ``signoff sim`` on the merged extraction of the redrawn
+tile unless a row says schematic or names the clean-clone run.
 
 .. list-table::
    :header-rows: 1
@@ -601,22 +624,120 @@ schematic unit, ten seeds where a row takes seeds, since the redrawn cell was no
      - blocks
      - Regamp sized for offset, with a 2 mV budget at one sigma, and attenuation rows with seeds at
        ff_hot.
-     - ``regamp`` rows, 1.01 to 1.12 mV at tt; ``trim`` rows ``atten_1m_mismatch_hot`` and
-       ``atten_500k_mismatch_hot``, 33.03 and 32.42 dB at the worst seed.
+     - ``regamp`` rows ``regamp_offset_*``, 1.01 to 1.12 mV at tt (schematic); ``trim`` rows
+       ``atten_1m_mismatch_hot`` and ``atten_500k_mismatch_hot``, 33.03 and 32.42 dB at the worst
+       seed (schematic).
    * - B2
      - MB only 17.6 to 20.4 mV above VSD on the 500 kHz range, THD 3 to 5 dB worse than the 1 MHz
-       range's, and the passband 0.46 to 0.81 dB low.
+       range's, the passband 0.46 to 0.81 dB low, and a cutoff measure that would read 0.45 fc on a
+       drooping passband.
      - blocks
-     - One margin on both ranges from a replica gate diode that rng no longer switches; rng raises
-       the regamp current instead.
-     - ``op`` row ``mb_margin``, 53.7 mV at worst; ``thd500k`` row ``thd_500k``, -48.3 dB at
-       worst (ff_hot); ``trim`` rows ``passband_gain_trimmed_1m`` and
-       ``passband_gain_trimmed_500k``, -0.46 dB at worst (ff_hot).
+     - One margin on both ranges; rng raises the regamp current instead. ``measure::cutoff``
+       fails on a passband that droops through -1.0 dB before its band edge.
+     - ``op`` row ``mb_margin``, 53.9 mV at tt (55.0 on the 500 kHz range) and 53.7 mV at worst
+       (ss_cold, schematic); ``thd500k`` row ``thd_500k``, -48.3 dB at worst (ff_hot, schematic);
+       ``trim`` rows ``passband_gain_trimmed_*``, -0.18 and -0.32 dB at tt; tcltests cutoff-12 to
+       cutoff-14.
+   * - B3
+     - At ff_hot the wells sat 0.647 V forward 4.6 us after the ramp and beyond 0.3 V until
+       19.9 us, because a MIM from vgls to vdd held the level-shift sources off while vddl rose;
+       at ss_cold vgls settled after the start-up row said settled.
+     - blocks
+     - The level-shift sources are held on until the replica's input is near vcm, and only then
+       do vgls and vddl come up. Settled includes every MB well within 20 mV of its DC point. A
+       range change first starved the regamp fold (0.6 to 0.8 V forward), fixed by the RC on rng,
+       and a steep code load dropped VSD before the sinks followed (0.53 V), fixed by the vreg
+       MIM.
+     - ``startup`` rows ``startup_forward`` (at most 0.3 V at every corner) and ``startup``:
+       0.178 V and 26.4 us at ff_hot, 0.115 V and 38.6 us at ss_cold (schematic).
+   * - D1
+     - The regamp and CMFB input pairs were single islands with the reference device on both
+       diffusion ends, 6.6 mV of drawn stress that no simulation saw.
+     - blocks
+     - Identical one- or two-finger islands in ABBA order with a dummy at every diffusion end; a
+       unit bench with every finger's drawn sa and sb.
+     - ``signoff run signoff/bdota.toml`` row ``stress_offset``, 0.119 mV at worst (ff_hot).
+   * - D2
+     - Magic gives an n-well its area term only, 9 fF where the ps2nw junction gives 25 fF.
+     - margin
+     - The finger merge puts each well's whole junction, area and perimeter, into the simulated
+       extraction as capacitors (the sign-off takes no diode there; pending
+       ``well_junction_diode``).
+     - tcltests in ``tests/fingers.test`` against the kit's diode (within 0.3 % at three corners);
+       ``integrator`` rows.
+   * - D3
+     - The wells were wired out to a trunk field, 83 fF each.
+     - blocks
+     - Each well wired locally to its RLS end and its MB pair.
+     - ``bdota.toml`` row ``well_wiring``, 19.45 fF; ``integrator`` rows ``integrator_lag`` and
+       ``integrator_lead``, -0.43 to +0.43 degree over the three corners after the ladder refit.
+   * - D4
+     - The halves were not mirror images (12.95 against 0.45 fF on one twin coupling, 15 % on the
+       core sink nets).
+     - margin
+     - Mirror halves about the centre line, each half's inner nets in their own channel.
+     - ``bdota.toml`` rows ``twin_total``, 2.01 %, and ``twin_coupling``, 1.79 %.
+   * - D5
+     - MB drawn at 6.25 um fingers against 5 um in the schematic, MB on a bin edge, no ring
+       around the MB quad.
+     - margin
+     - The schematic holds every drawn W and nf, lengths off the bin edges, a ptap ring around the
+       quad. The bias replica copies MB as drawn.
+     - LVS in ``bdota.toml``, and a count of the extraction's fingers against the schematic;
+       ``op`` rows on the extraction.
    * - P2
      - A 50 mV margin at the 500 kHz range's smallest VSD raises gds/gmb to about 6, so the regamp's
        noise and offset count about 2.5 times more there.
      - blocks
-     - The regamp tail doubles to 16 uA on the 500 kHz range (ibreg 10 uA), and its offset is
-       budgeted at 2 mV. Forward bias with the tone runs with seeds at ff_hot.
-     - ``noise`` rows ``dr_1m`` and ``dr_500k``, 53.0 and 51.5 dB at tt; ``op`` row
-       ``mb_triode_mismatch``, 35.6 mV at the worst seed; ``thd`` row ``vfwd_hot_mismatch``.
+     - The regamp tail doubles on the 500 kHz range and its offset is budgeted at 2 mV. Forward
+       bias with the tone runs with seeds at ff_hot.
+     - ``noise`` rows ``dr_1m`` and ``dr_500k``, 53.0 and 51.5 dB at tt (schematic); ``thd`` row
+       ``vfwd_hot_mismatch``, 0.253 V at the worst seed (schematic).
+   * - P5
+     - vgmb and vgi join five, two and three units per node, so they cannot run through ten
+       abutting tiles; the cell was 150 x 358 um.
+     - blocks
+     - Only the global lines run through; vgmb, vgi and the signal ports leave on the top or
+       bottom edge; at most 30,000 um2.
+     - ``bdota.toml`` row ``area``, 29,302 um2. LVS of the assembled filter waits for the
+       assembly.
+   * - G1
+     - The drawn stress of M5's shared diffusion lowers both wells by 92.8 mV against an
+       unstressed replica source; with the tone at ff_hot a well would reach about 0.37 V forward.
+     - blocks
+     - None yet: the bias cell is not drawn. Its replica source must be drawn as M5 is, and the
+       stress bench must show the wells in their window with both drawn.
+     - Open, pending ``bias_replica_stress``; ``stress`` bench prints the shift
+       (``stress_well_shift_mv``).
+   * - G2
+     - At ff_hot on the 500 kHz range at code 0 the regulate amplifier's output has about 0.4 V
+       below vdd, which its fold source nearly uses up, so the loop gain falls (12 to 93 in the
+       reviewer's deck, with cascodes of its own choice).
+     - margin
+     - None: the project's unit keeps its output in range and its gain there.
+     - ``op`` row ``regamp_high``, 30.4 mV at ff_hot (schematic); ``integrator`` row
+       ``integrator_dc_gain``, 60.4 dB at ff_hot over codes 0 and 31 of both ranges.
+   * - G3
+     - The regulate loop's unity gain may fall below 35 MHz at ff_hot (22 to 31 MHz in the
+       reviewer's deck); MC's own gate capacitance, not the 4 x 4 um MIM, sets its pole.
+     - margin
+     - None: the margin is judged on the unit.
+     - ``stab`` row ``pm_regulate``, 60.0 degrees at ff_hot and 60.1 at ss_cold (schematic).
+   * - G4
+     - The kit's diffusion resistor has no contact heads. Two heads of one contact row on a 5 um
+       strip add 27, 44 and 10 ohm at tt, ss_cold and ff_hot, 0.12 to 0.61 degree of lead.
+     - margin
+     - The strips are 20 um wide, which quarters the heads; the drawn body is to be shortened by
+       the typical head when the filter is assembled.
+     - Open, pending ``series_resistor_heads``.
+   * - G5
+     - A 20 mV vddl step with a 1 ns edge moves VSD by 3.9 to 6.5 mV before the loop recovers.
+     - minor
+     - The MC gate capacitor's comment now claims only steps slower than the loop.
+     - None.
+   * - G6
+     - The ladder's MIMs take about 107,000 um2 against the plan's 69,000 um2, so ten tiles and
+       the MIMs reach 0.40 mm2 before tunestr, bias and dcoc.
+     - minor
+     - None yet: the budget is judged when the filter is assembled.
+     - None.
