@@ -833,6 +833,30 @@ whose wells carry neither the junction nor the wiring, while each drawn well nod
 junction and about 19.3 fF of wiring. Their lead must be refitted on this extraction. No other
 bench and no other corner was run on this tile.
 
+The ladder was then refitted on this extraction by the method under Filter. The unit bench
+(`benches/unit_op.sp` run by hand with the merged extraction in place of the schematic cell, tt,
+code 16) gives g = 127.17 uS, cin = 302.6 fF and cout = 311.4 fF, where the schematic gives 124.4
+uS, 231 and 238 fF; the extra capacitance is the wells' junction and wiring and the drawn output
+nets. The fit to the integrator bench's logs at the three corners gives 7.72 ns of lag. With 5 um
+strips the integrator bench read -0.41 to +0.41 degree. The strips are now 20 um wide (233 to
+250 ohm, L = 38.95 to 41.75 um), because the kit's diffusion resistor has no contact heads, and a
+head of one contact row across a 5 um strip is 27 ohm at tt and 44 ohm at ss_cold for the pair,
+about 0.3 degree of lead that moves with the process corner (pending `series_resistor_heads`). At
+20 um the heads are a quarter of that. The refit with 20 um strips reads (integrator bench,
+extracted):
+
+| Corner | Phase error, least to largest (degree) | DC gain (dB) |
+|---|---|---|
+| tt | -0.25 to +0.04 | 63.1 |
+| ss_cold | -0.43 to -0.24 | 60.4 |
+| ff_hot | -0.09 to +0.43 | 60.4 |
+
+The spread is wider than on the previous tile (-0.27 to +0.26) because the unit's lag now moves
+more with the corner: the regulate loop's part grows at ff_hot with the shorter MB and the larger
+MC, and the diffusion resistor's lead cannot follow it. The trim bench at tt then gave -0.95 and
++0.49 % of cutoff error at codes 16 and 13, 33.02 and 33.14 dB of attenuation, and -0.18 and
+-0.32 dB of passband gain (extracted).
+
 The previous tile, at the earlier sizes, gave these figures with its own ladder:
 
 | Bench, corner | Figure | First drawing | Previous tile |
