@@ -853,7 +853,7 @@ extracted):
 
 The spread is wider than on the previous tile (-0.27 to +0.26) because the unit's lag now moves
 more with the corner: the regulate loop's part grows at ff_hot with the shorter MB and the larger
-MC, and the diffusion resistor's lead cannot follow it. The trim bench at tt then gave -0.95 and
+MC, and the diffusion resistor's lead cannot follow it. The trim bench at tt with the 5 um strips gave -0.95 and
 +0.49 % of cutoff error at codes 16 and 13, 33.02 and 33.14 dB of attenuation, and -0.18 and
 -0.32 dB of passband gain (extracted).
 
