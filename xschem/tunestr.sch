@@ -35,7 +35,7 @@ C {lab_pin.sym} 580 -1100 0 0 {name=l6 lab=istr}
 C {lab_pin.sym} 620 -1070 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 620 -1100 0 0 {name=l8 lab=vss}
 T {diode unit, L=4 keeps the copies close despite Vds, 5 uA} 640 -1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -800 0 0 {name=M3 L=4 W=4.72 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 -800 0 0 {name=M3 L=4 W=4.24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -43,8 +43,8 @@ C {lab_pin.sym} 320 -830 0 0 {name=l9 lab=sink_full}
 C {lab_pin.sym} 280 -800 0 0 {name=l10 lab=istr}
 C {lab_pin.sym} 320 -770 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 320 -800 0 0 {name=l12 lab=vss}
-T {0.59 of istr, all of the 500 kHz range's string current} 340 -810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -950 0 0 {name=M4 L=0.5 W=4.72 nf=1 mult=1
+T {0.53 of istr, all of the 500 kHz range's string current; centres that range's trim codes on the 1 MHz range's} 340 -810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -950 0 0 {name=M4 L=0.5 W=4.24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 280 -950 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 320 -920 0 0 {name=l15 lab=sink_full}
 C {lab_pin.sym} 320 -950 0 0 {name=l16 lab=vss}
 T {always on, sized with its sink} 340 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -800 0 0 {name=M5 L=4 W=3.28 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 -800 0 0 {name=M5 L=4 W=3.76 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -61,8 +61,8 @@ C {lab_pin.sym} 620 -830 0 0 {name=l17 lab=sink_half}
 C {lab_pin.sym} 580 -800 0 0 {name=l18 lab=istr}
 C {lab_pin.sym} 620 -770 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 620 -800 0 0 {name=l20 lab=vss}
-T {the other 0.41 of istr} 640 -810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -950 0 0 {name=M6 L=0.5 W=3.28 nf=1 mult=1
+T {the other 0.47 of istr} 640 -810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -950 0 0 {name=M6 L=0.5 W=3.76 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
