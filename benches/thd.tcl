@@ -1,14 +1,14 @@
 # thd: THD and well forward bias at the trimmed code; with the argument 500k, THD on the 500 kHz
-# range at the same fraction of its cutoff
+# range at the same fraction of its cutoff; with wells, the full-scale tone at the cutoff alone
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach file {bench measure trim search} { source [file join $root tcl $file.tcl] }
 
 set wells {wellp welln}
 
 # One tone through the filter; returns {dt vd forward headroom} over the record
-proc tone {name range code frequency amplitude settle periods} {
+proc tone {name range code frequency amplitude settle periods {points 400}} {
     set stop [expr {$settle + $periods / $frequency}]
-    set step [expr {1.0 / $frequency / 400}]
+    set step [expr {1.0 / $frequency / $points}]
     set body [bench::fixture]
     append body "
 vsp sp mid dc 0 sin(0 $amplitude $frequency)
@@ -70,11 +70,23 @@ if {$argv eq "500k"} {
     bench::figure cpu_s $bench::cpu
     exit 0
 }
-if {$argv ne ""} { error "thd takes no argument or 500k, not '$argv'" }
+if {$argv ni {"" wells}} { error "thd takes no argument, 500k or wells, not '$argv'" }
 
 set code [search::trim 0 1e6]
 lassign $search::responses(0,$code) freqs gains
-set fc [measure::cutoff $freqs $gains]
+
+# full scale at the input, at the cutoff where node 1 swings most: the wells' worst case.
+# It runs on its own so that the seeded runs at ff_hot skip the THD tone. A hundred points a
+# period read the same peaks within 10 uV as four hundred, in under half the time.
+if {$argv eq "wells"} {
+    set fc [measure::cutoff $freqs $gains]
+    lassign [tone tonefc 0 $code $fc 0.125 25e-6 8 100] dtfc vdfc fwdfc roomfc
+    bench::figure vfwd_max_v $fwdfc
+    bench::figure well_room_min_v $roomfc
+    bench::figure code $code
+    bench::figure cpu_s $bench::cpu
+    exit 0
+}
 
 # 0.25 V peak differential at the output, from the AC gain source-to-output at 200 kHz
 set gain [expr {10.0 ** ([measure::gain_at $freqs $gains 200e3] / 20.0)}]
@@ -82,13 +94,8 @@ set amplitude [expr {0.125 / $gain}]
 lassign [tone tone200k 0 $code 200e3 $amplitude 25e-6 4] dt vd fwd200 room200
 set peak [expr {0.5 * ([tcl::mathfunc::max {*}$vd] - [tcl::mathfunc::min {*}$vd])}]
 
-# full scale at the input, at the cutoff where node 1 swings most: the wells' worst case
-lassign [tone tonefc 0 $code $fc 0.125 25e-6 8] dtfc vdfc fwdfc roomfc
-
 bench::figure thd_db [measure::thd $vd $dt 200e3]
 bench::figure out_peak_v $peak
-bench::figure vfwd_max_v $fwdfc
-bench::figure well_room_min_v $roomfc
 bench::figure vfwd_200k_v $fwd200
 bench::figure well_room_200k_v $room200
 bench::figure code $code
