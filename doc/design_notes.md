@@ -174,6 +174,14 @@ those of `signoff/reelf.toml`.
   sink now carries 0.59 of istr and the switched one 0.41, so the 500 kHz range's VSD is 0.59 of
   the 1 MHz range's at every code. Code 16 is then at +0.2 % on the 500 kHz range and -0.02 % on
   the 1 MHz range (trim bench, tt).
+- **500 kHz range at the end of its codes.** Once both ranges held one MB margin, the 500 kHz
+  range's g at a code rose to about 0.59 of the 1 MHz range's, so it ran fast: code 16 was 13.4 %
+  high at tt, and the trim picked codes 13, 9 and 16 at tt, ss_cold and ff_hot (extracted). At the
+  fastest crossing (ff, -40 C, 1.98 V, resistors high, capacitors low) it needed code 0 and at
+  rhigh_clow_cold code 1, with no code left below (`make crossings`). The always-on sink now carries
+  0.53 of istr (W=4.24 against 3.76, the switches with them). Both ranges then trim to code 16 at
+  tt (-0.96 and -0.90 %, trim bench, extracted), and the crossings pick codes 3 to 28 on both
+  ranges. The trimmed rows do not move, since the code only picks the VSD that the capacitors need.
 
 ## Bias
 
@@ -653,6 +661,17 @@ and neither were the crossings.
   while the bias was still starting. The same deck ran through with CVR at 71 um instead of 70, or
   with Gear integration, so it is the trapezoidal rule's step control and not the circuit. Both
   start-up decks now use `method=gear`.
+- **Whole run over half an hour again.** The rows with ten seeds at ff_hot and the 500 kHz THD row
+  took a clean-clone run to 42 minutes, with other simulations on the machine. Summed over the
+  ngspice runs the spec check needed about 15,600 CPU seconds, 33 minutes on 8 cores at best. Two
+  thirds of each seeded THD run went into the full-scale tone at the cutoff, a 33 us record at a
+  2.5 ns step. The well forward bias with that tone is now a bench of its own (`wells`), so the
+  seeded runs skip the THD tone, and it takes a step of a hundredth of a period: on a seed at
+  ff_hot the worst forward bias and the least headroom agree within 10 uV with four hundred points
+  a period, and the tone takes 110 instead of 300 CPU seconds. The cm bench sets the code and range
+  pins with `alter @vcode0[dc]` and the like instead of `alterparam` and a reset per point, which
+  took a third off each of its 64 operating points by hand; every point still needs gmin stepping,
+  also as the points of a DC sweep, so a sweep gains nothing.
 - **Garbled and stale figures.** ngspice notes on stderr split an echoed line in a shared log, and a
   failed `let` kept its old value, which the error scan missed because `\b` is a backspace in Tcl's
   regular expressions. Command benches now keep stdout and stderr apart and scan both with `\y`.
