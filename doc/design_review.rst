@@ -302,7 +302,9 @@ merged extraction unless marked schematic.
        gds/gmb multiplies the regamp noise (45.9 dB of dynamic range at 55 mV).
      - ``trim`` printed rows ``cutoff_untrimmed_500k``; ``op`` rows ``mb_margin`` and
        ``mb_triode_mismatch``. The 22 mV margin was replaced by the 1 MHz range's (B2), after
-       which code 16 on the 500 kHz range sits 13.8 % high at tt (schematic).
+       which code 16 on the 500 kHz range sat 13.8 % high at tt (schematic) and the fastest
+       crossing needed code 0; the share is now 0.53, and both ranges trim to code 16 at tt
+       and to codes 3 to 28 at the crossings (``make crossings``).
    * - C8
      - The trim range must span process, supply and temperature, and was never run at the
        crossings.

@@ -587,8 +587,8 @@ A few things seen in these runs are not judged by any row, but a new colleague s
   where the 1 MHz range picks 16, 13 and 19. The string's 0.59 share on that range was set while
   its margin was about 22 mV, and the larger margin raised the range's g at every code. The ratio
   of the two ranges' cutoffs at code 16 is 1.12 to 1.19 over the corners, so a share near 0.51
-  should bring code 16 back near the target (not run). The string was left as it is, since the
-  model's typical parameters and the recorded crossing codes follow it.
+  should bring code 16 back near the target. The share was later set to 0.53 (see the tuning
+  string), after the crossings showed the 500 kHz range at code 0.
 - **Seeds away from tt.** The op bench's seeds at ss_cold put the regamp output below its NMOS
   cascode's floor in three of ten seeds (-13.3, -11.2 and -2.1 mV, against 20.1 mV in the nominal
   run). At ff_hot the level-shift source's room at the 0.16 V peak falls below 30 mV in six seeds
