@@ -76,6 +76,12 @@ set table {
     {"Passband ripple, 1 MHz range" "at most 1.5 dB" ripple_1m ripple_1m_mismatch trim}
     {"Passband ripple, 500 kHz range" "at most 1.5 dB" ripple_500k ripple_500k_mismatch trim}
     {"THD, 0.5 Vpp differential at 200 kHz, 1 MHz range" "at most -40 dB" thd "" thd}
+    {"THD, 0.5 Vpp differential at 100 kHz, 500 kHz range" "at most -40 dB" thd_500k "" thd500k}
+    {"Passband gain at 10 kHz, trimmed code, 1 MHz range" "within 0.5 dB" passband_gain_trimmed_1m "" trim}
+    {"Passband gain at 10 kHz, trimmed code, 500 kHz range" "within 0.5 dB" passband_gain_trimmed_500k "" trim}
+    {"Attenuation from twice the target, 1 MHz range, seeds at ff_hot" "at least 30 dB" "" atten_1m_mismatch_hot trim}
+    {"Attenuation from twice the target, 500 kHz range, seeds at ff_hot" "at least 30 dB" "" atten_500k_mismatch_hot trim}
+    {"Worst well forward bias, full-scale tone at the cutoff, ff_hot" "at most 0.3 V" vfwd_hot vfwd_hot_mismatch wells}
     {"Output common mode from mid-supply, every code and range" "within 20 mV" output_cm output_cm_mismatch cm}
     {"Output noise, 10 kHz to 1 MHz, trimmed" "printed" noise_1m "" noise}
     {"Output noise, 10 kHz to 500 kHz, trimmed" "printed" noise_500k "" noise}
@@ -85,6 +91,7 @@ set table {
     {"CMFB loop phase margin, worst node, code and range" "at least 45 degrees" pm_cmfb "" stab}
     {"Regulate loop phase margin" "at least 45 degrees" pm_regulate "" stab}
     {"Start-up after a 1 us supply ramp, register in the loop" "at most 50 us" startup "" startup}
+    {"Worst well forward bias from the supply ramp through code and range loads" "at most 0.3 V" startup_forward "" startup}
     {"Unit offset, 1 MHz range, one sigma" "at most 5 mV" "" unit_offset_1m offset}
     {"Unit offset, 500 kHz range, one sigma" "at most 5 mV" "" unit_offset_500k offset}
     {"Model -3 dB frequency against the transistors, code 16" "within 5 %" model_f3db "" model}

@@ -65,7 +65,7 @@ is read where the 1.0 dB ripple band ends, 1.0 dB below the gain at 10 kHz.
 
 Min and max are over the three corners: tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, resistors
 and capacitors high) and ff_hot (fast, 1.98 V, 85 C, resistors and capacitors low); the corner of
-each is in parentheses. Typ is tt. The mismatch column is ten fixed seeds at tt. Every filter
+each is in parentheses. Typ is tt. The mismatch column is ten fixed seeds, at tt unless the parameter names ff_hot. Every filter
 figure is simulated with the drawn transconductor's extraction in every unit slot and the
 schematic of the tuning string and bias ("extracted"); the model rows compare the real-number
 model with that. A row that is not met says so; its reason is listed under Open items.
