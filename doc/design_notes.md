@@ -1077,6 +1077,13 @@ three times as long (42 s against 17.6 s for one AC sweep at tt, responses withi
   With one factor for every unit device, `mult=8` gives 5.3 and 6.6 mV and `mult=16` gives 3.8
   and 4.7 mV, so about 9 and 13 times the area would be needed on the two ranges.
 
+  The fourth attempt came with both ranges' single MB margin: the regulate amplifiers sized for a
+  2 mV offset (input pair W=16 L=1.2, fold sources W=24 L=5, mirror W=4 L=6, 1.0 to 1.6 mV at one
+  sigma on the regamp bench) and core sinks of W=192 L=3.5. On the redrawn tile the offset bench
+  gives 10.4 and 15.3 mV at one sigma at code 16 (clean-clone run, extracted), 12.6 and 11.3 mV on
+  the schematic with the string's earlier 0.59 share. The 500 kHz figure rose with the 0.53 share,
+  since its VSD at code 16 is smaller and gds/gmb larger. The rows stay open.
+
   A third attempt put the MB pair (with its replica in the bias cell), the regamp input pair, fold
   sources (with their vbp reference) and mirror, the core sinks and the level-shift sinks (with
   their references) at four times their area, W and L each doubled: MB W=50 L=1, pair W=20 L=2,
