@@ -42,79 +42,87 @@ temperature coefficient cancels its own corner, so the lead follows the capacito
 ## Results
 
 bdota is drawn (`layout/bdota.tcl`) and every unit slot of the filter simulates Magic's extraction
-of it, with its fingers merged back to one device per schematic device (`make extracted`). The
-extracted columns below come from one run of `.ci/run` on a clean clone with an empty HOME
-(commit "Parameter currency row judged at typical, where the committed file belongs"), and the
-first cut's schematic figures at tt from the README of that cut stand beside them. The last three
-rows come from the same run and name their own view. Corners: tt is 1.8 V, 27 C; ss_cold is slow,
-1.62 V, -40 C with resistors and capacitors high; ff_hot is fast, 1.98 V, 85 C with them low.
-Mismatch rows are ten fixed seeds at tt. The verdict is SIGNOFF OPEN: every row that is not met
-stands in `signoff/pending` with its reason. `signoff run signoff/bdota.toml` (DRC, LVS and the
-unit's well row on the extraction) ends in SIGNOFF PASS.
+of it, with its fingers merged back to one device per schematic device and each MB well's whole
+junction added (`make extracted`). The columns for tt, ss_cold and ff_hot come from one run of
+`.ci/run` on a clean clone with an empty HOME (commit "Model records at the corners and crossings
+of the resized, redrawn design", 1720 s on 8 cores), on the resized unit redrawn as a 182 x 161 um
+tile. The previous column is the extracted figure of the run that the earlier README named (first
+tile, tt / ss_cold / ff_hot). Corners: tt is 1.8 V, 27 C; ss_cold is slow, 1.62 V, -40 C with
+resistors and capacitors high; ff_hot is fast, 1.98 V, 85 C with them low. The verdict is SIGNOFF
+OPEN: only the unit offset rows fail, and they stand in `signoff/pending` with their reason.
+`signoff run signoff/bdota.toml` (DRC, LVS and the drawn cell's rows) ends in SIGNOFF PASS.
 
-| Figure (specification limit) | first cut, schematic, tt | tt | ss_cold | ff_hot | Bench | Met |
+| Figure (limit) | previous, tt / ss_cold / ff_hot | tt | ss_cold | ff_hot | Bench | Met |
 |---|---|---|---|---|---|---|
-| Stopband tone rejection, 4 MHz against 100 kHz (at least 30 dB) | 32.7 | 33.3 | 32.9 | 33.8 | func | yes |
-| Cutoff error after trim, 1 MHz range (within 3 %) | +0.72 | +1.40 | +1.82 | +0.95 | trim | yes |
-| Cutoff error after trim, 500 kHz range (within 3 %) | -1.25 | +1.34 | -2.07 | +1.55 | trim | yes |
-| Cutoff error at code 16, 1 MHz range (printed) | +0.72 | -2.6 | +14.2 | -14.5 | trim | printed |
-| Cutoff error at code 16, 500 kHz range (printed) | -22.6 | -3.1 | +21.2 | -19.1 | trim | printed |
-| Attenuation from twice the target, 1 MHz (at least 30 dB) | 32.68 | 33.14 | 32.65 | 33.21 | trim | yes |
-| Attenuation from twice the target, 500 kHz (at least 30 dB) | 32.56 | 31.98 | 33.37 | 30.51 | trim | yes |
-| Passband ripple, 1 MHz range (at most 1.5 dB) | 0.90 | 1.12 | 1.00 | 1.17 | trim | yes |
-| Passband ripple, 500 kHz range (at most 1.5 dB) | 0.90 | 1.00 | 1.00 | 1.00 | trim | yes |
-| THD, 0.5 Vpp at 200 kHz, 1 MHz range (at most -40 dB; -46 dB stretch) | -44.5 | -51.1 | -57.2 | -49.1 | thd | yes (stretch too) |
-| Output common mode from mid-supply, every code and range (within 20 mV) | 0.79 | 0.31 | 0.24 | 0.39 | cm | yes |
-| Dynamic range, 1 MHz range (at least 48 dB; 54 dB stretch) | 48.5 | 49.7 | | | noise | yes (stretch no) |
-| Dynamic range, 500 kHz range (at least 48 dB; 54 dB stretch) | 48.9 | 49.1 | | | noise | yes (stretch no) |
-| Power at 1.8 V (at most 4.8 mW) | 3.56 | 3.31 | | | power | yes |
-| CMFB loop phase margin, worst node, code and range (at least 45 degrees) | 41.2 | 63.3 | 67.3 | 58.5 | stab | yes |
-| Regulate loop phase margin (at least 45 degrees) | 49.3 | 60.9 | 60.0 | 62.1 | stab | yes |
-| Start-up after a 1 us supply ramp, trim register in transistors on the code pins (at most 50 us) | 27.5 | 13.7 | 32.0 | 13.85 | startup | yes |
-| Model -3 dB frequency against the transistors, code 16, worse range (within 5 %); model against extracted | | -0.33 | -0.17 | -0.96 | model | yes |
-| Logic bench failures, reset test included (0); register RTL around the model | | 0 | | | logic | yes |
-| Flow violations; setup and hold slack at slow and fast, 5 % derate (0; at least 0 ns); the register routed by the stock flow, its own Liberty corners | | 0; 9.88, 0.93, 9.96, 0.26 ns | | | flow | yes |
+| Stopband tone rejection, 4 MHz against 100 kHz (at least 30 dB) | 33.3 / 32.9 / 33.8 | 33.1 | 32.8 | 33.5 | func | yes |
+| Cutoff error after trim, 1 MHz range (within 3 %) | +1.40 / +1.82 / +0.95 | -0.96 | +0.99 | -0.05 | trim | yes |
+| Cutoff error after trim, 500 kHz range (within 3 %) | +1.34 / -2.07 / +1.55 | -0.90 | -0.27 | -1.99 | trim | yes |
+| Cutoff error at code 16, 1 MHz range (printed) | -2.6 / +14.2 / -14.5 | -0.96 | +13.0 | -11.5 | trim | printed |
+| Cutoff error at code 16, 500 kHz range (printed) | -3.1 / +21.2 / -19.1 | -0.90 | +16.7 | -13.5 | trim | printed |
+| Attenuation from twice the target, 1 MHz (at least 30 dB) | 33.14 / 32.65 / 33.21 | 33.01 | 32.93 | 33.07 | trim | yes |
+| Attenuation from twice the target, 500 kHz (at least 30 dB) | 31.98 / 33.37 / 30.51 | 33.13 | 33.14 | 33.10 | trim | yes |
+| Attenuation, ten seeds at ff_hot, 1 MHz / 500 kHz (at least 30 dB, project rows) | | | | 32.89 / 32.25 | trim | yes |
+| Passband ripple, 1 MHz range (at most 1.5 dB) | 1.12 / 1.00 / 1.17 | 1.03 | 1.00 | 1.03 | trim | yes |
+| Passband ripple, 500 kHz range (at most 1.5 dB) | 1.00 / 1.00 / 1.00 | 1.00 | 1.00 | 1.00 | trim | yes |
+| Passband gain at 10 kHz, trimmed, 1 MHz / 500 kHz (within 0.5 dB, project rows) | | -0.18 / -0.32 | -0.13 / -0.24 | -0.24 / -0.46 | trim | yes |
+| THD, 0.5 Vpp at 200 kHz, 1 MHz range (at most -40 dB; -46 dB stretch) | -51.1 / -57.2 / -49.1 | -49.3 | -55.0 | -49.3 | thd | yes (stretch too) |
+| THD, 0.5 Vpp at 100 kHz, 500 kHz range (at most -40 dB, project row) | | -49.3 | -54.1 | -47.7 | thd500k | yes |
+| Output common mode from mid-supply, every code and range (within 20 mV) | 0.31 / 0.24 / 0.39 | 0.25 | 0.20 | 0.28 | cm | yes |
+| Dynamic range, 1 MHz range (at least 48 dB; 54 dB stretch) | 49.7 | 53.2 | | | noise | yes (stretch no) |
+| Dynamic range, 500 kHz range (at least 48 dB; 54 dB stretch) | 49.1 | 51.5 | | | noise | yes (stretch no) |
+| Power at 1.8 V (at most 4.8 mW) | 3.31 | 4.18 | | | power | yes |
+| CMFB loop phase margin, worst node, code and range (at least 45 degrees) | 63.3 / 67.3 / 58.5 | 66.9 | 66.5 | 64.0 | stab | yes |
+| Regulate loop phase margin (at least 45 degrees) | 60.9 / 60.0 / 62.1 | 55.7 | 55.7 | 56.8 | stab | yes |
+| Start-up after a 1 us supply ramp, register in transistors on the code pins (at most 50 us) | 13.7 / 32.0 / 13.85 | 31.1 | 40.4 | 26.2 | startup | yes |
+| Worst MB well forward bias from the ramp through code and range loads (at most 0.3 V, project row) | 0.647 at ff_hot, first start-up | 0.114 | 0.116 | 0.171 | startup | yes |
+| MB margin above VSD, worse range (at least 50 mV, project row) | 19.0 / 20.4 / 17.6 | 53.9 | 51.0 | 54.6 | op | yes |
+| Worst well forward bias, full-scale tone at the cutoff, nominal and ten seeds (at most 0.3 V, project rows) | | | | 0.231, 0.266 | wells | yes |
+| Integrator phase error at the cutoff, least to largest (within 0.5 degree, project rows) | -0.77..-0.43 / -1.40..-0.74 / -0.23..+0.02 | -0.25..+0.04 | -0.43..-0.24 | -0.07..+0.43 | integrator | yes |
+| Model -3 dB frequency against the transistors, code 16, worse range (within 5 %) | -0.33 / -0.17 / -0.96 | -0.11 | -0.06 | -0.42 | model | yes |
+| Logic bench failures, reset test included (0); register RTL around the model | 0 | 0 | | | logic | yes |
+| Flow violations; setup and hold slack at slow and fast, 5 % derate (0; at least 0 ns) | 0; 9.88, 0.93, 9.96, 0.26 ns | 0; 9.88, 0.93, 9.96, 0.26 ns | | | flow | yes |
 
-Mismatch (ten seeds at tt, extracted): attenuation at least 31.2 dB and ripple at most 1.20 dB on
-both ranges after trim, output common mode within 7.3 mV (4.0 mV at one sigma against the
-project's 6.7 mV), unit offset 13.9 and 18.9 mV at one sigma against 5 mV (open), and a
-differential output offset at the trimmed code of 2.7 to 62.8 mV over the ten seeds, which the
-next stage sees. The planted CMFB sense fault crosses the sense inputs in the schematic and in
-`layout/bdota.tcl`, its build remakes the layout and the extraction, and the run catches it on
-cmfb_range. The planted range-select fault feeds tunestr's half-current sink from rng instead of
-rng_b, and the model's cutoff at code 16 leaves the estimated untrimmed spread (row
-model_untrimmed_1m). The planted logic fault resets the register to code 0, and the logic bench
-catches it. The planted layout fault of `signoff/bdota.toml` is caught by LVS.
+Mismatch (ten seeds, extracted): after trim at tt the attenuation is at least 32.84 dB and the
+ripple at most 1.07 dB on both ranges; MB stays 35.8 mV or more above VSD; the output common mode
+is within 4.8 mV (2.1 mV at one sigma against the project's 6.7 mV); the regulate amplifiers'
+offset is 1.0 to 1.6 mV at one sigma against 2 mV. The unit offset, measured at code 16 (not at the
+trimmed code), is 10.4 mV on the 1 MHz range and 15.3 mV on the 500 kHz range at one sigma against
+5 mV, open after four recorded attempts. The filter's differential output offset at code 16 is 1.8
+to 52.0 mV over the ten seeds, which the next stage sees. The planted CMFB sense fault crosses the
+sense inputs in the schematic and in `layout/bdota.tcl`, its build remakes the layout and the
+extraction, and the run catches it on cmfb_range. The planted range-select fault feeds tunestr's
+half-current sink from rng instead of rng_b and is caught on model_untrimmed_1m. The planted logic
+fault resets the register to code 0, and the logic bench catches it. The planted layout fault of
+`signoff/bdota.toml` is caught by LVS.
 
-The open project rows are the MB margin on the 500 kHz range (17.6 mV at ff_hot against 50 mV,
-held there for noise), MB leaving triode in two of ten seeds (-5.5 mV) and the unit offset. The
-integrator phase error is -0.27 to +0.26 degree over the three corners (integrator bench,
-extracted). The crossings of the ranges
-(`make crossings`, outside CI, in `doc/crossings.md`) trim within 2.1 % on both ranges at all
-eight, with ripple at most 1.41 dB.
+The drawn cell's own rows (`signoff run signoff/bdota.toml`, extracted): 19.45 fF of wiring on each
+MB well (at most 20), twin nets within 2.01 % and twin couplings within 1.79 % (at most 5 each),
+0.12 mV of offset from the drawn diffusion stress (at most 0.5), and 29,302 um2 (at most 30,000).
+The crossings (`make crossings`, outside CI, in `doc/crossings.md`) trim within 1.9 % on both ranges
+at all eight, at codes 3 to 28. Other open items, which gate nothing in CI, are listed in
+`signoff/pending`: the bias cell's level-shift replica must be drawn as M5 is, since the drawn
+stress lowers both wells by 93 mV against an undrawn replica; the diffusion resistors' contact
+heads; and the well junction entered as capacitors, because the sign-off takes no diode.
 
-What moved from the first cut and why:
+What moved from the previous run and why:
 
-- The ladder is now designed for 1.0 dB of ripple with the stopband edge at 1.94 fc (33.5 dB), and
-  the cutoff is read at -1.0 dB, where that ripple band ends. The extracted wells carry 83 fF each,
-  and the series resistors' lead that cancels their lag follows the resistor and MIM corners while
-  the well lag does not, so the integrators kept -0.72 to +0.75 degree over the corners; with the
-  0.9 dB prototype that took the 500 kHz range's attenuation to 29.98 dB at ff_hot. The series
-  resistors are now n+ diffusion, whose lead follows the MIM alone. The ripple
-  figure is now 1.0 dB at least, by its definition.
-- The cutoff at code 16 fell 2.6 % at tt, because the capacitors were sized for the extracted g
-  (MB drawn as 6.25 um fingers, 2.6 % above the schematic) together with the extraction's larger
-  unit capacitance. Code 17 is picked. The 500 kHz range now sits near the 1 MHz range's code,
-  since the string takes 0.59 of its current on that range.
-- The regulate loop gained 16 to 19 degrees on the extraction from a 16 x 16 um MIM on each
-  regamp's tail, which takes the NMOS mirror's pole out of the loop without touching its noise.
-- THD improved by 7 dB at tt, because x0 now falls when hot and the larger level-shift source keeps
-  the well current source in saturation.
-- The dynamic range rose 1.2 dB at tt on the 1 MHz range with the larger, longer sinks and the lower
-  vddl, and the regulate amplifiers still carry 79 % of the noise.
-- The CMFB loop of node L, now with a faster follower, no longer sets the worst margin. Half of
-  each node's integral capacitor goes to vdd, so the supply ramp starts vgi near its working point
-  and the output common mode settles well inside the start-up limit at ss_cold.
+- Both ranges now hold one MB margin (53.9 mV at tt against 19.0 mV on the 500 kHz range before).
+  MB is W=24 L=0.3, the regulate amplifier holds the bias replica's drain, rng raises the regulate
+  amplifiers' current on the 500 kHz range, and MC's gate has a MIM to vddl. The 500 kHz range's
+  THD, passband gain and attenuation came up with the margin, and the dynamic range rose by 2.4 to
+  3.5 dB with the larger regulate amplifiers and sinks. Power rose from 3.31 to 4.18 mW for the same
+  reasons.
+- The string's 500 kHz share is 0.53 instead of 0.59, so both ranges trim to code 16 at tt and the
+  fastest crossing keeps codes below its pick.
+- The start-up holds the level-shift sources on until the replica's input is near vcm, an RC
+  orders the range switch's currents and a MIM from vreg to vddl spreads a code step. The worst
+  well forward bias fell from 0.647 V to 0.171 V, and start-up now counts the wells as settled,
+  which is why it reads longer (40.4 us at ss_cold).
+- The tile is a mirror image with local well wiring (19.45 fF against 83 fF per well). The ladder
+  was refitted to its extraction, with 20 um wide n+ diffusion series resistors, which moved the
+  integrator phase error from -1.40..+0.02 to -0.43..+0.43 degree over the corners.
+- The regulate loop's margin fell by about 5 degrees with the larger MC and its gate capacitor, and
+  stays above 55 degrees.
 
 ## Model, trim register and flow
 
@@ -168,13 +176,14 @@ listed in `signoff/reelf.toml` at every corner, checks the drawn bdota in DRC an
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending
 list.
 
-A whole run of `.ci/run` on a clean clone took 13.5 minutes on 8 cores (810 s, the run behind the
+A whole run of `.ci/run` on a clean clone took 28.7 minutes on 8 cores (1720 s, the run behind the
 table above, with nothing else on the machine), against the 30 minutes CI aims at. The two
 configurations run side by side, ngspice uses its KLU solver, and the stab, model and start-up
-benches run their decks at once. The cm bench's 64 operating points, each of which needs gmin
-stepping, are the largest share: up to 281 s of wall time for one of its thirteen runs. Each
-ngspice run of the whole filter takes about 0.5 GB, so a run of CI beside other simulation work
-on a 24 GB machine was stopped by the kernel's out-of-memory killer.
+benches run their decks at once. The cm bench's 64 operating points per run, each of which needs
+gmin stepping, over three corners and ten seeds, and the ten seeded runs at ff_hot of the trim and
+wells benches are the largest shares. Each ngspice run of the whole filter takes about 0.5 GB, so a
+run of CI beside other simulation work on a 24 GB machine can be stopped by the kernel's
+out-of-memory killer.
 
 ## Layout of the repository
 
