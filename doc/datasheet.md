@@ -70,34 +70,41 @@ figure is simulated with the drawn transconductor's extraction in every unit slo
 schematic of the tuning string and bias ("extracted"); the model rows compare the real-number
 model with that. A row that is not met says so; its reason is listed under Open items.
 
-<!-- table: written by tcl/datasheet.tcl from the clean-clone run of .ci/run on commit "Parameter currency row judged at typical, where the committed file belongs" -->
+<!-- table: written by tcl/datasheet.tcl from the clean-clone run of .ci/run on commit "Model records at the corners and crossings of the resized, redrawn design" -->
 
 | Parameter | Limit | Min | Typ | Max | Mismatch, ten seeds | Unit | Bench, view | Status |
 |---|---|---|---|---|---|---|---|---|
-| Passband gain at 10 kHz, code 16, 1 MHz range | 0 dB nominal | -0.41 (ff_hot) | -0.25 | -0.16 (ss_cold) |  | dB | model, extracted | printed |
-| Passband gain at 10 kHz, code 16, 500 kHz range | 0 dB nominal | -0.81 (ff_hot) | -0.46 | -0.27 (ss_cold) |  | dB | model, extracted | printed |
-| Stopband tone rejection, 4 MHz against 100 kHz | at least 30 dB | 32.9 (ss_cold) | 33.3 | 33.8 (ff_hot) |  | dB | func, extracted | met |
-| Cutoff error after trim, 1 MHz range | within 3 % | 0.95 (ff_hot) | 1.40 | 1.82 (ss_cold) |  | % | trim, extracted | met |
-| Cutoff error after trim, 500 kHz range | within 3 % | -2.07 (ss_cold) | 1.34 | 1.55 (ff_hot) |  | % | trim, extracted | met |
-| Cutoff error at code 16, 1 MHz range | printed | -14.5 (ff_hot) | -2.58 | 14.2 (ss_cold) |  | % | trim, extracted | printed |
-| Cutoff error at code 16, 500 kHz range | printed | -19.1 (ff_hot) | -3.06 | 21.2 (ss_cold) |  | % | trim, extracted | printed |
-| Attenuation from twice the target, 1 MHz range | at least 30 dB | 32.6 (ss_cold) | 33.1 | 33.2 (ff_hot) | 32.4 to 33.7 | dB | trim, extracted | met |
-| Attenuation from twice the target, 500 kHz range | at least 30 dB | 30.5 (ff_hot) | 32.0 | 33.4 (ss_cold) | 31.2 to 33.8 | dB | trim, extracted | met |
-| Passband ripple, 1 MHz range | at most 1.5 dB | 1.00 (ss_cold) | 1.12 | 1.17 (ff_hot) | 1.03 to 1.20 | dB | trim, extracted | met |
-| Passband ripple, 500 kHz range | at most 1.5 dB | 1.00 (tt) | 1.00 | 1.00 (tt) | 1.00 to 1.12 | dB | trim, extracted | met |
-| THD, 0.5 Vpp differential at 200 kHz, 1 MHz range | at most -40 dB | -57.2 (ss_cold) | -51.1 | -49.1 (ff_hot) |  | dB | thd, extracted | met |
-| Output common mode from mid-supply, every code and range | within 20 mV | 0.24 (ss_cold) | 0.31 | 0.39 (ff_hot) | 0.11 to 7.28 | mV | cm, extracted | met |
-| Output noise, 10 kHz to 1 MHz, trimmed | printed | 476 (ss_cold) | 578 | 706 (ff_hot) |  | uV | noise, extracted | printed |
-| Output noise, 10 kHz to 500 kHz, trimmed | printed | 556 (ss_cold) | 622 | 732 (ff_hot) |  | uV | noise, extracted | printed |
-| Dynamic range, 1 MHz range | at least 48 dB |  | 49.7 (tt) |  |  | dB | noise, extracted | met |
-| Dynamic range, 500 kHz range | at least 48 dB |  | 49.1 (tt) |  |  | dB | noise, extracted | met |
-| Supply power at 1.8 V | at most 4.8 mW |  | 3.31 (tt) |  |  | mW | power, extracted | met |
-| CMFB loop phase margin, worst node, code and range | at least 45 degrees | 58.5 (ff_hot) | 63.3 | 67.3 (ss_cold) |  | deg | stab, extracted | met |
-| Regulate loop phase margin | at least 45 degrees | 60.0 (ss_cold) | 60.9 | 62.1 (ff_hot) |  | deg | stab, extracted | met |
-| Start-up after a 1 us supply ramp, register in the loop | at most 50 us | 13.7 (tt) | 13.7 | 32.0 (ss_cold) |  | us | startup, extracted | met |
-| Unit offset, 1 MHz range, one sigma | at most 5 mV |  |  |  | 13.9 at one sigma | mV | offset, extracted | unmet (fail) |
-| Unit offset, 500 kHz range, one sigma | at most 5 mV |  |  |  | 18.9 at one sigma | mV | offset, extracted | unmet (fail) |
-| Model -3 dB frequency against the transistors, code 16 | within 5 % | -0.96 (ff_hot) | -0.33 | -0.17 (ss_cold) |  | % | model, model against extracted | met |
+| Passband gain at 10 kHz, code 16, 1 MHz range | 0 dB nominal | -0.25 (ff_hot) | -0.17 | -0.11 (ss_cold) |  | dB | model, extracted | printed |
+| Passband gain at 10 kHz, code 16, 500 kHz range | 0 dB nominal | -0.50 (ff_hot) | -0.31 | -0.20 (ss_cold) |  | dB | model, extracted | printed |
+| Stopband tone rejection, 4 MHz against 100 kHz | at least 30 dB | 32.8 (ss_cold) | 33.1 | 33.5 (ff_hot) |  | dB | func, extracted | met |
+| Cutoff error after trim, 1 MHz range | within 3 % | -0.96 (tt) | -0.96 | 0.99 (ss_cold) |  | % | trim, extracted | met |
+| Cutoff error after trim, 500 kHz range | within 3 % | -1.99 (ff_hot) | -0.90 | -0.27 (ss_cold) |  | % | trim, extracted | met |
+| Cutoff error at code 16, 1 MHz range | printed | -11.5 (ff_hot) | -0.96 | 13.0 (ss_cold) |  | % | trim, extracted | printed |
+| Cutoff error at code 16, 500 kHz range | printed | -13.5 (ff_hot) | -0.90 | 16.7 (ss_cold) |  | % | trim, extracted | printed |
+| Attenuation from twice the target, 1 MHz range | at least 30 dB | 32.9 (ss_cold) | 33.0 | 33.1 (ff_hot) | 32.8 to 33.2 | dB | trim, extracted | met |
+| Attenuation from twice the target, 500 kHz range | at least 30 dB | 33.1 (ff_hot) | 33.1 | 33.1 (ss_cold) | 32.9 to 33.5 | dB | trim, extracted | met |
+| Passband ripple, 1 MHz range | at most 1.5 dB | 1.00 (ss_cold) | 1.03 | 1.03 (ff_hot) | 1.01 to 1.06 | dB | trim, extracted | met |
+| Passband ripple, 500 kHz range | at most 1.5 dB | 1.00 (tt) | 1.00 | 1.00 (tt) | 1.00 to 1.07 | dB | trim, extracted | met |
+| THD, 0.5 Vpp differential at 200 kHz, 1 MHz range | at most -40 dB | -55.0 (ss_cold) | -49.3 | -49.3 (ff_hot) |  | dB | thd, extracted | met |
+| THD, 0.5 Vpp differential at 100 kHz, 500 kHz range | at most -40 dB | -54.1 (ss_cold) | -49.3 | -47.7 (ff_hot) |  | dB | thd500k, extracted | met |
+| Passband gain at 10 kHz, trimmed code, 1 MHz range | within 0.5 dB | -0.24 (ff_hot) | -0.18 | -0.13 (ss_cold) |  | dB | trim, extracted | met |
+| Passband gain at 10 kHz, trimmed code, 500 kHz range | within 0.5 dB | -0.46 (ff_hot) | -0.32 | -0.24 (ss_cold) |  | dB | trim, extracted | met |
+| Attenuation from twice the target, 1 MHz range, seeds at ff_hot | at least 30 dB |  |  |  | 32.9 to 33.3 | dB | trim, extracted | met |
+| Attenuation from twice the target, 500 kHz range, seeds at ff_hot | at least 30 dB |  |  |  | 32.2 to 33.5 | dB | trim, extracted | met |
+| Worst well forward bias, full-scale tone at the cutoff, ff_hot | at most 0.3 V |  | 0.23 (ff_hot) |  | 0.24 to 0.27 | V | wells, extracted | met |
+| Output common mode from mid-supply, every code and range | within 20 mV | 0.20 (ss_cold) | 0.25 | 0.28 (ff_hot) | 0.06 to 4.76 | mV | cm, extracted | met |
+| Output noise, 10 kHz to 1 MHz, trimmed | printed | 327 (ss_cold) | 388 | 452 (ff_hot) |  | uV | noise, extracted | printed |
+| Output noise, 10 kHz to 500 kHz, trimmed | printed | 417 (ss_cold) | 472 | 548 (ff_hot) |  | uV | noise, extracted | printed |
+| Dynamic range, 1 MHz range | at least 48 dB |  | 53.2 (tt) |  |  | dB | noise, extracted | met |
+| Dynamic range, 500 kHz range | at least 48 dB |  | 51.5 (tt) |  |  | dB | noise, extracted | met |
+| Supply power at 1.8 V | at most 4.8 mW |  | 4.18 (tt) |  |  | mW | power, extracted | met |
+| CMFB loop phase margin, worst node, code and range | at least 45 degrees | 64.0 (ff_hot) | 66.9 | 66.9 (tt) |  | deg | stab, extracted | met |
+| Regulate loop phase margin | at least 45 degrees | 55.7 (ss_cold) | 55.7 | 56.8 (ff_hot) |  | deg | stab, extracted | met |
+| Start-up after a 1 us supply ramp, register in the loop | at most 50 us | 26.2 (ff_hot) | 31.1 | 40.4 (ss_cold) |  | us | startup, extracted | met |
+| Worst well forward bias from the supply ramp through code and range loads | at most 0.3 V | 0.11 (tt) | 0.11 | 0.17 (ff_hot) |  | V | startup, extracted | met |
+| Unit offset, 1 MHz range, one sigma | at most 5 mV |  |  |  | 10.4 at one sigma | mV | offset, extracted | unmet (fail) |
+| Unit offset, 500 kHz range, one sigma | at most 5 mV |  |  |  | 15.3 at one sigma | mV | offset, extracted | unmet (fail) |
+| Model -3 dB frequency against the transistors, code 16 | within 5 % | -0.42 (ff_hot) | -0.11 | -0.06 (ss_cold) |  | % | model, model against extracted | met |
 
 <!-- end of table -->
 
@@ -121,12 +128,10 @@ each corner from the unit, tunestr and bias simulated there. An unknown code or 
 both outputs to NaN. Its fixed step is 5 ns by default (parameter STEP_NS).
 
 Against the transistors (model bench, code 16, the run named in the table), the model's -3 dB
-frequency is within -0.33 % at tt, -0.17 % at ss_cold and -0.96 % at ff_hot on the worse range,
-and its cutoff at -1.0 dB within 0.87, 0.45 and 2.89 %. At the eight crossings of the ranges the
--3 dB error stays within 1.12 %, and the model trims within 2 % at each (`doc/model_records.md`).
-At ff_hot and at the hot crossings the 500 kHz range's passband droops through -1.0 dB at the
-lowest codes (0 to 9), so those codes have no cutoff by this definition; the trim never picks them
-there.
+frequency is within -0.11 % at tt, -0.06 % at ss_cold and -0.42 % at ff_hot on the worse range,
+and its cutoff at -1.0 dB within 0.16, 0.06 and 0.87 %. At the eight crossings of the ranges the
+-3 dB error stays within 0.53 %, and the model trims within 2 % at each (`doc/model_records.md`,
+outside CI). No code's passband droops through -1.0 dB at any corner or crossing of those records.
 
 ## Open items
 
@@ -135,10 +140,9 @@ figures. At the time of the run named in the table they are:
 
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
-| Unit offset, 1 MHz and 500 kHz ranges | at most 5 mV at one sigma | 13.9 and 18.9 mV (extracted); 6.9 and 7.4 mV on the schematic with every offset device at four times its area, taken back | the regulate amplifiers' devices and the MB pair set it; the area that 5 mV needs takes the regulate loop and MB's triode margin with it |
-| MB margin over VSD, 500 kHz range | at least 50 mV (a project bound) | 17.6 mV at ff_hot | held near 22 mV, because a larger margin raises the regulate amplifiers' noise gain and costs the dynamic range |
-| MB in triode under mismatch | at least 0 mV (a project bound) | -5.5 mV in the worst of ten seeds | the same 22 mV margin |
-| Crossings of the ranges | trim within 3 %, the project's headroom bounds | trim within 2.1 % at all eight; well headroom 22.6 mV against 30 mV at two crossings | `doc/crossings.md` |
+| Unit offset at code 16, 1 MHz and 500 kHz ranges | at most 5 mV at one sigma | 10.4 and 15.3 mV (extracted, fourth attempt); 6.9 and 7.4 mV on the schematic with every offset device at four times its area, taken back | the MB pair and the regulate amplifiers' difference times gds/gmb set it; the area that 5 mV needs takes the regulate loop and MB's triode margin with it |
+| Crossings of the ranges | trim within 3 %, the project's headroom bounds | trim within 1.9 % at all eight, at codes 3 to 28; well headroom 22.6 mV against 30 mV at two crossings (unit bench) | `doc/crossings.md` |
+| Level-shift replica in bias, drawn | the wells within their window with both drawn | not drawn yet | the drawn M5 islands lower both wells by 93 mV against an unstressed replica |
 
-The filter's differential output offset, which the next stage sees, is 2.7 to 62.8 mV over the
+The filter's differential output offset, which the next stage sees, is 1.8 to 52.0 mV over the
 ten seeds at code 16 on the worse range (trim bench, extracted, the run named in the table).
