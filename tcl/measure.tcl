@@ -2,7 +2,7 @@
 package provide reelf::measure 1.0
 
 namespace eval measure {
-    namespace export cutoff f3db ripple attenuation gain_at amplitude thd integrate_noise dynamic_range
+    namespace export numbers cutoff f3db ripple attenuation gain_at amplitude thd integrate_noise dynamic_range
 }
 
 # Input checks

@@ -1,15 +1,10 @@
 # Settling time and well forward bias over a transient record
 package provide reelf::settle 1.0
 
-namespace eval settle {}
+source [file join [file dirname [info script]] measure.tcl]
 
-proc settle::numbers {what values} {
-    if {![llength $values]} { error "$what is empty" }
-    foreach value $values {
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-            error "$what holds a non-number: '$value'"
-        }
-    }
+namespace eval settle {
+    namespace import ::measure::numbers
 }
 
 proc settle::record {times values} {
