@@ -672,6 +672,9 @@ and neither were the crossings.
   pins with `alter @vcode0[dc]` and the like instead of `alterparam` and a reset per point, which
   took a third off each of its 64 operating points by hand; every point still needs gmin stepping,
   also as the points of a DC sweep, so a sweep gains nothing.
+- **Model tests tied to the live ladder.** The passives tests read `filter/reelf.spice` and expected
+  its exact capacitor sizes, so every ladder refit failed them. They now read a filter netlist of
+  their own in `tests/cases/model_filter.spice`.
 - **Garbled and stale figures.** ngspice notes on stderr split an echoed line in a shared log, and a
   failed `let` kept its old value, which the error scan missed because `\b` is a backspace in Tcl's
   regular expressions. Command benches now keep stdout and stderr apart and scan both with `\y`.
