@@ -37,7 +37,7 @@ temperature coefficient cancels its own corner, so the lead follows the capacito
 | code4 .. code0 | in | cutoff trim code (code[4:0]), logic levels; 16 is the default |
 | rng | in | low for the 1 MHz range, high for the 500 kHz range |
 | iref | in | 10 uA bench current pushed into the pin |
-| vdd, vss | supply | 1.62 to 1.98 V |
+| vdd, vss | supply | 1.62 to 1.98 V, within the slew limit that the datasheet's pin table gives |
 
 ## Results
 
@@ -74,7 +74,7 @@ OPEN: only the unit offset rows fail, and they stand in `signoff/pending` with t
 | CMFB loop phase margin, worst node, code and range (at least 45 degrees) | 63.3 / 67.3 / 58.5 | 66.9 | 66.5 | 64.0 | stab | yes |
 | Regulate loop phase margin (at least 45 degrees) | 60.9 / 60.0 / 62.1 | 55.7 | 55.7 | 56.8 | stab | yes |
 | Start-up after a 1 us supply ramp, register in transistors on the code pins (at most 50 us) | 13.7 / 32.0 / 13.85 | 31.1 | 40.4 | 26.2 | startup | yes |
-| Worst MB well forward bias from the ramp through code and range loads (at most 0.3 V, project row) | 0.647 at ff_hot, first start-up | 0.114 | 0.116 | 0.171 | startup | yes |
+| Worst MB well forward bias from a first ramp of a discharged supply through code and range loads (at most 0.3 V, project row) | 0.647 at ff_hot, first start-up | 0.114 | 0.116 | 0.171 | startup | yes |
 | MB margin above VSD, worse range (at least 50 mV, project row) | 19.0 / 20.4 / 17.6 | 53.9 | 51.0 | 54.6 | op | yes |
 | Worst well forward bias, full-scale tone at the cutoff, nominal and ten seeds (at most 0.3 V, project rows) | | | | 0.231, 0.266 | wells | yes |
 | Integrator phase error at the cutoff, least to largest (within 0.5 degree, project rows) | -0.77..-0.43 / -1.40..-0.74 / -0.23..+0.02 | -0.25..+0.04 | -0.43..-0.24 | -0.07..+0.43 | integrator | yes |

@@ -28,7 +28,7 @@ string and a bench current fix. One channel is described here; a receiver places
 | code4 .. code0 | digital in | cutoff trim code; 16 is the default |
 | rng | digital in | low for the 1 MHz range, high for the 500 kHz range |
 | iref | analog in | 10 uA bench current pushed into the pin |
-| vdd, vss | supply | 1.62 to 1.98 V |
+| vdd, vss | supply | 1.62 to 1.98 V. The supply may move within its range no faster than a change across the whole range in 10 us. A 1 us step from 1.98 to 1.62 V at ff_hot forward-biases the wells beyond 0.3 V. |
 
 The trim register (`rtl/reelf_trim.sv`) drives code4..code0 and rng.
 
@@ -54,12 +54,18 @@ loaded code, at every corner.
 ## Operation
 
 The cutoff follows VSD, the source-drain voltage of the input devices, which the tuning string
-sets from a bench current and a resistor tap, so it does not follow the supply. Each code step
-moves the cutoff by 3.7 %, and the 32 codes span 3.08:1 around the target at code 16. Process,
-temperature and the resistor and capacitor corners move the cutoff at code 16 by up to about
-20 % (see below), so each part is trimmed once: sweep the cutoff over a few codes, pick the code
-nearest the target with `trim::pick` (`tcl/trim.tcl`), and load it into the register. The cutoff
-is read where the 1.0 dB ripple band ends, 1.0 dB below the gain at 10 kHz.
+sets from a bench current and a resistor tap rather than from the supply. Each code step moves
+VSD by 3.7 % (3.08:1 over the 32 codes). The cutoff moves a little faster, by about 4 % a code,
+and spans about 3.3:1 on the 1 MHz range and 3.5:1 on the 500 kHz range at tt (the model
+records of `make model-records`, `doc/model_records.md`). Process, temperature and the resistor
+and capacitor corners move the cutoff at code 16 by up to about 20 % (see below), so each part
+is trimmed at the temperature and supply it will run at. Nothing on chip tracks temperature, and
+a code picked at 27 C fails the 3 % cutoff row at -40 C and at 85 C.
+
+To trim, sweep codes on both sides of the target, pick the code nearest the target with
+`trim::pick` (`tcl/trim.tcl`), and load it into the register. `trim::pick` returns the end code
+of a sweep that does not bracket the target, and with `-strict` it fails instead. The cutoff is
+read where the 1.0 dB ripple band ends, 1.0 dB below the gain at 10 kHz.
 
 ## Electrical characteristics
 
@@ -107,6 +113,10 @@ model with that. A row that is not met says so; its reason is listed under Open 
 | Model -3 dB frequency against the transistors, code 16 | within 5 % | -0.42 (ff_hot) | -0.11 | -0.06 (ss_cold) |  | % | model, model against extracted | met |
 
 <!-- end of table -->
+
+The start-up forward-bias row holds from a first ramp of a discharged supply. A supply that
+falls to 0 V, or dips below 1.62 V, and returns within 20 us forward-biases the wells beyond
+0.3 V for a few microseconds, and then the filter recovers.
 
 ## Curves
 
